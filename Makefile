@@ -1,0 +1,47 @@
+# floorbias: layouts, netlists and sign-off of the current reference
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
+
+BENCHES = op
+LIBRARY = $(wildcard floorbias/*.py)
+
+.PHONY: all iref netlist signoff test install pytest clean
+
+all: iref netlist
+
+iref: build/gds/iref.gds
+
+build/gds/iref.gds: designs/iref/layout.py $(LIBRARY)
+	$(PYTHON) designs/iref/layout.py $@
+
+netlist: build/iref.spice $(BENCHES:%=build/benches/%.spice)
+
+build/iref.spice: designs/iref/iref.sch
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N iref.spice $<
+
+build/benches/%.spice: designs/iref/benches/%.sch designs/iref/iref.sch designs/iref/iref.sym
+	@mkdir -p build/benches $(HOME)/.xschem
+	$(XSCHEM) -o build/benches -N $*.spice $<
+
+signoff: iref netlist
+	signoff run signoff/iref.toml
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+test: install iref netlist
+	signoff run signoff/iref.toml
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build spec

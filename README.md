@@ -1,0 +1,53 @@
+# floorbias
+
+floorbias is a Python library of analog layout primitives for the IHP SG13G2
+thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos and rppd), drawn with our own
+klayout.db code, and the block that proves it: a 1 uA self-biased
+beta-multiplier current reference with start-up and four bias outputs, for
+blocks fed from a 2.7 to 3.6 V rail over -40 to 125 C.
+
+## Quick start
+
+On a fresh machine with the tools below, from the top of the checkout:
+
+    make signoff    # build every layout and netlist, then signoff run signoff/iref.toml
+    make test       # install the package, sign off, and run the tests (what CI runs)
+
+`make iref` alone writes build/gds/iref.gds from designs/iref/layout.py, and
+`make netlist` writes the schematic and testbench netlists under build/.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine
+(`signoff help`). It runs the kit's DRC deck, Magic and netgen LVS, extraction,
+and our testbenches on the extracted netlist at the locked corners, then holds
+every figure against the specification in signoff/iref.limits.toml. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in signoff/pending, the list of what is not met or not
+built yet, which CI prints on every run.
+
+The limits files under signoff/*.limits.toml are copies of the locked
+specification and are never edited here.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off (DRC, LVS, extraction, benches, limits) |
+| xschem with the kit's xschemrc | schematic and testbench netlists |
+| ngspice 45 with the kit's .spiceinit | simulation |
+| KLayout Python module (klayout.db) | drawing |
+| Magic and netgen | extraction and LVS, called by signoff |
+| IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | models, symbols, DRC deck |
+
+Python packages (klayout, pytest) are installed by `make install`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| floorbias/ | the library (technology table, devices, primitives) |
+| designs/iref/ | schematic, symbol, layout script and testbenches of the reference |
+| signoff/ | sign-off configuration, locked limits and the open list |
+| doc/ | design note and design-review table |
+| tests/ | pytest cases; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
