@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan of the current reference was reviewed before design work by reading,
+hand calculation and short schematic runs on the kit's models. A second
+reading of the plan added three cases (S1 to S3). Each row gives the failing
+case, how bad it is, what was changed, and the test or run that covers it or
+the part of the project that will carry it. Rows whose test belongs to a
+later part name the open item in signoff/pending that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Startup bench at tt, 27 C, 3.6 V. Sink loads returned to VDD - 1.0 V
+       and source loads fixed at 1.0 V sit outside the rails while VDD is
+       below 1 V, so the output junctions kick NG and a core without its
+       injector still reaches 1 uA.
+     - high
+     - Loads are clipped to the rails, max(V(supply) - 1.0 V, 0) for sinks
+       and min(1.0 V, V(supply)) for sources. The op bench already uses the
+       clipped loads.
+     - The startup bench with the injector opened, 1 us and 1 ms ramps, must
+       print no settle. Open as iref:spec:startup_ramp and
+       fault:startup_open_ramp.
+   * - R2
+     - Op at ss_res_bcs, 125 C, 3.6 V with the sink return hung from the
+       supply node counts 2.9 uA of sink current in the supply current.
+     - high
+     - The block's VDD pin has its own 0 V source and ``idd`` is read there.
+       The loads hang from the bench supply ahead of it.
+     - Op at ss_res_bcs, 125 C, 3.6 V: ``idd`` against the hand sum of the
+       branch currents, with and without the IOUT load (design note, R2 run).
+   * - R3
+     - 20 um channels and a 900 um pull-down lie outside the hv models'
+       range (L and W per finger at most 10 um).
+     - high
+     - The library refuses L over 10 um and W over 10 um per finger. Long
+       channels are series stacks. The core unit is two series 20/10 um
+       devices in 2 fingers.
+     - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``). Line
+       sweeps and two 40-seed sets for the chosen unit are open under
+       iref:spec:line_sensitivity.
+   * - R4
+     - 1 us ramp to 2.7 V at ss_res_wcs, 125 C. The ramp lifts the sense node
+       through the pull-down's gate capacitance and the injector never fires
+       (31.8 us settle).
+     - high
+     - The sense node has a capacitor to VSS several times its coupling to
+       VDD, so it stays low through a fast ramp.
+     - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
+       temp=125,vdd=2.7,ramp=1u`` once the startup bench exists
+       (iref:spec:startup_ramp).
+   * - R5
+     - Hold bench at ss_res_wcs, -40 C, 2.7 V with trapezoidal integration
+       rings point to point by 7 %, so a 2 % final-value test rejects a good
+       circuit.
+     - high
+     - ``method=gear`` in ``[spice] options`` of signoff/iref.toml. The final
+       value is the mean of the last 10 us.
+     - The hold bench prints the last point, the 10 us mean and the op value
+       at that corner (iref:spec:startup_hold).
+   * - R6
+     - Eight rppd segments are 1.2 % more resistance than one long device
+       because of their contact heads, and the plain Eq. 2.18 misses by -19
+       to +39 % in moderate inversion.
+     - high
+     - The schematic carries the same 8 segments as the layout. The current
+       is centred in ngspice. The sizing script uses each device's own
+       threshold and overdrive.
+     - Op at tt with one and with eight segments and after extraction
+       (design note, R6 runs). The sizing script is open as
+       floorbias:sizing-script.
+   * - R7
+     - One cascode bias branch per polarity at the unit current takes the
+       supply current to 9.0 uA against 8 uA.
+     - medium
+     - The core has no cascodes and no bias branch of its own.
+     - Op at 3.6 V, 125 C at all 15 corners, by the supply_current row of
+       signoff/iref.toml on the extracted netlist.
+   * - R8
+     - A ResArray that draws six of eight segments and writes its netlist
+       from the drawing matches in LVS.
+     - high
+     - Netlists of primitives are written from their parameters alone.
+     - The resarray_drop_segment fault of the primitive sign-off
+       (fault:resarray_drop_segment).
+   * - R9
+     - The kit's LU.b passes a 1 x 100 um N+ strip tied 5 um off one end.
+     - medium
+     - Our own rule holds every part of an N+ area. Long NMOS stacks get ties
+       along their length.
+     - The strip and island cases of our LU.b rule (floorbias:rule-lu-b).
+   * - R10
+     - Seven NMOS and five PMOS 20/20 units with the pull-down and Rs take
+       about 8,800 um2 before rings and routing, against the 10,000 um2
+       stretch row.
+     - low
+     - The area of each candidate is counted with its start-up, and compared
+       with the drawn area.
+     - The area of the drawn block, iref.area_um2 in the design note.
+   * - S1
+     - ``settle`` is printed once for each output under one name. Two dead
+       source outputs print nothing, the two live sinks print 15 us, and the
+       start-up rows pass with half the outputs dead.
+     - high
+     - The startup and hold benches test the final value of all four
+       outputs first and print no ``settle`` at all when any one fails.
+     - Not built yet. The rule stands in the pending rows of
+       iref:spec:startup_ramp and iref:spec:startup_hold.
+   * - S2
+     - A start-up pull-down biased from a copy of the core current is off in
+       the zero state. With SN at VDD nothing lowers it, the injector stays
+       off and the zero state persists.
+     - high
+     - The pull-down conducts from VDD at zero core current (its gates are
+       on VDD). No part of the start-up is biased from the core.
+     - A hold run that also starts SN at VDD must leave the zero state.
+       Open in the pending row of iref:spec:startup_hold.
+   * - S3
+     - No check sees a missing dummy. The PCell XOR compares single devices,
+       netgen drops shorted dummies, and extraction ignores them.
+     - medium
+     - A layout rule that finds the requested number of dummies at each row
+       end with the unit's size and pitch, run on iref and the primitives.
+     - Not built yet (floorbias:rule-dummies), with a case that removes one
+       dummy.
