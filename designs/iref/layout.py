@@ -33,14 +33,6 @@ TRACK_PITCH = 1000
 GAP = 1000
 RING_CLEARANCE = 1.0
 
-LAYERS = dict(tech.LAYERS)
-LAYERS.update({
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-})
-
 VIA_PAD = VIA + 2 * 50
 
 
@@ -54,7 +46,7 @@ class Block:
         self.wires = {"Metal2": [], "Metal3": []}
 
     def shapes(self, layer):
-        return self.cell.shapes(self.layout.layer(*LAYERS[layer]))
+        return self.cell.shapes(self.layout.layer(*tech.LAYERS[layer]))
 
     def box(self, layer, left, bottom, right, top, net=None):
         box = db.Box(left, bottom, right, top)
