@@ -122,12 +122,13 @@ def build(path):
     # RS line over the source rails, VSS line under them
     rs_units = [unit["S"][0] for unit in nunits["M2"]]
     vss_y = nbox.bottom - GAP - TRACK_WIDTH // 2
-    rs_left = nbox.left - 3 * GAP
-    block.horizontal("Metal2", source_y, rs_left, max(box.right for box in rs_units) - 1000, "RS")
+    rs_left = min(box.left for box in rs_units) + 1000
+    rs_right_end = max(box.right for box in rs_units) - 1000
+    rs_line = block.horizontal("Metal2", source_y, rs_left, rs_right_end, "RS")
     for rail in rs_units:
         for x in range(rail.left + 1000, rail.right - 500, 8000):
             block.via1(x, source_y, "RS", m1=False)
-    block.label("RS", db.Box(rs_left - 150, source_y - 150, rs_left + 150, source_y + 150), "Metal2", pin=False)
+    block.label("RS", db.Box(rs_left - 150, rs_line.bottom, rs_left + 150, rs_line.top), "Metal2", pin=False)
 
     vss_rails = [unit["S"][0] for name in ("M1", "IOUT", "IBN1") for unit in nunits[name]]
     vss_rails += [dummy["S"][0] for dummy in nrow.dummies]
@@ -136,36 +137,42 @@ def build(path):
             block.box("Metal1", x - 200, vss_y, x + 200, rail.bottom)
             block.via1(x, vss_y, "VSS")
 
-    # Bottom row: Rs array on the left, pull-down under the row, sense cap at the right
-    bottom_top = vss_y - TRACK_WIDTH // 2 - 2 * GAP
-    rs = ResArray(layout, RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", name="rs_array")
-    rs_box = rs.bbox
-    rs_x = nbox.left - rs_box.left
-    rs_y = bottom_top - rs_box.top
-    rs_trans = block.place(rs.cell, rs_x, rs_y)
-    rs_terms = moved(rs.terminals, rs_trans)
-    bottom = rs_y + rs_box.bottom
-
+    # Pull-down strip in a band under the row
     pulldown = mos(layout, "sg13_hv_nmos", name="startup_pulldown", **PULLDOWN)
     pd_box = pulldown.bbox
-    pd_x = grid(rs_x + rs_box.right + 4 * GAP - pd_box.left)
-    pd_y = bottom - pd_box.bottom
+    pd_x = grid(nbox.left + 2 * GAP - pd_box.left)
+    pd_y = vss_y - TRACK_WIDTH // 2 - 2 * GAP - pd_box.top
     pd_trans = block.place(pulldown.cell, pd_x, pd_y)
     pd_terms = moved(pulldown.terminals, pd_trans)
+    bottom = pd_y + pd_box.bottom
+    pd_drain = pd_terms["D"][0]
+    pd_gate = pd_terms["G"][-1]
+
+    # Right column: Rs array turned over so both ends of the chain lie at its top, then the sense cap
+    column_bottom = bottom
+    rs = ResArray(layout, RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", name="rs_array")
+    rs_box = rs.bbox
+    rs_x = grid(nbox.right + 3 * GAP - rs_box.left)
+    rs_trans = block.place(rs.cell, rs_x, column_bottom + rs_box.top, mirror=True)
+    rs_terms = moved(rs.terminals, rs_trans)
+    column_top = column_bottom + rs_box.height()
 
     cap = mos(layout, "sg13_hv_nmos", name="startup_cap", **SENSE_CAP)
     cap_box = cap.bbox
-    cap_x = grid(max(nbox.right, pd_x + pd_box.right) + 3 * GAP - cap_box.left)
-    cap_y = bottom - cap_box.bottom
-    cap_trans = block.place(cap.cell, cap_x, cap_y)
+    cap_x = grid(rs_x + rs_box.right + 3 * GAP - cap_box.left)
+    cap_trans = block.place(cap.cell, cap_x, column_bottom - cap_box.bottom)
     cap_terms = moved(cap.terminals, cap_trans)
-    cap_right = cap_x + cap_box.right
+    cap_drain, cap_source = cap_terms["D"][0], cap_terms["S"][0]
+
+    # Cap drain rail down to its source rail on Metal1, beside the active
+    riser = cap_drain.right + 400
+    block.box("Metal1", riser, cap_source.bottom, riser + 600, cap_drain.top)
+    for rail in (cap_drain, cap_source):
+        block.box("Metal1", rail.right - 10, rail.bottom, riser + 10, rail.top)
 
     # Corridor beside the cap: SN and VDD up to the channel
-    sn_x = cap_right + 2 * GAP
+    sn_x = riser + 600 + 2 * GAP
     vdd_x = sn_x + 2 * GAP
-    pd_drain = pd_terms["D"][0]
-    pd_gate = pd_terms["G"][-1]
     block.via1(pd_drain.right - 1000, pd_drain.center().y, "SN", m1=False)
     block.horizontal("Metal2", pd_drain.center().y, pd_drain.right - 1000, sn_x, "SN")
     block.via1(pd_gate.center().x, pd_gate.center().y, "VDD", m1=False)
@@ -174,29 +181,21 @@ def build(path):
     block.via1(cap_gate.center().x, cap_gate.center().y, "SN", m1=False)
     block.horizontal("Metal2", cap_gate.center().y, cap_gate.center().x, sn_x, "SN")
 
-    # Cap drain rail down to its source rail on Metal1, beside the active
-    cap_drain, cap_source = cap_terms["D"][0], cap_terms["S"][0]
-    riser = cap_drain.right + 400
-    block.box("Metal1", riser, cap_source.bottom, riser + 600, cap_drain.top)
-    for rail in (cap_drain, cap_source):
-        block.box("Metal1", rail.right - 10, rail.bottom, riser + 10, rail.top)
-
-    # Rs: PLUS up to the RS line on Metal3, MINUS and dummies down to the ring
-    plus = rs_terms["PLUS"][0]
-    riser_x = rs_left
+    # Rs: PLUS down to the RS line, MINUS onto the next dummy, dummies down to the ring
+    plus, minus = rs_terms["PLUS"][0], rs_terms["MINUS"][0]
     block.via1(plus.center().x, plus.center().y, "RS", m1=False)
-    block.horizontal("Metal2", plus.center().y, riser_x, plus.center().x, "RS")
-    block.via2(riser_x, plus.center().y, "RS")
-    block.vertical("Metal3", riser_x, plus.center().y, source_y, "RS")
-    block.via2(riser_x, source_y, "RS")
+    block.vertical("Metal2", plus.center().x, plus.center().y, source_y, "RS")
+    block.horizontal("Metal2", source_y, rs_right_end, plus.center().x, "RS")
+    right_dummy = max(rs_terms["VSS"], key=lambda box: box.left)
+    block.box("Metal1", minus.left, minus.bottom, right_dummy.right, minus.top)
 
     # psub ring around the NMOS region
-    region = db.Box(min(rs_left - 2 * GAP, nbox.left), bottom, vdd_x + 2 * GAP, nbox.top)
+    region = db.Box(nbox.left, bottom, vdd_x + 2 * GAP, max(nbox.top, column_top))
     psub = GuardRing(layout, region, kind="psub", net="VSS", clearance=RING_CLEARANCE, name="ring_psub")
     psub_terms = psub.place(block.cell)
     ring_bottom, ring_top, ring_left, _ = psub_terms["VSS"]
 
-    for box in [pd_terms["S"][0], cap_source] + [box for box in rs_terms["VSS"]] + [rs_terms["MINUS"][0]]:
+    for box in [pd_terms["S"][0], cap_source] + rs_terms["VSS"]:
         block.box("Metal1", box.left, ring_bottom.top - 10, box.right, box.bottom + 10)
     block.horizontal("Metal2", vss_y, ring_left.center().x, max(box.right for box in vss_rails), "VSS", TRACK_WIDTH)
     block.via1(ring_left.center().x, vss_y, "VSS", m1=False)
