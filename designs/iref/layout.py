@@ -17,7 +17,7 @@ NMOS_ORDER = ["M2", "M2", "IOUT", "M1", "IBN1", "M2", "M2"]
 PMOS_ORDER = ["IBP0", "M4", "M3", "IBP1"]
 DUMMIES = 1
 RS = {"w": 0.5, "l": 19.5, "segments": 8, "dummies": 1}
-PULLDOWN = {"w": 0.3, "l": 10, "ng": 1, "stack": 30}
+PULLDOWN = {"w": 0.3, "l": 10, "ng": 1, "count": 104, "strips": 3}
 SENSE_CAP = {"w": 20, "l": 10, "ng": 2}
 COPY = {"w": 10, "l": 10, "ng": 1}
 INJECTOR = {"w": 1, "l": 2, "ng": 1}
@@ -137,16 +137,28 @@ def build(path):
             block.box("Metal1", x - 200, vss_y, x + 200, rail.bottom)
             block.via1(x, vss_y, "VSS")
 
-    # Pull-down strip in a band under the row
-    pulldown = mos(layout, "sg13_hv_nmos", name="startup_pulldown", **PULLDOWN)
-    pd_box = pulldown.bbox
-    pd_x = grid(nbox.left + 2 * GAP - pd_box.left)
-    pd_y = vss_y - TRACK_WIDTH // 2 - 2 * GAP - pd_box.top
-    pd_trans = block.place(pulldown.cell, pd_x, pd_y)
-    pd_terms = moved(pulldown.terminals, pd_trans)
-    bottom = pd_y + pd_box.bottom
-    pd_drain = pd_terms["D"][0]
-    pd_gate = pd_terms["G"][-1]
+    # Pull-down chain folded into strips under the row; each strip's drain rail is the source rail of the one above
+    counts = [PULLDOWN["count"] // PULLDOWN["strips"] + (k < PULLDOWN["count"] % PULLDOWN["strips"])
+              for k in range(PULLDOWN["strips"])]
+    size = {key: PULLDOWN[key] for key in ("w", "l", "ng")}
+    strips, above, oxide = [], None, db.Region()
+    for index, count in enumerate(counts):
+        strip = mos(layout, "sg13_hv_nmos", stack=count, name=f"startup_pulldown_{index}", **size)
+        strip_box = strip.bbox
+        x = grid(nbox.left + 2 * GAP - strip_box.left)
+        if above is None:
+            y = vss_y - TRACK_WIDTH // 2 - 2 * GAP - strip_box.top
+        else:
+            y = above.bottom - strip.terminals["D"][0].bottom
+        trans = block.place(strip.cell, x, y)
+        strips.append(moved(strip.terminals, trans))
+        oxide += db.Region(strip.cell.bbox(layout.layer(*tech.LAYERS["ThickGateOx"])).transformed(trans))
+        above = strips[-1]["S"][0]
+    bottom = y + strip_box.bottom
+    oxide_box = oxide.bbox()
+    block.box("ThickGateOx", oxide_box.left, oxide_box.bottom, oxide_box.right, oxide_box.top)
+    pd_drain = strips[0]["D"][0]
+    pd_gates = [terms["G"][-1] for terms in strips]
 
     # Right column: Rs array turned over so both ends of the chain lie at its top, then the sense cap
     column_bottom = bottom
@@ -175,8 +187,9 @@ def build(path):
     vdd_x = sn_x + 2 * GAP
     block.via1(pd_drain.right - 1000, pd_drain.center().y, "SN", m1=False)
     block.horizontal("Metal2", pd_drain.center().y, pd_drain.right - 1000, sn_x, "SN")
-    block.via1(pd_gate.center().x, pd_gate.center().y, "VDD", m1=False)
-    block.horizontal("Metal2", pd_gate.center().y, pd_gate.center().x, vdd_x, "VDD")
+    for gate in pd_gates:
+        block.via1(gate.center().x, gate.center().y, "VDD", m1=False)
+        block.horizontal("Metal2", gate.center().y, gate.center().x, vdd_x, "VDD")
     cap_gate = cap_terms["G"][-1]
     block.via1(cap_gate.center().x, cap_gate.center().y, "SN", m1=False)
     block.horizontal("Metal2", cap_gate.center().y, cap_gate.center().x, sn_x, "SN")
@@ -195,7 +208,7 @@ def build(path):
     psub_terms = psub.place(block.cell)
     ring_bottom, ring_top, ring_left, _ = psub_terms["VSS"]
 
-    for box in [pd_terms["S"][0], cap_source] + rs_terms["VSS"]:
+    for box in [strips[-1]["S"][0], cap_source] + rs_terms["VSS"]:
         block.box("Metal1", box.left, ring_bottom.top - 10, box.right, box.bottom + 10)
     block.horizontal("Metal2", vss_y, ring_left.center().x, max(box.right for box in vss_rails), "VSS", TRACK_WIDTH)
     block.via1(ring_left.center().x, vss_y, "VSS", m1=False)
@@ -225,7 +238,7 @@ def build(path):
     block.via1(m1_drain.left + 3000, drain_y, "NG", m1=False)
     stub(m1_drain.left + 3000, gate_y, "NG", from_m1=False)
     stub(sn_x, pd_drain.center().y, "SN", from_m1=False)
-    stub(vdd_x, pd_gate.center().y, "VDD", from_m1=False)
+    stub(vdd_x, min(gate.center().y for gate in pd_gates), "VDD", from_m1=False)
 
     # PMOS row, mirrored so the drain rails face the channel
     prow = UnitRow(layout, "sg13_hv_pmos", order=PMOS_ORDER, dummies=DUMMIES, name="pmos_core", **UNIT)
