@@ -6,7 +6,7 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES = op
 LIBRARY = $(wildcard floorbias/*.py)
@@ -24,11 +24,11 @@ netlist: build/iref.spice $(BENCHES:%=build/benches/%.spice)
 
 build/iref.spice: designs/iref/iref.sch
 	@mkdir -p build $(HOME)/.xschem
-	$(XSCHEM) -o build -N iref.spice $<
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N iref.spice $<
 
 build/benches/%.spice: designs/iref/benches/%.sch designs/iref/iref.sch designs/iref/iref.sym
 	@mkdir -p build/benches $(HOME)/.xschem
-	$(XSCHEM) -o build/benches -N $*.spice $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
 
 signoff: iref netlist
 	signoff run signoff/iref.toml

@@ -16,11 +16,11 @@ UNIT = {"w": 20, "l": 10, "ng": 2, "stack": 2}
 NMOS_ORDER = ["M2", "M2", "IOUT", "M1", "IBN1", "M2", "M2"]
 PMOS_ORDER = ["IBP0", "M4", "M3", "IBP1"]
 DUMMIES = 1
-RS = {"w": 0.5, "l": 19.5, "segments": 8, "dummies": 1}
+RS = {"w": 0.5, "l": 18.93, "segments": 8, "dummies": 1}
 PULLDOWN = {"w": 0.3, "l": 10, "ng": 1, "count": 104, "strips": 3}
 SENSE_CAP = {"w": 20, "l": 10, "ng": 2}
 COPY = {"w": 10, "l": 10, "ng": 1}
-INJECTOR = {"w": 1, "l": 2, "ng": 1}
+INJECTOR = {"w": 4, "l": 1, "ng": 1}
 
 # Channel tracks on Metal3 between the NMOS and PMOS rows, bottom to top
 TRACKS = ["IOUT", "IBN1", "NG", "PG", "SN", "VDD", "IBP0", "IBP1"]

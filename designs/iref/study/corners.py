@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Runs the iref op testbench over process, passive corner, temperature and supply."""
+
+import argparse
+import concurrent.futures
+import itertools
+import os
+import pathlib
+import re
+import statistics
+import subprocess
+import sys
+
+PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
+PASSIVES = ['typ', 'bcs', 'wcs']
+TEMPERATURES = [-40, 27, 125]
+SUPPLIES = [2.7, 3.3, 3.6]
+FIGURES = ['iout', 'iout_sink', 'iout_source', 'idd']
+FIGURE_LINE = re.compile(r'^(\w+) = (\S+)$')
+
+
+def corner_name(process, passive):
+    return process if passive == 'typ' else f'{process}_res_{passive}'
+
+
+def substitute(deck, pattern, replacement):
+    deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
+    if count != 1:
+        raise SystemExit(f'deck: expected one line matching {pattern!r}, found {count}')
+    return deck
+
+
+def make_deck(template, process, passive, temperature, supply, seed=None):
+    deck = template
+    suffix = '_mismatch' if seed is not None else ''
+    deck = substitute(deck, r'^\.lib cornerMOShv\.lib mos_tt$', f'.lib cornerMOShv.lib mos_{process}{suffix}')
+    deck = substitute(deck, r'^\.lib cornerRES\.lib res_typ$', f'.lib cornerRES.lib res_{passive}{suffix}')
+    deck = substitute(deck, r'^\.lib cornerCAP\.lib cap_typ$', f'.lib cornerCAP.lib cap_{passive}')
+    deck = substitute(deck, r'^\.param vdd=\S+$', f'.param vdd={supply}')
+    extra = f'.temp {temperature}\n' + (f'.option seed={seed}\n' if seed is not None else '')
+    return substitute(deck, r'^\.control$', extra + '.control')
+
+
+def run(folder, deck, spiceinit):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / 'op.spice').write_text(deck)
+    (folder / '.spiceinit').write_text(spiceinit)
+    environment = dict(os.environ, OMP_NUM_THREADS='1', PDK='ihp-sg13g2')
+    environment.setdefault('PDK_ROOT', '/opt/pdk')
+    result = subprocess.run(['ngspice', '-b', 'op.spice'], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / 'run.log').write_text(result.stdout + result.stderr)
+
+    figures = {name: [] for name in FIGURES}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in figures:
+            figures[match.group(1)].append(float(match.group(2)))
+    if result.returncode != 0 or len(figures['iout']) != 4 or not all(figures.values()):
+        raise RuntimeError(f'{folder}: ngspice failed or printed too few figures, see run.log')
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--deck', default='build/benches/op.spice')
+    parser.add_argument('--out', default='build/corners')
+    parser.add_argument('--jobs', type=int, default=4)
+    parser.add_argument('--mismatch', type=int, default=0, metavar='SAMPLES',
+                        help='also run this many fixed-seed mismatch samples at tt, 27 C, 3.3 V')
+    arguments = parser.parse_args()
+
+    template = pathlib.Path(arguments.deck).read_text()
+    pdk_root = os.environ.get('PDK_ROOT', '/opt/pdk')
+    kit_init = pathlib.Path(pdk_root, 'ihp-sg13g2/libs.tech/ngspice/.spiceinit').read_text()
+    spiceinit = kit_init + '\nset num_threads=1\n'
+    out = pathlib.Path(arguments.out)
+
+    # corner runs
+    cases = list(itertools.product(PROCESSES, PASSIVES, TEMPERATURES, SUPPLIES))
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        for process, passive, temperature, supply in cases:
+            name = f'{corner_name(process, passive)}_{temperature}C_{supply}V'
+            deck = make_deck(template, process, passive, temperature, supply)
+            jobs[name] = pool.submit(run, out / name, deck, spiceinit)
+        results = {name: job.result() for name, job in jobs.items()}
+
+    print(f'{"corner":<12} {"temp":>5} {"vdd":>4}  {"IOUT":>7} {"IBN1":>7} {"IBP0":>7} {"IBP1":>7}  {"idd":>7}')
+    for process, passive, temperature, supply in cases:
+        figures = results[f'{corner_name(process, passive)}_{temperature}C_{supply}V']
+        outputs = ' '.join(f'{value:7.4f}' for value in figures['iout'])
+        print(f'{corner_name(process, passive):<12} {temperature:>5} {supply:>4}  {outputs}  {figures["idd"][0]:7.3f}')
+
+    # summary
+    lowest = min(results, key=lambda name: min(results[name]['iout']))
+    highest = max(results, key=lambda name: max(results[name]['iout']))
+    hot = [name for name in results if name.endswith('_125C_3.6V')]
+    supply_worst = max(hot, key=lambda name: results[name]['idd'][0])
+    print()
+    print(f'iout min {min(results[lowest]["iout"]):.4f} uA at {lowest}')
+    print(f'iout max {max(results[highest]["iout"]):.4f} uA at {highest}')
+    print(f'idd max at 125 C, 3.6 V {results[supply_worst]["idd"][0]:.3f} uA at {supply_worst}')
+    fallback = sum('Transient op started' in (out / name / 'run.log').read_text() for name in results)
+    print(f'operating point found by the transient fallback in {fallback} of {len(results)} runs')
+
+    if arguments.mismatch:
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            samples = [pool.submit(run, out / f'mismatch_{seed}',
+                                   make_deck(template, 'tt', 'typ', 27, 3.3, seed), spiceinit)
+                       for seed in range(1, arguments.mismatch + 1)]
+            samples = [job.result() for job in samples]
+        for figure in ['iout_sink', 'iout_source']:
+            values = [sample[figure][0] for sample in samples]
+            ratio = statistics.stdev(values) / statistics.mean(values)
+            print(f'{figure} mean {statistics.mean(values):.4f} uA, sigma/mean {100 * ratio:.2f} % '
+                  f'over {len(values)} seeds')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
