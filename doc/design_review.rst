@@ -35,8 +35,9 @@ later part name the open item in signoff/pending that holds them.
      - high
      - The block's VDD pin has its own 0 V source and ``idd`` is read there.
        The loads hang from the bench supply ahead of it.
-     - Op at ss_res_bcs, 125 C, 3.6 V: ``idd`` against the hand sum of the
-       branch currents, with and without the IOUT load (design note, R2 run).
+     - designs/iref/study/branches.py at ss_res_bcs, 125 C, 3.6 V: ``idd``
+       6.0023 uA against a branch sum of 6.0018 uA, unchanged without the
+       IOUT load (design note, R2 table).
    * - R3
      - 20 um channels and a 900 um pull-down lie outside the hv models'
        range (L and W per finger at most 10 um).
@@ -44,9 +45,11 @@ later part name the open item in signoff/pending that holds them.
      - The library refuses L over 10 um and W over 10 um per finger. Long
        channels are series stacks. The core unit is two series 20/10 um
        devices in 2 fingers.
-     - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``). Line
-       sweeps and two 40-seed sets for the chosen unit are open under
-       iref:spec:line_sensitivity.
+     - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``).
+       designs/iref/study/candidates.py: line sweeps at 15 corners and three
+       temperatures, core alone and loaded, and two 40-seed sets for each
+       candidate unit (design note, unit choice). The line row on the
+       extracted netlist is open under iref:spec:line_sensitivity.
    * - R4
      - 1 us ramp to 2.7 V at ss_res_wcs, 125 C. The ramp lifts the sense node
        through the pull-down's gate capacitance and the injector never fires
@@ -54,9 +57,11 @@ later part name the open item in signoff/pending that holds them.
      - high
      - The sense node has a capacitor to VSS several times its coupling to
        VDD, so it stays low through a fast ramp.
-     - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
-       temp=125,vdd=2.7,ramp=1u`` once the startup bench exists
-       (iref:spec:startup_ramp).
+     - A scratch startup run at ss_res_wcs, 125 C, 2.7 V after a 1 us ramp
+       settles in 0.15 us on the schematic (design note, start-up runs).
+       ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
+       temp=125,vdd=2.7,ramp=1u`` on the extracted netlist waits for the
+       startup testbench (iref:spec:startup_ramp).
    * - R5
      - Hold bench at ss_res_wcs, -40 C, 2.7 V with trapezoidal integration
        rings point to point by 7 %, so a 2 % final-value test rejects a good
@@ -74,16 +79,18 @@ later part name the open item in signoff/pending that holds them.
      - The schematic carries the same 8 segments as the layout. The current
        is centred in ngspice. The sizing script uses each device's own
        threshold and overdrive.
-     - Op at tt with one and with eight segments and after extraction
-       (design note, R6 runs). The sizing script is open as
-       floorbias:sizing-script.
+     - designs/iref/study/segments.py and ``signoff sim signoff/iref.toml
+       op --corner tt``: one long device reads 1.9 % high, extraction moves
+       the outputs by under 0.04 % (design note, R6 table). The sizing script
+       is open as floorbias:sizing-script.
    * - R7
      - One cascode bias branch per polarity at the unit current takes the
        supply current to 9.0 uA against 8 uA.
      - medium
      - The core has no cascodes and no bias branch of its own.
-     - Op at 3.6 V, 125 C at all 15 corners, by the supply_current row of
-       signoff/iref.toml on the extracted netlist.
+     - The supply_current row of signoff/iref.toml on the extracted netlist
+       at all 15 corners: 6.002 uA at worst (ss_res_bcs), and the R2 branch
+       table.
    * - R8
      - A ResArray that draws six of eight segments and writes its netlist
        from the drawing matches in LVS.
@@ -104,7 +111,10 @@ later part name the open item in signoff/pending that holds them.
      - low
      - The area of each candidate is counted with its start-up, and compared
        with the drawn area.
-     - The area of the drawn block, iref.area_um2 in the design note.
+     - designs/iref/study/candidates.py sums the drawn device areas of each
+       candidate (8575 um2 for the chosen unit). The drawn block is
+       22031 um2 (iref.area_um2), listed in signoff/pending as a stretch
+       miss.
    * - S1
      - ``settle`` is printed once for each output under one name. Two dead
        source outputs print nothing, the two live sinks print 15 us, and the
@@ -121,8 +131,10 @@ later part name the open item in signoff/pending that holds them.
      - high
      - The pull-down conducts from VDD at zero core current (its gates are
        on VDD). No part of the start-up is biased from the core.
-     - A hold run that also starts SN at VDD must leave the zero state.
-       Open in the pending row of iref:spec:startup_hold.
+     - A scratch hold run with NG, PG and SN all held at their zero-current
+       values left the zero state at all 90 corner points (worst settle
+       21.8 us). The hold testbench that keeps this case is open in the
+       pending row of iref:spec:startup_hold.
    * - S3
      - No check sees a missing dummy. The PCell XOR compares single devices,
        netgen drops shorted dummies, and extraction ignores them.

@@ -14,7 +14,24 @@ On a fresh machine with the tools below, from the top of the checkout:
     make test       # install the package, sign off, and run the tests (what CI runs)
 
 `make iref` alone writes build/gds/iref.gds from designs/iref/layout.py, and
-`make netlist` writes the schematic and testbench netlists under build/.
+`make netlist` writes the schematic and testbench netlists under build/. The
+design of the reference, its measured figures and the runs behind them are in
+doc/iref.md, and the findings of the design review in doc/design_review.rst.
+
+The library draws the devices in Python:
+
+    import klayout.db as db
+    from floorbias import UnitRow, GuardRing
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    row = UnitRow(layout, 'sg13_hv_nmos', w=20, l=10, ng=2, stack=2,
+                  order=['M2', 'M1', 'M2'], dummies=1)
+    ring = GuardRing(layout, row.bbox, kind='psub', net='VSS')
+
+Sizes are in um. A device outside the kit's range (l over 10 um, more than
+10 um per finger, an unknown device name) raises ValueError naming the
+parameter, and nothing is drawn.
 
 ## Sign-off
 
