@@ -4,23 +4,17 @@
 import argparse
 import concurrent.futures
 import itertools
-import os
 import pathlib
 import re
 import statistics
-import subprocess
 import sys
+
+from candidates import corner_name, kit_spiceinit, run_op
 
 PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
 PASSIVES = ['typ', 'bcs', 'wcs']
 TEMPERATURES = [-40, 27, 125]
 SUPPLIES = [2.7, 3.3, 3.6]
-FIGURES = ['iout', 'iout_sink', 'iout_source', 'idd']
-FIGURE_LINE = re.compile(r'^(\w+) = (\S+)$')
-
-
-def corner_name(process, passive):
-    return process if passive == 'typ' else f'{process}_res_{passive}'
 
 
 def substitute(deck, pattern, replacement):
@@ -41,26 +35,6 @@ def make_deck(template, process, passive, temperature, supply, seed=None):
     return substitute(deck, r'^\.control$', extra + '.control')
 
 
-def run(folder, deck, spiceinit):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / 'op.spice').write_text(deck)
-    (folder / '.spiceinit').write_text(spiceinit)
-    environment = dict(os.environ, OMP_NUM_THREADS='1', PDK='ihp-sg13g2')
-    environment.setdefault('PDK_ROOT', '/opt/pdk')
-    result = subprocess.run(['ngspice', '-b', 'op.spice'], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / 'run.log').write_text(result.stdout + result.stderr)
-
-    figures = {name: [] for name in FIGURES}
-    for line in result.stdout.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in figures:
-            figures[match.group(1)].append(float(match.group(2)))
-    if result.returncode != 0 or len(figures['iout']) != 4 or not all(figures.values()):
-        raise RuntimeError(f'{folder}: ngspice failed or printed too few figures, see run.log')
-    return figures
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--deck', default='build/benches/op.spice')
@@ -71,9 +45,7 @@ def main():
     arguments = parser.parse_args()
 
     template = pathlib.Path(arguments.deck).read_text()
-    pdk_root = os.environ.get('PDK_ROOT', '/opt/pdk')
-    kit_init = pathlib.Path(pdk_root, 'ihp-sg13g2/libs.tech/ngspice/.spiceinit').read_text()
-    spiceinit = kit_init + '\nset num_threads=1\n'
+    spiceinit = kit_spiceinit()
     out = pathlib.Path(arguments.out)
 
     # corner runs
@@ -83,7 +55,7 @@ def main():
         for process, passive, temperature, supply in cases:
             name = f'{corner_name(process, passive)}_{temperature}C_{supply}V'
             deck = make_deck(template, process, passive, temperature, supply)
-            jobs[name] = pool.submit(run, out / name, deck, spiceinit)
+            jobs[name] = pool.submit(run_op, out / name, deck, spiceinit)
         results = {name: job.result() for name, job in jobs.items()}
 
     print(f'{"corner":<12} {"temp":>5} {"vdd":>4}  {"IOUT":>7} {"IBN1":>7} {"IBP0":>7} {"IBP1":>7}  {"idd":>7}')
@@ -106,7 +78,7 @@ def main():
 
     if arguments.mismatch:
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            samples = [pool.submit(run, out / f'mismatch_{seed}',
+            samples = [pool.submit(run_op, out / f'mismatch_{seed}',
                                    make_deck(template, 'tt', 'typ', 27, 3.3, seed), spiceinit)
                        for seed in range(1, arguments.mismatch + 1)]
             samples = [job.result() for job in samples]

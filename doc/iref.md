@@ -89,6 +89,34 @@ go up or down on Metal2 to eight Metal3 tracks that run in a channel between
 the two rings, and the ports are labelled on those tracks (VDD and VSS on the
 rings).
 
+LVS drops shorted dummies and extraction ignores them, so neither would
+notice a missing one. A layout rule that counts the dummies at each row end,
+with the unit's size and pitch, is planned and stands in signoff/pending
+until it exists.
+
+## Testbenches
+
+Every testbench is an xschem schematic in designs/iref/benches, netlisted by
+`make netlist` into a plain ngspice deck. The block's VDD pin is fed through
+its own 0 V source, and `idd` is read from that source alone. Each sink
+output is returned to max(V(VSUP) - 1.0 V, 0) and each source output drives
+min(1.0 V, V(VSUP)), so no load can forward-bias an output junction while the
+supply ramps. signoff replaces the deck's model lines and temperature with
+those of each corner.
+
+| Bench | State | Figures |
+|---|---|---|
+| op | built | `iout` for IOUT, IBN1, IBP0 and IBP1, `iout_sink`, `iout_source`, `idd`, in uA |
+| line, startup, hold, drift | not built yet | listed in signoff/pending |
+
+Two rules are fixed for the startup and hold testbenches before they are
+drawn. First, the final value of every one of the four outputs is tested
+before any `settle` is printed, and a run where one output fails prints no
+`settle` at all, so a dead output fails the row instead of dropping out of
+it. Second, the hold testbench also starts once with SN at VDD as well as NG
+at VSS and PG at VDD, the zero state that leakage can leave behind on a slow
+supply.
+
 ## Measured figures
 
 The rows below were measured by `signoff run signoff/iref.toml` on commit
