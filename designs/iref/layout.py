@@ -113,7 +113,7 @@ def build(path):
     gate_y = nunits["M1"][0]["G"][0].center().y
 
     # NMOS gate line over the poly bus, all live units
-    ngate = block.horizontal("Metal2", gate_y, nbox.left + 500, nbox.right - 500, "NG")
+    block.horizontal("Metal2", gate_y, nbox.left + 500, nbox.right - 500, "NG")
     for units in nunits.values():
         for unit in units:
             for pad in unit["G"]:

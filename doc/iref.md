@@ -120,24 +120,23 @@ supply.
 ## Measured figures
 
 The rows below were measured by `signoff run signoff/iref.toml` on commit
-4134177, on the netlist that Magic extracted from build/gds/iref.gds with
-wiring capacitance only (1388 fF in all). The configuration now extracts wire
-resistance as well (`parasitics = "rc"`, 564 resistors); the typical figures of
-that extraction are in the R6 table below. Every corner of the specification was
-run: the five MOS corners crossed with the three passive corners, at the
-temperatures and supplies each row asks for.
+5612d8f (the `.ci/run` of that commit on a clean clone, two cores), on the
+netlist that Magic extracted from build/gds/iref.gds with wiring capacitance
+and resistance (1388 fF and 564 resistors). Every corner of the
+specification was run: the five MOS corners crossed with the three passive
+corners, at the temperatures and supplies each row asks for.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
-| Output current, typical | 0.95 to 1.05 uA | 0.9957 and 1.0046 uA | tt, 27 C, 3.3 V |
-| Output current, all corners | 0.4 to 2.5 uA | 0.7305 to 1.4935 uA | low at ff_res_wcs, -40 C, 2.7 V |
-| Supply current | at most 8 uA | 6.002 uA | ss_res_bcs, 125 C, 3.6 V |
+| Output current, typical | 0.95 to 1.05 uA | 0.9954 to 1.0045 uA | tt, 27 C, 3.3 V |
+| Output current, all corners | 0.4 to 2.5 uA | 0.7304 to 1.4930 uA | low at ff_res_wcs, -40 C, 2.7 V |
+| Supply current | at most 8 uA | 5.999 uA | ss_res_bcs, 125 C, 3.6 V |
 | Mismatch, IOUT | sigma/mean at most 3 % | 1.22 % | tt, 27 C, 3.3 V, 40 seeds |
 | Mismatch, IBP0 | sigma/mean at most 3 % | 0.85 % | tt, 27 C, 3.3 V, 40 seeds |
 | Area (stretch) | at most 10000 um2 | 22031 um2 | bounding box |
 
-At tt the sinks give 1.0046 uA and the sources 0.9957 uA, so the four outputs
-spread by 0.9 %. The line, start-up, hold and drift rows have no
+At tt the sinks give 1.0045 and 1.0042 uA and the sources 0.9954 uA, so the
+four outputs spread by 0.9 %. The line, start-up, hold and drift rows have no
 testbench yet and stand in signoff/pending.
 
 The op testbench finds its operating point with a 200 us gear transient from
