@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the current reference was reviewed before design work by reading,
-hand calculation and short schematic runs on the kit's models. A second
-reading of the plan added three cases (S1 to S3). Each row gives the failing
-case, how bad it is, what was changed, and the test or run that covers it or
-the part of the project that will carry it. Rows whose test belongs to a
-later part name the open item in signoff/pending that holds them.
+R1 to R10 are the findings of the design review of the plan of the current
+reference, which worked concrete cases by reading, hand calculation and short
+schematic runs on the kit's models. A second reading of the plan added three
+cases (S1 to S3). Each row gives the failing case, how bad it is, what was
+changed, and the test or run that covers it or the part of the project that
+will carry it. Rows whose test belongs to a later part name the open item in
+signoff/pending that holds them.
 
 .. list-table::
    :header-rows: 1
