@@ -6,7 +6,7 @@ import pathlib
 import re
 import sys
 
-from candidates import (RunError, device_lines, kit_spiceinit, ngspice, parse_device, read_figures,
+from candidates import (RunError, device_lines, kit_spiceinit, ngspice, parse_device, read_figures, substitute,
                         transient_op_runs)
 
 CORNER = {'mos': 'mos_ss', 'res': 'res_bcs', 'cap': 'cap_bcs'}
@@ -14,13 +14,6 @@ TEMPERATURE = 125
 SUPPLY = 3.6
 TOLERANCE = 1.0
 PROBE = {'sg13_hv_pmos': 'nsg13_hv_pmos', 'sg13_hv_nmos': 'nsg13_hv_nmos'}
-
-
-def substitute(deck, pattern, replacement):
-    deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
-    if count != 1:
-        raise ValueError(f'deck: expected one line matching {pattern!r}, found {count}')
-    return deck
 
 
 def set_temperature(deck, temperature):

@@ -321,6 +321,13 @@ dc VSUP {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
 wrdata down.txt {' '.join(SWEEP_COLUMNS)}'''
 
 
+def substitute(deck, pattern, replacement):
+    deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f'deck: expected one line matching {pattern!r}, found {count}')
+    return deck
+
+
 def kit_spiceinit():
     pdk_root = os.environ.get('PDK_ROOT', '/opt/pdk')
     return pathlib.Path(pdk_root, 'ihp-sg13g2/libs.tech/ngspice/.spiceinit').read_text() + '\nset num_threads=1\n'

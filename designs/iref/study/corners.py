@@ -5,23 +5,15 @@ import argparse
 import concurrent.futures
 import itertools
 import pathlib
-import re
 import statistics
 import sys
 
-from candidates import corner_name, kit_spiceinit, run_op
+from candidates import corner_name, kit_spiceinit, run_op, substitute
 
 PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
 PASSIVES = ['typ', 'bcs', 'wcs']
 TEMPERATURES = [-40, 27, 125]
 SUPPLIES = [2.7, 3.3, 3.6]
-
-
-def substitute(deck, pattern, replacement):
-    deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
-    if count != 1:
-        raise SystemExit(f'deck: expected one line matching {pattern!r}, found {count}')
-    return deck
 
 
 def make_deck(template, process, passive, temperature, supply, seed=None):
