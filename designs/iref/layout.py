@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from floorbias import tech
+from floorbias import route, tech
 from floorbias.devices import RULE, VIA, mos
 from floorbias.primitives import GuardRing, ResArray, UnitRow
 
@@ -34,6 +34,7 @@ GAP = 1000
 RING_CLEARANCE = 1.0
 
 VIA_PAD = VIA + 2 * 50
+PAD = (VIA_PAD, VIA_PAD)
 
 
 class Block:
@@ -48,14 +49,17 @@ class Block:
     def shapes(self, layer):
         return self.cell.shapes(self.layout.layer(*tech.LAYERS[layer]))
 
+    def claim(self, layer, box, net):
+        space = RULE["M2.b"]
+        for other, placed in self.wires[layer]:
+            if other != net and placed.enlarged(space, space).overlaps(box):
+                raise RuntimeError(f"{layer} of {net} at {box} meets {other} at {placed}")
+        self.wires[layer].append((net, box))
+
     def box(self, layer, left, bottom, right, top, net=None):
         box = db.Box(left, bottom, right, top)
         if net is not None and layer in self.wires:
-            space = RULE["M2.b"]
-            for other, placed in self.wires[layer]:
-                if other != net and placed.enlarged(space, space).overlaps(box):
-                    raise RuntimeError(f"{layer} of {net} at {box} meets {other} at {placed}")
-            self.wires[layer].append((net, box))
+            self.claim(layer, box, net)
         self.shapes(layer).insert(box)
         return box
 
@@ -65,30 +69,26 @@ class Block:
         return trans
 
     def vertical(self, layer, x, y0, y1, net, width=WIRE):
-        low, high = sorted((y0, y1))
-        return self.box(layer, x - width // 2, low - width // 2, x + width // 2, high + width // 2, net)
+        box = route.strap(self.cell, layer, db.Point(x, y0), db.Point(x, y1), width)
+        self.claim(layer, box, net)
+        return box
 
     def horizontal(self, layer, y, x0, x1, net, width=WIRE):
-        low, high = sorted((x0, x1))
-        return self.box(layer, low - width // 2, y - width // 2, high + width // 2, y + width // 2, net)
+        box = route.strap(self.cell, layer, db.Point(x0, y), db.Point(x1, y), width)
+        self.claim(layer, box, net)
+        return box
 
     def via1(self, x, y, net, m1=True):
-        half = VIA // 2
-        self.box("Via1", x - half, y - half, x + half, y + half)
-        if m1:
-            self.box("Metal1", x - VIA_PAD // 2, y - VIA_PAD // 2, x + VIA_PAD // 2, y + VIA_PAD // 2)
-        self.box("Metal2", x - VIA_PAD // 2, y - VIA_PAD // 2, x + VIA_PAD // 2, y + VIA_PAD // 2, net)
+        *_, metal2 = route.via(self.cell, "Via1", db.Point(x, y), PAD if m1 else None, PAD)
+        self.claim("Metal2", metal2, net)
 
     def via2(self, x, y, net):
-        half = VIA // 2
-        self.box("Via2", x - half, y - half, x + half, y + half)
-        self.box("Metal2", x - VIA_PAD // 2, y - VIA_PAD // 2, x + VIA_PAD // 2, y + VIA_PAD // 2, net)
-        self.box("Metal3", x - VIA_PAD // 2, y - VIA_PAD // 2, x + VIA_PAD // 2, y + VIA_PAD // 2, net)
+        metal2, metal3 = route.via(self.cell, "Via2", db.Point(x, y), PAD, PAD)
+        self.claim("Metal2", metal2, net)
+        self.claim("Metal3", metal3, net)
 
     def label(self, net, box, layer, pin=True):
-        if pin:
-            self.shapes(f"{layer}.pin").insert(box)
-        self.shapes(f"{layer}.text").insert(db.Text(net, db.Trans(box.center())))
+        route.label(self.cell, net, box, layer, pin)
 
 
 def moved(terminals, trans):
