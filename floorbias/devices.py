@@ -98,9 +98,9 @@ def _new_cell(layout, name, default):
     return layout.create_cell(layout.unique_cell_name(name or default))
 
 
-def _integer(value, name):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ValueError(f"{name}: must be a whole number of at least 1, got {value!r}")
+def _integer(value, name, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ValueError(f"{name}: must be a whole number of at least {least}, got {value!r}")
     return value
 
 

@@ -6,12 +6,6 @@ from . import devices, tech
 from .devices import RULE, Drawn, Painter
 
 
-def _count(value, name, least):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise ValueError(f"{name}: must be a whole number of at least {least}, got {value!r}")
-    return value
-
-
 def _layer_box(cell, layer):
     index = cell.layout().find_layer(*tech.LAYERS[layer])
     return db.Box() if index is None else cell.bbox(index)
@@ -30,7 +24,7 @@ class UnitRow(Drawn):
         spec, _, _ = devices.check_mos(device, w, l, ng, stack)
         if isinstance(order, str) or not order or not all(isinstance(unit, str) and unit for unit in order):
             raise ValueError(f"order: must be a non-empty list of unit names, got {order!r}")
-        _count(dummies, "dummies", 0)
+        devices._integer(dummies, "dummies", 0)
         if space < tech.RULES["M1.e"]:
             raise ValueError(f"space: {space} um is under the {tech.RULES['M1.e']} um between rails")
         gap = devices._on_grid(space, "space")
@@ -74,8 +68,8 @@ class ResArray(Drawn):
 
     def __init__(self, layout, w, l, segments, dummies=0, dummy_net="VSS", space=None, device="rppd", name=None):
         devices.check_resistor(device, w, l)
-        _count(segments, "segments", 1)
-        _count(dummies, "dummies", 0)
+        devices._integer(segments, "segments", 1)
+        devices._integer(dummies, "dummies", 0)
         least = tech.RULES["Sal.b"] + 2 * tech.RULES["Sal.c"]
         space = least if space is None else space
         if space < least - 1e-9:
