@@ -5,13 +5,21 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
+# Our Python always takes floorbias from this checkout. An editable install of
+# another clone, or an older copy on PYTHONPATH, would otherwise draw the layout.
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES = op
 LIBRARY = $(wildcard floorbias/*.py)
 
-.PHONY: all iref netlist signoff test install pytest clean
+# what make test needs, as in pyproject.toml; the package itself is not installed
+REQUIREMENTS = 'klayout>=0.28' pytest
+PYTEST_FLAGS =
+
+.PHONY: all iref netlist signoff test install requirements pytest clean
 
 all: iref netlist
 
@@ -36,12 +44,15 @@ signoff: iref netlist
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-pytest:
-	$(PYTHON) -m pytest -q
+requirements:
+	$(PYTHON) -m pip install --quiet $(REQUIREMENTS)
 
-test: install iref netlist
+pytest:
+	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
+
+test: requirements iref netlist
 	signoff run signoff/iref.toml
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
 clean:
 	rm -rf build spec

@@ -11,7 +11,13 @@ blocks fed from a 2.7 to 3.6 V rail over -40 to 125 C.
 On a fresh machine with the tools below, from the top of the checkout:
 
     make signoff    # build every layout and netlist, then signoff run signoff/iref.toml
-    make test       # install the package, sign off, and run the tests (what CI runs)
+    make test       # install klayout and pytest, sign off, and run the tests (what CI runs)
+
+Either can come first. Every target takes the floorbias package from this
+checkout (the Makefile puts it first on PYTHONPATH), so nothing needs to be
+installed, and a copy installed from another clone is never used. To run a
+study script by hand, do the same from the top of the checkout, for example
+`PYTHONPATH=. python3 designs/iref/study/corners.py`.
 
 `make iref` alone writes build/gds/iref.gds from designs/iref/layout.py, and
 `make netlist` writes the schematic and testbench netlists under build/. The
@@ -57,7 +63,9 @@ specification and are never edited here.
 | Magic and netgen | extraction and LVS, called by signoff |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | models, symbols, DRC deck |
 
-Python packages (klayout, pytest) are installed by `make install`.
+Python packages (klayout, pytest) are installed by `make requirements`, which
+`make test` calls. `make install` installs floorbias itself in editable mode,
+for use outside this checkout.
 
 ## Layout
 
