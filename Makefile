@@ -14,12 +14,14 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES = op
 LIBRARY = $(wildcard floorbias/*.py)
+SCHEMATIC = designs/iref/iref.sch designs/iref/pulldown.sch designs/iref/pulldown.sym
+PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
 
 # what make test needs, as in pyproject.toml; the package itself is not installed
 REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
-.PHONY: all iref netlist signoff test install requirements pytest clean
+.PHONY: all iref netlist pictures signoff test install requirements pytest clean
 
 all: iref netlist
 
@@ -30,13 +32,26 @@ build/gds/iref.gds: designs/iref/layout.py $(LIBRARY)
 
 netlist: build/iref.spice $(BENCHES:%=build/benches/%.spice)
 
-build/iref.spice: designs/iref/iref.sch
+build/iref.spice: $(SCHEMATIC)
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N iref.spice $<
 
-build/benches/%.spice: designs/iref/benches/%.sch designs/iref/iref.sch designs/iref/iref.sym
+build/benches/%.spice: designs/iref/benches/%.sch $(SCHEMATIC) designs/iref/iref.sym
 	@mkdir -p build/benches $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
+
+# pictures for the design note
+pictures: build/gds/iref.gds $(PICTURES)
+
+# No -n here, because the kit's xschemrc would also write a netlist into
+# simulations/ in the checkout. The light scheme reads better on a white page.
+doc/pictures/iref-schematic.svg: designs/iref/iref.sch designs/iref/pulldown.sym
+	@mkdir -p doc/pictures $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' --svg --plotfile $@.part.svg $<
+	mv $@.part.svg $@
+
+doc/pictures/iref-layout.png: build/gds/iref.gds floorbias/picture.py
+	$(PYTHON) -m floorbias.picture $< $@ --width 2400
 
 signoff: iref netlist
 	signoff run signoff/iref.toml
