@@ -19,8 +19,10 @@ installed, and a copy installed from another clone is never used. To run a
 study script by hand, do the same from the top of the checkout, for example
 `PYTHONPATH=. python3 designs/iref/study/corners.py`.
 
-`make iref` alone writes build/gds/iref.gds from designs/iref/layout.py, and
-`make netlist` writes the schematic and testbench netlists under build/. The
+`make iref` alone writes build/gds/iref.gds from designs/iref/layout.py,
+`make netlist` writes the schematic and testbench netlists under build/, and
+`make pictures` exports the schematic and the layout to doc/pictures for the
+design note. The
 design of the reference, its measured figures and the runs behind them are in
 doc/iref.md, and the findings of the design review in doc/design_review.rst.
 
@@ -72,7 +74,7 @@ for use outside this checkout.
 | Path | Contents |
 |---|---|
 | floorbias/ | the library (technology table, devices, primitives) |
-| designs/iref/ | schematic, symbol, layout script and testbenches of the reference |
+| designs/iref/ | schematic, symbol, layout script and testbenches of the reference; the pull-down chain's sheet is typed out by schematic.py |
 | signoff/ | sign-off configuration, locked limits and the open list |
-| doc/ | design note and design-review table |
+| doc/ | design note, design-review table, and the pictures that `make pictures` writes |
 | tests/ | pytest cases; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
