@@ -147,6 +147,12 @@ and resistance (1388 fF and 564 resistors). Every corner of the
 specification was run: the five MOS corners crossed with the three passive
 corners, at the temperatures and supplies each row asks for.
 
+The same run on commit cf3fca5, after the schematic was redrawn with wires,
+gave every row below to the digits shown. Of its 875 op values, 858 are equal
+to the last digit, and the largest change is 0.02 % (`idd` at sf_res_bcs,
+125 C, 2.7 V). The renamed inner nets only reorder the netlist, which moves the
+solver's result in the last digits.
+
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
 | Output current, typical | 0.95 to 1.05 uA | 0.9954 to 1.0045 uA | tt, 27 C, 3.3 V |
