@@ -73,6 +73,11 @@ signoff flattens that level for LVS, which still counts 138 devices. On the
 extracted netlist the chain's inner nets carry the instance name
 (xpd_net1 and so on, in lower case).
 
+Open the sheets from the top of the checkout, because they name their own
+symbols from there (designs/iref/pulldown.sym, designs/iref/iref.sym):
+
+    xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc designs/iref/iref.sch
+
 ### Start-up
 
 In the zero-current state NG sits at VSS and PG at VDD. The start-up senses
