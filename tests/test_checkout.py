@@ -49,7 +49,7 @@ def installed(tmp_path_factory, decoy):
                              check=True, capture_output=True, text=True).stdout.strip()
     (Path(purelib) / "__editable__.floorbias-0.0.0.pth").write_text(f"{decoy}\n")
     probe = subprocess.run([str(python), "-c", "import floorbias"], cwd=decoy.parent,
-                           capture_output=True, text=True)
+                           env=base_env(), capture_output=True, text=True)
     assert "outside the checkout" in probe.stderr, "the decoy install is not importable"
     return python
 
