@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-BENCHES = op
+BENCHES = op line startup hold drift
 LIBRARY = $(wildcard floorbias/*.py)
 SCHEMATIC = designs/iref/iref.sch designs/iref/pulldown.sch designs/iref/pulldown.sym
 PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
@@ -21,7 +21,7 @@ PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
 REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
-.PHONY: all iref netlist pictures signoff test install requirements pytest clean
+.PHONY: all iref netlist pictures signoff mc test install requirements pytest clean
 
 all: iref netlist
 
@@ -55,6 +55,11 @@ doc/pictures/iref-layout.png: build/gds/iref.gds floorbias/picture.py
 
 signoff: iref netlist
 	signoff run signoff/iref.toml
+
+# long Monte Carlo of the op bench on the extracted netlist; CI runs the 40 samples of the rows
+N ?= 300
+mc: iref netlist
+	signoff sim signoff/iref.toml op --corner tt --samples $(N) --out build/mc
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'

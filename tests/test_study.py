@@ -388,3 +388,114 @@ def test_change_of_outputs():
     assert segments.change(1.018, 1.0) == pytest.approx(1.8)
     with pytest.raises(ValueError):
         segments.change(1.0, 0.0)
+
+
+# R7
+
+def schematic_branches():
+    return branches.supply_branches(candidates.device_lines((CASES / "branches_iref.spice").read_text()))
+
+
+def case_row(corner):
+    found = schematic_branches()
+    loaded = branches.read_run((CASES / f"branches_{corner}.log").read_text(), found)
+    opened = branches.read_run((CASES / f"branches_{corner}_iout_open.log").read_text(), found)
+    return branches.corner_row(loaded, opened, found)
+
+
+def test_r7_branches_of_the_schematic():
+    found = schematic_branches()
+    assert [device["name"] for device in found] == ["XMS2", "XMS1", "XM3A", "XM4A", "XM8A", "XM7A"]
+    assert [branches.label(device) for device in branches.table_order(found)] == [
+        "M4", "M3", "IBP0", "IBP1", "start-up copy", "injector"]
+
+
+def test_r7_run_log_gives_idd_and_every_branch():
+    figures = branches.read_run((CASES / "branches_ss_res_bcs.log").read_text(), schematic_branches())
+    assert figures == {"idd": 6.00231, "branch_xms2": 1.94211e-05, "branch_xms1": 0.0798015,
+                       "branch_xm3a": 1.48104, "branch_xm4a": 1.47916, "branch_xm8a": 1.48087,
+                       "branch_xm7a": 1.48087}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("branches_garbled.log", "garbled"), ("branches_no_branch.log", "branch_xm8a")])
+def test_r7_garbled_or_short_run_log_raises(case, message):
+    with pytest.raises(ValueError, match=message):
+        branches.read_run((CASES / case).read_text(), schematic_branches())
+
+
+def test_r7_empty_run_log_raises():
+    with pytest.raises(ValueError, match="idd"):
+        branches.read_run("", schematic_branches())
+
+
+def test_r7_row_and_table():
+    rows = {"tt": case_row("tt"), "ss_res_bcs": case_row("ss_res_bcs")}
+    branch_sum = 1.94211e-05 + 0.0798015 + 1.48104 + 1.47916 + 1.48087 + 1.48087
+    assert rows["ss_res_bcs"]["sum"] == pytest.approx(branch_sum)
+    assert rows["ss_res_bcs"]["difference"] == pytest.approx((6.00231 / branch_sum - 1) * 100)
+    assert rows["tt"]["change"] == 0.0
+
+    lines = branches.corner_table(rows, schematic_branches())
+    assert lines[0].split()[:6] == ["corner", "M4", "M3", "IBP0", "IBP1", "start-up"]
+    assert lines[1].split() == ["tt", "1.2430", "1.2447", "1.2446", "1.2446", "0.0881", "4.38e-05",
+                                "5.0649", "5.0656", "+0.01", "yes", "+0.00"]
+    assert lines[2].split()[0] == "ss_res_bcs" and lines[2].split()[-5:] == [
+        "6.0018", "6.0023", "+0.01", "yes", "+0.00"]
+
+
+def synthetic_row(idd, idd_open, branch_sum=5.0):
+    found = schematic_branches()
+    loaded = {branches.figure_name(device): branch_sum / len(found) for device in found}
+    return branches.corner_row({**loaded, "idd": idd}, {**loaded, "idd": idd_open}, found)
+
+
+@pytest.mark.parametrize("idd, inside", [(5.0495, True), (5.0505, False), (4.9505, True), (4.9495, False)])
+def test_r7_one_percent_just_inside_and_just_past(idd, inside):
+    row = synthetic_row(idd, idd)
+    assert row["sum_ok"] is inside
+    assert branches.corner_table({"tt": row}, schematic_branches())[1].split()[-2] == ("yes" if inside else "no")
+
+
+def test_r7_row_without_current_raises():
+    with pytest.raises(ValueError):
+        synthetic_row(0.0, 5.0)
+
+
+@pytest.mark.parametrize("order", [("ss_res_bcs", "ff"), ("ff", "ss_res_bcs")])
+def test_r7_worst_corners_in_both_orders(order):
+    # ss_res_bcs has the higher idd, ff the larger difference and load change, both negative
+    made = {"ss_res_bcs": synthetic_row(6.02, 6.03, branch_sum=6.0), "ff": synthetic_row(4.95, 4.90)}
+    picks = branches.worst_corners({corner: made[corner] for corner in order})
+    assert picks["idd"] == ("ss_res_bcs", 6.02)
+    assert picks["difference"][0] == "ff" and picks["difference"][1] == pytest.approx(-1.0)
+    assert picks["change"][0] == "ff" and picks["change"][1] == pytest.approx(-100 * 0.05 / 4.95)
+
+
+def test_r7_worst_of_no_corners_raises():
+    with pytest.raises(ValueError):
+        branches.worst_corners({})
+
+
+def test_r7_corners_are_those_of_the_specification():
+    tomllib = pytest.importorskip("tomllib")
+    limits = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "iref.limits.toml").read_text())
+    specified = {corner["name"]: {"mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
+                                  "cap": f"cap_{corner['cap']}"} for corner in limits["corner"]}
+    corners = branches.all_corners()
+    assert list(corners) == list(specified) and corners == specified
+
+
+def test_r7_deck_at_a_corner():
+    deck = branches.make_deck(BENCH, [], corner=branches.all_corners()["fs_res_wcs"])
+    for line in (".lib cornerMOShv.lib mos_fs", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs",
+                 ".temp 125", ".param vdd=3.6"):
+        assert line in deck.splitlines()
+
+
+def test_r7_report_counts_a_miss(tmp_path, capsys):
+    rows = {"tt": synthetic_row(5.0, 5.0), "ff": synthetic_row(5.06, 5.06)}
+    assert branches.report_all(rows, schematic_branches(), tmp_path, "op.spice") == 2
+    assert "at 1 of 2 corners" in capsys.readouterr().out
+    rows["ff"] = synthetic_row(5.04, 5.04)
+    assert branches.report_all(rows, schematic_branches(), tmp_path, "op.spice") == 0

@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Drift of iref: DC sweep of temperature from -40 to 125 C in 5 C steps} -420 -320 0 0 0.4 0.4 {}
+T {tc (ppm/C) of each output comes from floorbias.measure, run after the deck} -420 -280 0 0 0.3 0.3 {}
+T {Loads hang from VSUP ahead of Vidd and are clipped to the rails} -420 -250 0 0 0.3 0.3 {}
+C {vsource.sym} -400 0 0 0 {name=VSUP value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=VSUP}
+C {lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=0}
+C {ammeter.sym} -250 0 0 0 {name=Vidd savecurrent=false}
+C {lab_pin.sym} -250 -30 0 0 {name=l3 sig_type=std_logic lab=VSUP}
+C {lab_pin.sym} -250 30 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {designs/iref/iref.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} 0 -80 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 80 0 0 {name=l6 sig_type=std_logic lab=0}
+C {lab_pin.sym} 100 -40 0 1 {name=l7 sig_type=std_logic lab=IOUT}
+C {lab_pin.sym} 100 -20 0 1 {name=l8 sig_type=std_logic lab=IBN1}
+C {lab_pin.sym} 100 20 0 1 {name=l9 sig_type=std_logic lab=IBP0}
+C {lab_pin.sym} 100 40 0 1 {name=l10 sig_type=std_logic lab=IBP1}
+C {bsource.sym} 300 -150 0 0 {name=BSNK VAR=V FUNC="max(V(VSUP) - 1.0, 0)" m=1}
+C {lab_pin.sym} 300 -180 0 0 {name=l11 sig_type=std_logic lab=SNKRET}
+C {lab_pin.sym} 300 -120 0 0 {name=l12 sig_type=std_logic lab=0}
+C {bsource.sym} 450 -150 0 0 {name=BSRC VAR=V FUNC="min(1.0, V(VSUP))" m=1}
+C {lab_pin.sym} 450 -180 0 0 {name=l13 sig_type=std_logic lab=SRCRET}
+C {lab_pin.sym} 450 -120 0 0 {name=l14 sig_type=std_logic lab=0}
+C {ammeter.sym} 300 100 0 0 {name=Viout savecurrent=false}
+C {lab_pin.sym} 300 70 0 0 {name=l15 sig_type=std_logic lab=SNKRET}
+C {lab_pin.sym} 300 130 0 0 {name=l16 sig_type=std_logic lab=IOUT}
+C {ammeter.sym} 400 100 0 0 {name=Vibn1 savecurrent=false}
+C {lab_pin.sym} 400 70 0 0 {name=l17 sig_type=std_logic lab=SNKRET}
+C {lab_pin.sym} 400 130 0 0 {name=l18 sig_type=std_logic lab=IBN1}
+C {ammeter.sym} 500 100 0 0 {name=Vibp0 savecurrent=false}
+C {lab_pin.sym} 500 70 0 0 {name=l19 sig_type=std_logic lab=IBP0}
+C {lab_pin.sym} 500 130 0 0 {name=l20 sig_type=std_logic lab=SRCRET}
+C {ammeter.sym} 600 100 0 0 {name=Vibp1 savecurrent=false}
+C {lab_pin.sym} 600 70 0 0 {name=l21 sig_type=std_logic lab=IBP1}
+C {lab_pin.sym} 600 130 0 0 {name=l22 sig_type=std_logic lab=SRCRET}
+C {code_shown.sym} -420 260 0 0 {name=MODELS only_toplevel=true
+value="
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+"}
+C {code_shown.sym} 100 260 0 0 {name=CONTROL only_toplevel=true
+value="
+.param vdd=3.3
+.option method=gear reltol=1e-5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+optran 1 1 1 100n 200u 0
+
+* rising and falling temperature sweeps
+dc temp -40 125 5
+wrdata drift_rising.txt i(viout) i(vibn1) i(vibp0) i(vibp1)
+dc temp 125 -40 -5
+wrdata drift_falling.txt i(viout) i(vibn1) i(vibp0) i(vibp1)
+.endc
+"}
