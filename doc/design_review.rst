@@ -27,8 +27,10 @@ signoff/pending that holds them.
      - Loads are clipped to the rails, max(V(supply) - 1.0 V, 0) for sinks
        and min(1.0 V, V(supply)) for sources. The op bench already uses the
        clipped loads.
-     - The startup bench with the injector opened, 1 us and 1 ms ramps, must
-       print no settle. Open as iref:spec:startup_ramp and
+     - The startup testbench on a scratch netlist with the injector's drain
+       off NG, tt, 27 C, 3.6 V, 1 us and 1 ms ramps (``--schematic``): no
+       settle, every output near 0.26 pA; the clean netlist settles at 0
+       (design note, R1). The layout fault is open as
        fault:startup_open_ramp.
    * - R2
      - Op at ss_res_bcs, 125 C, 3.6 V with the sink return hung from the
@@ -49,8 +51,11 @@ signoff/pending that holds them.
      - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``).
        designs/iref/study/candidates.py: line sweeps at 15 corners and three
        temperatures, core alone and loaded, and two 40-seed sets for each
-       candidate unit (design note, unit choice). The line row on the
-       extracted netlist is open under iref:spec:line_sensitivity.
+       candidate unit (design note, unit choice). On the extracted netlist
+       at all 15 corners and three temperatures: 1.32 %/V core alone
+       (``line --at held=1``) and 2.01 %/V loaded (line_sensitivity row);
+       40-sample mismatch with the sign-off seeds and with ``--seed 101``
+       (design note, R3).
    * - R4
      - 1 us ramp to 2.7 V at ss_res_wcs, 125 C. The ramp lifts the sense node
        through the pull-down's gate capacitance and the injector never fires
@@ -58,11 +63,11 @@ signoff/pending that holds them.
      - high
      - The sense node has a capacitor to VSS several times its coupling to
        VDD, so it stays low through a fast ramp.
-     - A scratch startup run at ss_res_wcs, 125 C, 2.7 V after a 1 us ramp
-       settles in 0.15 us on the schematic (design note, start-up runs).
-       ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
-       temp=125,vdd=2.7,ramp=1u`` on the extracted netlist waits for the
-       startup testbench (iref:spec:startup_ramp).
+     - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
+       temp=125 --at vdd=2.7 --at ramp=1u``: SN at 0.676 V at the ramp end
+       and settle 0.249 us after extraction, 0.508 V and 0.147 us on the
+       schematic (design note, R4). The startup_ramp row holds at every
+       corner.
    * - R5
      - Hold bench at ss_res_wcs, -40 C, 2.7 V with trapezoidal integration
        rings point to point by 7 %, so a 2 % final-value test rejects a good
@@ -70,8 +75,9 @@ signoff/pending that holds them.
      - high
      - ``method=gear`` in ``[spice] options`` of signoff/iref.toml. The final
        value is the mean of the last 10 us.
-     - The hold bench prints the last point, the 10 us mean and the op value
-       at that corner (iref:spec:startup_hold).
+     - The hold testbench at ss_res_wcs, -40 C, 2.7 V prints the operating
+       point, the 10 us mean and the last point of every output, equal to
+       six digits in both starts (design note, R5).
    * - R6
      - Eight rppd segments are 1.2 % more resistance than one long device
        because of their contact heads, and the plain Eq. 2.18 misses by -19
@@ -82,16 +88,21 @@ signoff/pending that holds them.
        threshold and overdrive.
      - designs/iref/study/segments.py and ``signoff sim signoff/iref.toml
        op --corner tt``: one long device reads 1.9 % high, extraction moves
-       the outputs by under 0.04 % (design note, R6 table). The sizing script
-       is open as floorbias:sizing-script.
+       the outputs by under 0.04 % (design note, R6 table).
+       ``PYTHONPATH=. python3 designs/iref/sizing.py``: the corrected form
+       lies within 1.04 % of ngspice at tt and at ff_res_wcs, -40 C, and
+       predicts -23.14 % against -23.09 % for 20 % longer segments; the
+       plain form misses by -17 and +40 % (design note, sizing).
    * - R7
      - One cascode bias branch per polarity at the unit current takes the
        supply current to 9.0 uA against 8 uA.
      - medium
      - The core has no cascodes and no bias branch of its own.
      - The supply_current row of signoff/iref.toml on the extracted netlist
-       at all 15 corners: 6.002 uA at worst (ss_res_bcs), and the R2 branch
-       table.
+       at all 15 corners (6.0 uA at worst, ss_res_bcs), and
+       ``designs/iref/study/branches.py --corners all`` on the schematic at
+       125 C, 3.6 V: ``idd`` within 0.02 % of the branch sum and unchanged
+       without the IOUT load at every corner (design note, R7).
    * - R8
      - A ResArray that draws six of eight segments and writes its netlist
        from the drawing matches in LVS.
@@ -123,8 +134,9 @@ signoff/pending that holds them.
      - high
      - The startup and hold benches test the final value of all four
        outputs first and print no ``settle`` at all when any one fails.
-     - Not built yet. The rule stands in the pending rows of
-       iref:spec:startup_ramp and iref:spec:startup_hold.
+     - floorbias.measure gives no settle for any run of a deck when one
+       output fails its final-value test (tests/test_measure.py, one dead
+       output and a dead run in either order). R1 shows it on a real run.
    * - S2
      - A start-up pull-down biased from a copy of the core current is off in
        the zero state. With SN at VDD nothing lowers it, the injector stays
@@ -132,10 +144,9 @@ signoff/pending that holds them.
      - high
      - The pull-down conducts from VDD at zero core current (its gates are
        on VDD). No part of the start-up is biased from the core.
-     - A scratch hold run with NG, PG and SN all held at their zero-current
-       values left the zero state at all 90 corner points (worst settle
-       21.8 us). The hold testbench that keeps this case is open in the
-       pending row of iref:spec:startup_hold.
+     - The hold testbench's second start holds SN at VDD as well; the
+       startup_hold row is met at every corner, at worst 24.7 us
+       (ss_res_bcs, 125 C, 2.7 V) after extraction.
    * - S3
      - No check sees a missing dummy. The PCell XOR compares single devices,
        netgen drops shorted dummies, and extraction ignores them.

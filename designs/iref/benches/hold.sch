@@ -51,7 +51,7 @@ value="
 * vdd. The .ic holds them only while the initial operating point is found.
 .ic v(x1.ng)=0 v(x1.pg)=\{vdd\} v(x1.sn)=\{vdd*sense_high\}
 * pivtol, reltol and the 1 us step limit as in the startup testbench
-.option method=gear pivtol=1e-18 reltol=5e-4
+.option method=gear pivtol=1e-18 reltol=2e-4
 .control
 set num_threads=1
 set wr_singlescale

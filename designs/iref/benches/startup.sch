@@ -54,8 +54,8 @@ value="
 * VRAMP only carries the ramp time into the control section.
 * Near-zero pivots of the unpowered block make Sparse reorder the matrix into one with
 * three times the fill-in, so pivtol is lowered. With that, the core's turn-on at -40 C
-* needs reltol=5e-4 and a 1 us step limit to converge on the extracted netlist.
-.option method=gear pivtol=1e-18 reltol=5e-4
+* needs reltol=2e-4 and a 1 us step limit to converge on the extracted netlist.
+.option method=gear pivtol=1e-18 reltol=2e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,9 +20,12 @@ study script by hand, do the same from the top of the checkout, for example
 `PYTHONPATH=. python3 designs/iref/study/corners.py`.
 
 `make iref` alone writes build/gds/iref.gds from designs/iref/layout.py,
-`make netlist` writes the schematic and testbench netlists under build/, and
-`make pictures` exports the schematic and the layout to doc/pictures for the
-design note. The
+`make netlist` writes the schematic and the op, line, startup, hold and drift
+testbench netlists under build/, `make mc N=300` runs the long Monte Carlo
+of the op testbench through `signoff sim` (CI runs the 40 samples of the
+rows), and `make pictures` exports the schematic and the layout to
+doc/pictures for the design note. The sizing script that holds Eq. 2.18
+against ngspice is run as `PYTHONPATH=. python3 designs/iref/sizing.py`. The
 design of the reference, its measured figures and the runs behind them are in
 doc/iref.md, and the findings of the design review in doc/design_review.rst.
 
@@ -73,8 +76,8 @@ for use outside this checkout.
 
 | Path | Contents |
 |---|---|
-| floorbias/ | the library (technology table, devices, primitives) |
-| designs/iref/ | schematic, symbol, layout script and testbenches of the reference; the pull-down chain's sheet is typed out by schematic.py |
+| floorbias/ | the library (technology table, devices, primitives) and floorbias.measure, which turns the testbenches' tables into figures |
+| designs/iref/ | schematic, symbol, layout script, testbenches and sizing script of the reference; the pull-down chain's sheet is typed out by schematic.py; study/ holds the scripts behind the design note |
 | signoff/ | sign-off configuration, locked limits and the open list |
 | doc/ | design note, design-review table, and the pictures that `make pictures` writes |
 | tests/ | pytest cases; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
