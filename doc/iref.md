@@ -185,8 +185,15 @@ the specification was run: the five MOS corners crossed with the three
 passive corners, at the temperatures, supplies and ramps each row asks for.
 In that run 2 of the 180 startup runs stopped in the solver (see
 Testbenches), so its startup figure covers the other 178. The decks were
-changed after it, and the closing `.ci/run` of this part is the one that
-holds the row at all 180 points.
+changed after it. The `.ci/run` of commit f736118 met every row at every
+point (SIGNOFF PASS, 19 min on two cores). A `make signoff` of the same
+commit on another clone did not: Magic names and orders the pieces of a net
+anew on every extraction, and on that extraction one 1 ms ramp at -40 C
+stopped in the solver, one hold run found an operating point of 304.8 uA on
+IBP1 (which no output can carry) and one falling line sweep at -40 C started
+in another state. Our testbenches refuse all three runs, as they must, so the
+rows missed there. The three rows stand in signoff/pending as tool rows
+until the extracted netlist simulates the same way on every extraction.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
