@@ -66,8 +66,10 @@ signoff/pending that holds them.
      - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
        temp=125 --at vdd=2.7 --at ramp=1u``: SN at 0.676 V at the ramp end
        and settle 0.249 us after extraction, 0.508 V and 0.147 us on the
-       schematic (design note, R4). The startup_ramp row holds at every
-       corner.
+       schematic (design note, R4). The startup_ramp row held at every
+       corner in the ``.ci/run`` of f736118; on some other extractions a
+       1 ms ramp at -40 C stops in the solver, so the row is a tool row of
+       signoff/pending.
    * - R5
      - Hold bench at ss_res_wcs, -40 C, 2.7 V with trapezoidal integration
        rings point to point by 7 %, so a 2 % final-value test rejects a good
@@ -145,8 +147,10 @@ signoff/pending that holds them.
      - The pull-down conducts from VDD at zero core current (its gates are
        on VDD). No part of the start-up is biased from the core.
      - The hold testbench's second start holds SN at VDD as well; the
-       startup_hold row is met at every corner, at worst 24.7 us
-       (ss_res_bcs, 125 C, 2.7 V) after extraction.
+       startup_hold row was met at every corner in the ``.ci/run`` of
+       f9397d8, at worst 24.7 us (ss_res_bcs, 125 C, 2.7 V) after
+       extraction; one extraction of f736118 lost a run of it in the solver
+       (signoff/pending).
    * - S3
      - No check sees a missing dummy. The PCell XOR compares single devices,
        netgen drops shorted dummies, and extraction ignores them.

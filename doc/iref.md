@@ -248,8 +248,10 @@ mismatch of A, at 1.9 times its device area, so we chose C.
 
 ## Start-up
 
-The startup and hold rows are met at every corner, temperature and supply on
-the extracted netlist (figures in the table above). A 1 ms ramp always ends
+The startup and hold rows were met at every corner, temperature and supply
+on the extracted netlist in the `.ci/run` of f736118, and the figures in the
+table above come from that of f9397d8. On some other extractions single runs
+at -40 C are lost in the solver (see Measured figures). A 1 ms ramp always ends
 with every output already in its band (settle 0), because the core follows
 the supply up. After a 1 us ramp the slowest output enters its band 0.29 us
 after the ramp ends. The hold runs are set by the second start, with SN at
@@ -477,8 +479,9 @@ not use. No case was added to signoff/iref.toml.
 Every binding row is met after extraction at every locked corner with the
 design as it was, so the block was not changed for this part. The work went
 into the testbenches instead: the final-value and sweep-agreement tests that
-keep a dead or mis-started run from passing, and the simulator settings above
-that let every transient of the extracted netlist converge.
+keep a dead or mis-started run from passing, and the simulator settings above.
+Those settings let every run converge on some extractions but not on all, so
+the line, startup and hold rows stand in signoff/pending as tool rows.
 
 ## Area
 
