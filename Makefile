@@ -16,19 +16,25 @@ BENCHES = op line startup hold drift
 LIBRARY = $(wildcard floorbias/*.py)
 SCHEMATIC = designs/iref/iref.sch designs/iref/pulldown.sch designs/iref/pulldown.sym
 PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
+PRIMITIVE_CELLS = mirror_1x2 diffpair centroid_1x4 resarray_8 ring
+PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png)
 
 # what make test needs, as in pyproject.toml; the package itself is not installed
 REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
-.PHONY: all iref netlist pictures signoff mc test install requirements pytest clean
+.PHONY: all iref primitives netlist pictures signoff mc test install requirements pytest clean
 
-all: iref netlist
+all: iref primitives netlist
 
 iref: build/gds/iref.gds
 
 build/gds/iref.gds: designs/iref/layout.py $(LIBRARY)
 	$(PYTHON) designs/iref/layout.py $@
+
+# primitive test cells, each with its parameter netlist beside it; always redrawn, so a patched copy rebuilds
+primitives:
+	$(PYTHON) designs/primitives/cells.py --out build/primitives $(PRIMITIVE_CELLS)
 
 netlist: build/iref.spice $(BENCHES:%=build/benches/%.spice)
 
@@ -41,7 +47,7 @@ build/benches/%.spice: designs/iref/benches/%.sch $(SCHEMATIC) designs/iref/iref
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/benches -N $*.spice $<
 
 # pictures for the design note
-pictures: build/gds/iref.gds $(PICTURES)
+pictures: build/gds/iref.gds $(PICTURES) $(PRIMITIVE_PICTURES)
 
 # No -n here, because the kit's xschemrc would also write a netlist into
 # simulations/ in the checkout. The light scheme reads better on a white page.
@@ -53,8 +59,16 @@ doc/pictures/iref-schematic.svg: designs/iref/iref.sch designs/iref/pulldown.sym
 doc/pictures/iref-layout.png: build/gds/iref.gds floorbias/picture.py
 	$(PYTHON) -m floorbias.picture $< $@ --width 2400
 
-signoff: iref netlist
+.PRECIOUS: build/primitives/%.gds
+build/primitives/%.gds: designs/primitives/cells.py $(LIBRARY)
+	$(PYTHON) designs/primitives/cells.py --out build/primitives $*
+
+doc/pictures/%.png: build/primitives/%.gds floorbias/picture.py
+	$(PYTHON) -m floorbias.picture $< $@ --width 800
+
+signoff: iref primitives netlist
 	signoff run signoff/iref.toml
+	signoff run signoff/primitives.toml
 
 # long Monte Carlo of the op bench on the extracted netlist; CI runs the 40 samples of the rows
 N ?= 300
@@ -70,9 +84,19 @@ requirements:
 pytest:
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
-test: requirements iref netlist
+test: requirements iref primitives netlist
 	signoff run signoff/iref.toml
+	signoff run signoff/primitives.toml
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
 clean:
 	rm -rf build spec
+
+# Drawing time of our devices against the kit's PCells, BENCH_COUNT of each in
+# one klayout process. It gates nothing. The kit's library writes its
+# preprocessed modules to TMPDIR, so the run gets its own folder.
+BENCH_COUNT ?= 200
+.PHONY: bench-primitives
+bench-primitives:
+	@mkdir -p build/bench
+	TMPDIR=$(CURDIR)/build/bench KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r floorbias/speed.py -rd count=$(BENCH_COUNT)

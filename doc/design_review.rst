@@ -110,8 +110,11 @@ signoff/pending that holds them.
        from the drawing matches in LVS.
      - high
      - Netlists of primitives are written from their parameters alone.
-     - The resarray_drop_segment fault of the primitive sign-off
-       (fault:resarray_drop_segment).
+     - The resarray_drop_segment fault of signoff/primitives.toml deletes
+       one segment from the ResArray drawing while the netlist keeps eight,
+       and LVS of resarray_8 then fails (faults check of the primitive
+       sign-off). tests/test_primitives.py holds that a netlist stays the
+       same when a drawn instance is deleted.
    * - R9
      - The kit's LU.b passes a 1 x 100 um N+ strip tied 5 um off one end.
      - medium

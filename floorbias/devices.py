@@ -263,12 +263,15 @@ def rppd(layout, w, l, name=None, device="rppd"):
     paint = Painter(cell)
     head = RPPD_HEAD
 
-    paint.box("GatPoly", 0, -head, width, length + head)
+    # Poly at the heads only, as in the kit's PCell; PolyRes alone marks the body
+    paint.box("GatPoly", 0, -head, width, 0)
+    paint.box("GatPoly", 0, length, width, length + head)
     paint.box("PolyRes", 0, 0, width, length)
     paint.box("SalBlock", -RULE["Sal.c"], 0, width + RULE["Sal.c"], length)
     implant = head + RULE["Rppd.b"]
     paint.box("pSD", -RULE["Rppd.b"], -implant, width + RULE["Rppd.b"], length + implant)
-    paint.box("EXTBlock", -RULE["Sal.c"], -implant, width + RULE["Sal.c"], length + implant)
+    paint.box("EXTBlock", -RULE["Rppd.b"], -implant, width + RULE["Rppd.b"], length + implant)
+    paint.box("EXTBlock", -RULE["Sal.c"], 0, width + RULE["Sal.c"], length)
 
     # Heads: contacts exactly Rppd.c from the salicide block
     low = -RULE["Rppd.c"] - CONT

@@ -26,8 +26,8 @@ MAKERS = {
     "ptap": devices.ptap,
     "ntap": devices.ntap,
     "UnitRow": UnitRow,
-    "ResArray": ResArray,
-    "GuardRing": GuardRing,
+    "ResArray": lambda layout, **arguments: ResArray(layout=layout, **arguments),
+    "GuardRing": lambda layout, **arguments: GuardRing(layout=layout, **arguments),
 }
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"

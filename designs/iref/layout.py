@@ -9,12 +9,12 @@ import klayout.db as db
 
 from floorbias import route, tech
 from floorbias.devices import RULE, VIA, mos
-from floorbias.primitives import GuardRing, ResArray, UnitRow
+from floorbias.primitives import CentroidArray, GuardRing, ResArray
 
 # Device sizes, um, as in designs/iref/iref.sch
-UNIT = {"w": 20, "l": 10, "ng": 2, "stack": 2}
-NMOS_ORDER = ["M2", "M2", "IOUT", "M1", "IBN1", "M2", "M2"]
-PMOS_ORDER = ["IBP0", "M4", "M3", "IBP1"]
+UNIT = {"w": 20, "l": 10, "fingers": 2, "stack": 2}
+NMOS_UNITS = {"M2": 4, "IOUT": 1, "M1": 1, "IBN1": 1}
+PMOS_UNITS = {"IBP0": 1, "M4": 1, "M3": 1, "IBP1": 1}
 DUMMIES = 1
 RS = {"w": 0.5, "l": 18.93, "segments": 8, "dummies": 1}
 PULLDOWN = {"w": 0.3, "l": 10, "ng": 1, "count": 104, "strips": 3}
@@ -104,7 +104,8 @@ def build(path):
     layout = block.layout
 
     # NMOS core row at the origin
-    nrow = UnitRow(layout, "sg13_hv_nmos", order=NMOS_ORDER, dummies=DUMMIES, name="nmos_core", **UNIT)
+    nrow = CentroidArray("sg13_hv_nmos", units=NMOS_UNITS, placement="centroid", dummies=DUMMIES, route=False,
+                         layout=layout, name="nmos_core", **UNIT)
     block.place(nrow.cell, 0, 0)
     nunits = nrow.units
     nbox = nrow.bbox
@@ -162,7 +163,8 @@ def build(path):
 
     # Right column: Rs array turned over so both ends of the chain lie at its top, then the sense cap
     column_bottom = bottom
-    rs = ResArray(layout, RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", name="rs_array")
+    rs = ResArray(RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", labels=False,
+                  layout=layout, name="rs_array")
     rs_box = rs.bbox
     rs_x = grid(nbox.right + 3 * GAP - rs_box.left)
     rs_trans = block.place(rs.cell, rs_x, column_bottom + rs_box.top, mirror=True)
@@ -204,7 +206,8 @@ def build(path):
 
     # psub ring around the NMOS region
     region = db.Box(nbox.left, bottom, vdd_x + 2 * GAP, max(nbox.top, column_top))
-    psub = GuardRing(layout, region, kind="psub", net="VSS", clearance=RING_CLEARANCE, name="ring_psub")
+    psub = GuardRing(region, kind="psub", net="VSS", clearance=RING_CLEARANCE, label=False, layout=layout,
+                     name="ring_psub")
     psub_terms = psub.place(block.cell)
     ring_bottom, ring_top, ring_left, _ = psub_terms["VSS"]
 
@@ -241,7 +244,8 @@ def build(path):
     stub(vdd_x, min(gate.center().y for gate in pd_gates), "VDD", from_m1=False)
 
     # PMOS row, mirrored so the drain rails face the channel
-    prow = UnitRow(layout, "sg13_hv_pmos", order=PMOS_ORDER, dummies=DUMMIES, name="pmos_core", **UNIT)
+    prow = CentroidArray("sg13_hv_pmos", units=PMOS_UNITS, placement="interdigitated", dummies=DUMMIES, route=False,
+                         layout=layout, name="pmos_core", **UNIT)
     pbox = prow.bbox
     copy = mos(layout, "sg13_hv_pmos", name="startup_copy", **COPY)
     injector = mos(layout, "sg13_hv_pmos", name="startup_injector", **INJECTOR)
@@ -283,7 +287,8 @@ def build(path):
 
     # nwell ring around the PMOS region, sources up to it
     pregion = db.Box(p_x + pbox.left, p_bottom, injector_x + injector.bbox.right, p_source_top)
-    nwell = GuardRing(layout, pregion, kind="nwell", net="VDD", clearance=RING_CLEARANCE, name="ring_nwell")
+    nwell = GuardRing(pregion, kind="nwell", net="VDD", clearance=RING_CLEARANCE, label=False, layout=layout,
+                      name="ring_nwell")
     nwell_terms = nwell.place(block.cell)
     nring_bottom, nring_top, _, _ = nwell_terms["VDD"]
     sources = [unit["S"][0] for units in punits.values() for unit in units]

@@ -1,0 +1,174 @@
+"""The kit's KLayout LVS deck on the primitive test cells (floorbias.kitlvs)."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from floorbias import kitlvs
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+CELLS = ["mirror_1x2", "diffpair", "centroid_1x4", "resarray_8", "ring"]
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("primitives")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(ROOT / "designs/primitives/cells.py"), "--out", str(folder)],
+                   env=environment, check=True, capture_output=True, timeout=120)
+    return folder
+
+
+# netlist conversion
+
+NETLIST = """* pair
+.subckt pair D G S VSS
+XP1 D G S VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XR1 D S VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XBUF D S VSS buffer
+XDUMMY1 VSS VSS VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XRDUMMY1 VSS VSS VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XEDGE VSS VSS VSS S sg13_hv_nmos w=4u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_kit_devices_become_elements():
+    lines = kitlvs.kit_netlist(NETLIST).splitlines()
+    assert "MP1 D G S VSS sg13_hv_nmos w=4u l=1u ng=1 m=1" in lines
+    assert "RR1 D S VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0" in lines
+    assert "XBUF D S VSS buffer" in lines
+    assert lines[:2] == ["* pair", ".subckt pair D G S VSS"]
+    assert lines[-1] == ".ends"
+
+
+def test_devices_shorted_to_one_net_are_dropped():
+    text = kitlvs.kit_netlist(NETLIST)
+    assert "DUMMY1" not in text
+    assert "MEDGE VSS VSS VSS S sg13_hv_nmos" in text
+
+
+def test_continuation_lines_are_joined():
+    text = "XP1 D G S VSS sg13_hv_nmos\n+ w=4u l=1u ng=1 m=1\n"
+    assert kitlvs.kit_netlist(text) == "MP1 D G S VSS sg13_hv_nmos w=4u l=1u ng=1 m=1\n"
+
+
+# verdict files
+
+def test_match_is_read():
+    verdict = kitlvs.read_verdict(CASES / "kitlvs_ring.log", CASES / "kitlvs_ring.lvsdb")
+    assert verdict.match
+    assert verdict.words == "INFO : Congratulations! Netlists match."
+    assert verdict.differences == []
+
+
+def test_mismatch_is_read():
+    verdict = kitlvs.read_verdict(CASES / "kitlvs_ring_x_form.log", CASES / "kitlvs_ring_x_form.lvsdb")
+    assert not verdict.match
+    assert verdict.words == "ERROR : Netlists don't match"
+    assert verdict.differences == ["circuit ring/-: Mismatch"]
+
+
+@pytest.mark.parametrize("log, lvsdb", [("kitlvs_ring.log", "kitlvs_ring_x_form.lvsdb"),
+                                        ("kitlvs_ring_x_form.log", "kitlvs_ring.lvsdb")])
+def test_log_and_lvsdb_must_agree(log, lvsdb):
+    with pytest.raises(kitlvs.KitLvsError, match="says"):
+        kitlvs.read_verdict(CASES / log, CASES / lvsdb)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(kitlvs.KitLvsError, match="no log from the deck"):
+        kitlvs.read_verdict(tmp_path / "ring.log", CASES / "kitlvs_ring.lvsdb")
+
+
+def test_log_without_verdict_fails():
+    with pytest.raises(kitlvs.KitLvsError, match="0 verdict lines"):
+        kitlvs.read_verdict(CASES / "kitlvs_garbled.log", CASES / "kitlvs_ring.lvsdb")
+
+
+def test_two_verdicts_fail(tmp_path):
+    log = tmp_path / "ring.log"
+    log.write_text((CASES / "kitlvs_ring_x_form.log").read_text() + (CASES / "kitlvs_ring.log").read_text())
+    with pytest.raises(kitlvs.KitLvsError, match="2 verdict lines"):
+        kitlvs.read_verdict(log, CASES / "kitlvs_ring.lvsdb")
+
+
+def test_missing_lvsdb_fails(tmp_path):
+    with pytest.raises(kitlvs.KitLvsError, match="no lvsdb from the deck"):
+        kitlvs.read_verdict(CASES / "kitlvs_ring.log", tmp_path / "ring.lvsdb")
+
+
+def test_garbled_lvsdb_fails():
+    with pytest.raises(kitlvs.KitLvsError, match="unreadable"):
+        kitlvs.read_verdict(CASES / "kitlvs_ring.log", CASES / "kitlvs_garbled.lvsdb")
+
+
+# running the deck
+
+def test_missing_gds_fails(tmp_path):
+    spice = tmp_path / "ring.spice"
+    spice.write_text(NETLIST)
+    with pytest.raises(FileNotFoundError, match=r"ring\.gds: no layout to compare"):
+        kitlvs.run(tmp_path / "ring.gds", spice, tmp_path / "run")
+
+
+def test_missing_netlist_fails(cells, tmp_path):
+    with pytest.raises(FileNotFoundError, match=r"ring\.spice: no netlist to compare"):
+        kitlvs.run(cells / "ring.gds", tmp_path / "ring.spice", tmp_path / "run")
+
+
+def test_runner_exit_code_fails(cells, tmp_path):
+    with pytest.raises(kitlvs.KitLvsError, match="exit code 1"):
+        kitlvs.run(cells / "ring.gds", cells / "ring.spice", tmp_path / "run", python=shutil.which("false"))
+
+
+def test_runner_without_files_fails(cells, tmp_path):
+    with pytest.raises(kitlvs.KitLvsError, match="no log from the deck"):
+        kitlvs.run(cells / "ring.gds", cells / "ring.spice", tmp_path / "run", python=shutil.which("true"))
+
+
+def test_files_of_an_earlier_run_are_not_read(cells, tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(CASES / "kitlvs_ring.log", folder / "ring.log")
+    shutil.copy(CASES / "kitlvs_ring.lvsdb", folder / "ring.lvsdb")
+    with pytest.raises(kitlvs.KitLvsError, match="no log from the deck"):
+        kitlvs.run(cells / "ring.gds", cells / "ring.spice", folder, python=shutil.which("true"))
+
+
+@pytest.mark.kitlvs
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_matches(cells, tmp_path, name):
+    verdict = kitlvs.run(cells / f"{name}.gds", cells / f"{name}.spice", tmp_path)
+    assert verdict.match, f"{name}: {verdict.words}; " + "; ".join(verdict.differences)
+
+
+@pytest.mark.kitlvs
+def test_wrong_resistor_length_is_a_mismatch(cells, tmp_path):
+    text = (cells / "resarray_8.spice").read_text()
+    wrong, count = re.subn(r"^(XR3 .* )l=18\.93e-6", r"\1l=19e-6", text, flags=re.M)
+    assert count == 1
+    spice = tmp_path / "resarray_8.spice"
+    spice.write_text(wrong)
+    verdict = kitlvs.run(cells / "resarray_8.gds", spice, tmp_path / "run")
+    assert not verdict.match
+    assert verdict.words == "ERROR : Netlists don't match"
+    assert any(re.fullmatch(r"device \S+/R3: MatchWithWarning", item) for item in verdict.differences)
+
+
+@pytest.mark.kitlvs
+def test_missing_resistor_is_a_mismatch(cells, tmp_path):
+    lines = (cells / "resarray_8.spice").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("XR5 ")]
+    assert len(kept) == len(lines) - 1
+    spice = tmp_path / "resarray_8.spice"
+    spice.write_text("".join(kept))
+    verdict = kitlvs.run(cells / "resarray_8.gds", spice, tmp_path / "run")
+    assert not verdict.match
+    assert any(re.fullmatch(r"device \S+/-: Mismatch", item) for item in verdict.differences)

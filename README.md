@@ -10,7 +10,7 @@ blocks fed from a 2.7 to 3.6 V rail over -40 to 125 C.
 
 On a fresh machine with the tools below, from the top of the checkout:
 
-    make signoff    # build every layout and netlist, then signoff run signoff/iref.toml
+    make signoff    # build every layout and netlist, then signoff run on signoff/iref.toml and signoff/primitives.toml
     make test       # install klayout and pytest, sign off, and run the tests (what CI runs)
 
 Either can come first. Every target takes the floorbias package from this
@@ -29,27 +29,33 @@ against ngspice is run as `PYTHONPATH=. python3 designs/iref/sizing.py`. The
 design of the reference, its measured figures and the runs behind them are in
 doc/iref.md, and the findings of the design review in doc/design_review.rst.
 
-The library draws the devices in Python:
+The library draws matched devices in Python and writes each as a GDS with
+its SPICE subcircuit beside it:
 
-    import klayout.db as db
-    from floorbias import UnitRow, GuardRing
+    from floorbias import Mirror, DiffPair, CentroidArray, ResArray, GuardRing
+    m = Mirror('sg13_hv_nmos', w=4.0, l=4.0, ratio=(1, 2), cascode=True, dummies=1)
+    ring = GuardRing.around(m, kind='psub', net='VSS')
+    m.write('build/mirror_1x2.gds')
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    row = UnitRow(layout, 'sg13_hv_nmos', w=20, l=10, ng=2, stack=2,
-                  order=['M2', 'M1', 'M2'], dummies=1)
-    ring = GuardRing(layout, row.bbox, kind='psub', net='VSS')
+or from the shell:
 
-Sizes are in um. A device outside the kit's range (l over 10 um, more than
-10 um per finger, an unknown device name) raises ValueError naming the
-parameter, and nothing is drawn.
+    python -m floorbias.cell resarray --device rppd --segments 8 --dummies 2 --out build/rs.gds
+
+Run either from the top of the checkout with `PYTHONPATH=.`, or after `make
+install`. Sizes are in um. Bad input (an unknown device, a size outside the
+kit's range, a ratio that is not a pair of positive whole numbers, zero
+segments, an output path that cannot be written) raises ValueError naming the
+parameter, and nothing is written. doc/library.md describes the primitives,
+their ports and placement, and the test cells that `make primitives` writes to
+build/primitives and `signoff run signoff/primitives.toml` signs off.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). It runs the kit's DRC deck, Magic and netgen LVS, extraction,
 and our testbenches on the extracted netlist at the locked corners, then holds
-every figure against the specification in signoff/iref.limits.toml. Only a run
+every figure against the specification in signoff/iref.limits.toml, and does
+the same for the primitive test cells with signoff/primitives.toml. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending, the list of what is not met or not
 built yet, which CI prints on every run.
@@ -76,8 +82,9 @@ for use outside this checkout.
 
 | Path | Contents |
 |---|---|
-| floorbias/ | the library (technology table, devices, primitives) and floorbias.measure, which turns the testbenches' tables into figures |
+| floorbias/ | the library (technology table, devices, placement, primitives, parameter netlists, the floorbias.cell command) and floorbias.measure, which turns the testbenches' tables into figures |
+| designs/primitives/ | the primitive test cells (cells.py) and their testbenches |
 | designs/iref/ | schematic, symbol, layout script, testbenches and sizing script of the reference; the pull-down chain's sheet is typed out by schematic.py; study/ holds the scripts behind the design note |
 | signoff/ | sign-off configuration, locked limits and the open list |
 | doc/ | design note, design-review table, and the pictures that `make pictures` writes |
-| tests/ | pytest cases; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
+| tests/ | pytest cases; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere, tests/faults the planted faults |

@@ -1,0 +1,187 @@
+# The layout primitives
+
+floorbias draws matched devices for the IHP SG13G2 thick-oxide transistors
+(sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor in our own klayout.db code.
+Each primitive is one cell with named ports. It writes its GDS and, beside it,
+a SPICE subcircuit of the same name that is written from the primitive's
+parameters and never from the drawn shapes, so LVS always compares two views
+made apart (design review R8).
+
+    from floorbias import Mirror, DiffPair, CentroidArray, ResArray, GuardRing
+    m = Mirror('sg13_hv_nmos', w=4.0, l=4.0, ratio=(1, 2), cascode=True, dummies=1)
+    ring = GuardRing.around(m, kind='psub', net='VSS')
+    m.write('build/mirror_1x2.gds')      # and build/mirror_1x2.spice
+
+From the shell the same primitives are drawn by `python -m floorbias.cell`,
+with one subcommand each and `--help` on every one:
+
+    python -m floorbias.cell resarray --device rppd --segments 8 --dummies 2 --out build/rs.gds
+    python -m floorbias.cell mirror --ratio 1:4 --cascode --dummies 1 --ring psub:VSS --out build/m.gds
+
+Sizes are in um, as in the kit. `w` is the width of one unit over all its
+fingers and must lie between 0.3 and 10 um per finger, and `l` between 0.45
+um (0.40 um for the PMOS) and 10 um.
+
+## How a row is built
+
+Every MOS primitive is a row of identical units at one pitch. A unit is one
+device of `fingers` fingers (or `stack` devices in series with one gate) with
+its source rail at the bottom, its gate contacts on a poly bus above the
+active and its drain rail on top, all on Metal1. `dummies=N` adds N units at
+each end of the row with every terminal on the rail. The order of the units
+comes from `placement`:
+
+| placement | Units A:1, B:4 | Units A:2, B:2 |
+|---|---|---|
+| centroid | B B A B B | A B B A |
+| interdigitated | A B B B B | A B A B |
+
+With `centroid`, one half of each name's copies is dealt out in turn and
+mirrored about the middle, so every name with an even count has its centroid
+exactly at the row's centre. The odd copies sit in the middle in the order
+the names were given.
+
+The units are wired by Metal2 stubs to Metal3 tracks, one track for each net.
+Drains and gates go to tracks above the row and sources to tracks below it.
+A drain stub leaves its rail one via from the right end and a gate stub from
+the leftmost gate pad, so the two stubs of one unit stay 0.235 um apart even
+at the shortest PMOS. Each track carries its net's pin label at its left end.
+
+## The primitives
+
+| Primitive | Ports | Notes |
+|---|---|---|
+| `Mirror(device, w, l, ratio=(a, b), cascode=False, fingers, dummies, placement)` | IN, OUT, the rail (VSS or VDD), CASC with cascode | a input units, b output units |
+| `DiffPair(device, w, l, units=1, fingers, dummies, placement)` | INP, INN, DRAINP, DRAINN, TAIL, the rail | DRAINP is the drain of the INP side |
+| `CentroidArray(device, w, l, units={'A': 1, 'B': 4}, nets={...}, stack, fingers, dummies, placement)` | A_D, A_G, A_S and so on, or the nets given | `nets={'A.S': 'VSS'}` puts a terminal on a named net |
+| `ResArray(w=0.5, l=10, segments, dummies, dummy_net='VSS')` | PLUS, T1 .. Tn-1, MINUS, VSS | segments in series, joined alternately at the top and the bottom |
+| `GuardRing(box, kind='psub' or 'nwell', net)` and `GuardRing.around(primitive, kind, net)` | the net | a contacted P+ or N+ ring |
+
+The cascode mirror is the wide-swing kind. A second row of units sits on the
+first so that each column's lower drain rail and cascode source rail are one
+shape. Every lower gate is on IN, which is the drain of the input cascode, and
+the cascode gates are on CASC, biased by the user a few hundred mV above IN.
+
+`GuardRing.around` draws the ring into the primitive's own cell around all of
+it and labels the ring's net there. Where the primitive has a track of the
+same net, a Metal2 riser joins the track to the ring, and a ResArray drops
+each dummy strip onto the ring on Metal1. Rings nest, so a PMOS can sit in an
+nwell ring inside a psub ring (the `ring` test cell below).
+
+## Bad input
+
+Every check runs before anything is drawn, and each error names its
+parameter: an unknown device (`device: unknown MOS device 'nokit'`), a length
+or width per finger outside the kit's range, a ratio that is not a pair of
+positive whole numbers (`ratio: ... got (1, 2.5)`), zero segments, negative
+dummies, an unknown placement, a net name that SPICE cannot take, and an
+output path that cannot be written (`out: ...`). `write` puts the GDS and the
+netlist into temporary files in the target folder and renames them only when
+both are complete, so a failed or interrupted write leaves no half file. The
+command prints the same message and exits with 2. tests/test_primitives.py
+holds a case just past each limit.
+
+## Test cells and their sign-off
+
+`make primitives` writes five test cells with their netlists to
+build/primitives, and `signoff run signoff/primitives.toml` (part of `make
+signoff` and of CI) runs the kit's DRC deck, Magic and netgen LVS, RC
+extraction and our benches on them at the five primitive corners of the
+specification (tt; ss, wcs passives, 2.7 V, -40 C; ff, bcs passives, 3.6 V,
+125 C; sf, 2.7 V, 125 C; fs, 3.6 V, -40 C).
+
+| Cell | Built as | Bench and row | Limit | Worst after extraction |
+|---|---|---|---|---|
+| mirror_1x2 | the user's example above | mirror_ratio: OUT against 2 x IN, 2 uA in, CASC 0.5 V above IN, OUT at vdd/2 | +-2 % | 0.029 % (ff, bcs, 125 C) |
+| diffpair | `DiffPair('sg13_hv_nmos', 4, 1, units=2, dummies=1)` in a psub ring | diffpair_balance: the two drain currents, gates together, 4 uA tail | +-1 % | 0.0014 % (fs, -40 C) |
+| centroid_1x4 | PMOS A:1, B:4, 2/2 um, sources on VDD, one dummy each end, nwell ring | centroid_ratio: B against 4 x A at equal drain voltages, 1 uA in | +-2 % | 0.0011 % (fs, -40 C) |
+| resarray_8 | 8 rppd segments of 0.5 x 18.93 um, 2 dummies each end, psub ring | resarray_halves: segments 1 to 4 against 5 to 8 | +-1 % | 0.00056 % (ff, bcs, 125 C) |
+| ring | one 2/1 um PMOS in an nwell ring inside a psub ring | none | | |
+
+The figures come from `signoff sim signoff/primitives.toml BENCH` on the tree
+of this change. They are systematic errors of the drawn and extracted cells
+only, because these rows run without mismatch samples. The resarray_halves
+bench also prints the whole array's resistance, 78.1 kOhm at tt. By hand,
+eight segments of 18.93 / 0.5 = 37.9 squares at the kit's nominal 260 Ohm per
+square give 78.7 kOhm before the contact heads, which agrees within 1 %.
+
+A planted fault, tests/faults/resarray_drop_segment.patch, deletes one segment
+from every ResArray drawing while the netlist keeps all eight. signoff's LVS
+must then fail on resarray_8, and the faults check of the primitive sign-off
+holds that it does.
+
+| mirror_1x2 | diffpair | centroid_1x4 |
+|---|---|---|
+| ![mirror_1x2](pictures/mirror_1x2.png) | ![diffpair](pictures/diffpair.png) | ![centroid_1x4](pictures/centroid_1x4.png) |
+
+| resarray_8 | ring |
+|---|---|
+| ![resarray_8](pictures/resarray_8.png) | ![ring](pictures/ring.png) |
+
+`make pictures` remakes these pictures from the GDS.
+
+## Against the kit's PCells
+
+tests/test_pcell_xor.py draws 41 points (14 sg13_hv_nmos, 14 sg13_hv_pmos
+and 13 rppd) with our code and with IHP's SG13_dev PCells at the same W, L
+and finger count, in one `klayout -zz -r floorbias/pcells.py` process with
+KLAYOUT_PATH on the kit's klayout folder. The points hold the kit minimum,
+the reference's sizes (20/10 um in 2 fingers, 10/10, 4/1, 0.3/10, rppd 0.5 x
+18.93 um), the test cells' sizes, and 1, 2 and 4 fingers. Our drawing is
+aligned on the lower left corner of its Activ (MOS) or PolyRes (rppd), and
+Activ, GatPoly, ThickGateOx, pSD, nSD and NWell are XORed, with PolyRes,
+SalBlock and EXTBlock as well for rppd. Contacts and metal are our own
+routing and are not compared.
+
+Our MOS units carry their gate contacts on a poly bus above the active, which
+the PCell does not have. The comparison masks that bus, and the oxide,
+implant and well around it, as a named region whose area the report gives
+for each point (5.14 um2 of GatPoly for the 20/10 um unit). Only shapes that
+we have and the PCell lacks are masked. Every point is equal outside the
+mask. A copy of one point moved by one 5 nm grid step is reported as a
+difference (0.04 um2 of Activ), which the test holds.
+
+The first run of this test found every rppd point different, on GatPoly by
+exactly W x L and on EXTBlock by 0.049 um2. Our GatPoly ran under PolyRes over
+the whole body and our EXTBlock was 20 nm wider at the four head corners. The
+drawing was mended to the PCell's shapes (poly at the heads only, EXTBlock
+narrowed to Rppd.b at the heads). The kit's DRC deck and its LVS deck's
+device extraction gave the same result for the old and the new drawing, and
+the reference's extracted netlist did not change. tests/cases/pcell_xor_known.txt
+lists known differences, and it is empty now.
+
+## The kit's LVS deck
+
+signoff matches layouts with Magic and netgen. tests/test_kit_lvs.py also runs
+the kit's KLayout deck (sg13g2.lvs, through its run_lvs.py) on each test
+cell against its parameter netlist. The deck's exit code is 0 on a mismatch
+too, so the verdict is read from its log and its .lvsdb, which must agree.
+All five cells match ("Congratulations! Netlists match."). The netlist is
+converted first by floorbias/kitlvs.py: kit devices called as subcircuits
+become M and R elements, because the deck builds devices only from element
+lines, and devices with every terminal on one net are left out, because the
+deck purges such devices from the layout side only. The deck therefore does
+not see dummies or rings, and it compares W and L but not the finger count.
+Two wrong netlists of resarray_8 (one segment 19 um long, one segment left
+out) are reported as mismatches, which the test holds.
+
+## Drawing speed
+
+`make bench-primitives` draws 200 sizes of each device with our code and with
+the kit's PCells in one klayout process. It gates nothing. On this machine
+(one run, one core) the kit took 5.8 times as long for sg13_hv_nmos, 3.4 times
+for sg13_hv_pmos and 8.1 times for rppd, 4.8 times overall (0.26 s against
+1.27 s for the 600 devices).
+
+## The reference on the library
+
+designs/iref/layout.py builds the reference from the same code: its NMOS core
+row is a `CentroidArray` of M2:4, IOUT, M1 and IBN1 in centroid placement
+(M2 M2 IOUT M1 IBN1 M2 M2), its PMOS row an interdigitated `CentroidArray` of
+IBP0, M4, M3 and IBP1, Rs a `ResArray` and the two rings `GuardRing`s. These
+rows are drawn with `route=False`, because the block runs its own channel of
+tracks between the two rows. Built on these classes, the reference's GDS
+was XORed layer by layer, labels included, against the GDS of the commit
+before: it was equal. After the rppd mend above, the same XOR differs only on
+GatPoly (94.65 um2, the ten Rs bodies of 0.5 x 18.93 um) and EXTBlock
+(0.49 um2, their head corners).
