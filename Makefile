@@ -23,7 +23,8 @@ PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png)
 REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
-.PHONY: all iref primitives netlist pictures signoff mc test install requirements pytest clean
+.PHONY: all iref primitives netlist pictures signoff mc test install requirements pytest clean \
+	check-rules check-rings check-latchup
 
 all: iref primitives netlist
 
@@ -66,6 +67,23 @@ build/primitives/%.gds: designs/primitives/cells.py $(LIBRARY)
 doc/pictures/%.png: build/primitives/%.gds floorbias/picture.py
 	$(PYTHON) -m floorbias.picture $< $@ --width 800
 
+# our own layout rules, on the reference and the primitive test cells
+check-rules: check-rings check-latchup
+
+# every ring closed, contacted and tied to its net, declared for each GDS
+check-rings: iref primitives
+	$(PYTHON) -m floorbias.rules.rings \
+		build/gds/iref.gds --ring psub:VSS --ring nwell:VDD \
+		build/primitives/mirror_1x2.gds --ring psub:VSS \
+		build/primitives/diffpair.gds --ring psub:VSS \
+		build/primitives/centroid_1x4.gds --ring nwell:VDD \
+		build/primitives/resarray_8.gds --ring psub:VSS \
+		build/primitives/ring.gds --ring nwell:VDD --ring psub:VSS
+
+# LU.b: every part of N+ Activ outside NWell within 20 um of a substrate tie
+check-latchup: iref primitives
+	$(PYTHON) -m floorbias.rules.latchup build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+
 signoff: iref primitives netlist
 	signoff run signoff/iref.toml
 	signoff run signoff/primitives.toml
@@ -84,7 +102,7 @@ requirements:
 pytest:
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
-test: requirements iref primitives netlist
+test: requirements iref primitives netlist check-rules
 	signoff run signoff/iref.toml
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)

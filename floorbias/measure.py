@@ -233,13 +233,15 @@ def sweep_figures(rising, falling, figure, nominal):
 # command
 
 # A run that leaves the block dead, or settled away from its operating point,
-# prints no figure at all, so the row misses there instead of losing the point.
+# prints no figure at all and still exits 0. signoff then counts a missed row
+# there, which a planted fault can be caught by, and keeps the non-zero exit
+# (2) for tables it could not read.
 def print_figures(name, figures, reasons, digits):
     for reason in reasons:
         print(f'{name} not given: {reason}')
     for value in figures:
         print(f'{name} = {value:.{digits}f}')
-    return 0 if figures else 1
+    return 0
 
 
 def main(argv=None):

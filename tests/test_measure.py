@@ -304,11 +304,11 @@ def test_command_without_op_file_fails(tmp_path):
     assert measure.main(["settle", "hold.txt", "--dir", str(tmp_path)]) == 2
 
 
-def test_command_with_a_dead_run_exits_non_zero(tmp_path, capsys):
+def test_command_with_a_dead_run_prints_no_figure(tmp_path, capsys):
     (tmp_path / "op.txt").write_text("start = 0\n" + "".join(f"{o} = 1e-06\n" for o in measure.OUTPUTS))
     time, current = step(3e-6)
     write_table(tmp_path / "dead.txt", "time", [[t] + [value * 1e-3] * 4 for t, value in zip(time, current)])
-    assert measure.main(["settle", "dead.txt", "--dir", str(tmp_path)]) == 1
+    assert measure.main(["settle", "dead.txt", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "settle not given: dead.txt IOUT" in out
     assert "settle =" not in out
@@ -316,7 +316,6 @@ def test_command_with_a_dead_run_exits_non_zero(tmp_path, capsys):
 
 # against ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_settle_of_an_rc_step_matches_the_hand_figure(tmp_path):
     # An RC charge through 1 Mohm into 2 pF (tau = 2 us) starts at the 1 us ramp end;
     # 90 % of the final current is reached tau x ln(10) = 4.605 us later.

@@ -255,8 +255,8 @@ def test_cases():
 @pytest.mark.slow
 def test_tt_run_writes_and_reads_its_op_points(tmp_path):
     deck = ROOT / "build" / "benches" / "op.spice"
-    if not deck.exists() or shutil.which("ngspice") is None:
-        pytest.skip("needs make netlist and ngspice")
+    assert deck.exists(), "needs make netlist"
+    assert shutil.which("ngspice"), "needs ngspice"
     path, length = sizing.run(deck.read_text(), sizing.NOMINAL, 1.0, tmp_path, candidates.kit_spiceinit())
     assert length == pytest.approx(18.93)
     key, value, inside = sizing.check_point(sizing.loop(sizing.read_op_points(path)))

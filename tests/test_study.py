@@ -478,7 +478,7 @@ def test_r7_worst_of_no_corners_raises():
 
 
 def test_r7_corners_are_those_of_the_specification():
-    tomllib = pytest.importorskip("tomllib")
+    import tomllib
     limits = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "iref.limits.toml").read_text())
     specified = {corner["name"]: {"mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
                                   "cap": f"cap_{corner['cap']}"} for corner in limits["corner"]}

@@ -48,6 +48,10 @@ C {code_shown.sym} 100 260 0 0 {name=CONTROL only_toplevel=true
 value="
 .param vdd=3.3
 .option method=gear reltol=1e-5
+* The first operating point starts near the working state. From a cold start
+* the solver once accepted a state with the sinks on and the sources off
+* (line, tt_res_bcs, -40 C), which no supply can hold.
+.nodeset v(x1.ng)=0.9 v(x1.pg)=\{vdd-1.2\} v(x1.sn)=\{vdd\}
 .control
 set num_threads=1
 set wr_singlescale

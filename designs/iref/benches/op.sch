@@ -50,6 +50,10 @@ value="
 * Newton and stepping often fail at -40 C, and the default transient op (10 us, trap)
 * then returns an unsettled state. A 200 us gear run settles to the power-up point.
 .option method=gear
+* The first operating point starts near the working state. From a cold start
+* the solver once accepted a state with the sinks on and the sources off
+* (line, tt_res_bcs, -40 C), which no supply can hold.
+.nodeset v(x1.ng)=0.9 v(x1.pg)=\{vdd-1.2\} v(x1.sn)=\{vdd\}
 .control
 set num_threads=1
 optran 1 1 1 100n 200u 0

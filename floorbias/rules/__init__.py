@@ -1,0 +1,1 @@
+"""Our own layout rules, run on GDS files with klayout.db."""
