@@ -24,7 +24,7 @@ REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
 .PHONY: all iref primitives netlist pictures signoff mc test install requirements pytest clean \
-	check-rules check-rings check-latchup
+	check-rules check-rings check-latchup check-wide-metal
 
 all: iref primitives netlist
 
@@ -68,7 +68,7 @@ doc/pictures/%.png: build/primitives/%.gds floorbias/picture.py
 	$(PYTHON) -m floorbias.picture $< $@ --width 800
 
 # our own layout rules, on the reference and the primitive test cells
-check-rules: check-rings check-latchup
+check-rules: check-rings check-latchup check-wide-metal
 
 # every ring closed, contacted and tied to its net, declared for each GDS
 check-rings: iref primitives
@@ -83,6 +83,10 @@ check-rings: iref primitives
 # LU.b: every part of N+ Activ outside NWell within 20 um of a substrate tie
 check-latchup: iref primitives
 	$(PYTHON) -m floorbias.rules.latchup build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+
+# space beside wide lines: M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+check-wide-metal: iref primitives
+	$(PYTHON) -m floorbias.rules.widemetal build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
 signoff: iref primitives netlist
 	signoff run signoff/iref.toml

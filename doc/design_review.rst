@@ -30,8 +30,10 @@ signoff/pending that holds them.
      - The startup testbench on a scratch netlist with the injector's drain
        off NG, tt, 27 C, 3.6 V, 1 us and 1 ms ramps (``--schematic``): no
        settle, every output near 0.26 pA; the clean netlist settles at 0
-       (design note, R1). The layout fault is open as
-       fault:startup_open_ramp.
+       (design note, R1). In the layout, tests/faults/startup_open.patch
+       leaves the injector's drain off NG, and the faults
+       startup_open_ramp and startup_open_hold of signoff/iref.toml must
+       fail the startup_ramp and startup_hold rows (doc/verification.md).
    * - R2
      - Op at ss_res_bcs, 125 C, 3.6 V with the sink return hung from the
        supply node counts 2.9 uA of sink current in the supply current.
@@ -120,7 +122,11 @@ signoff/pending that holds them.
      - medium
      - Our own rule holds every part of an N+ area. Long NMOS stacks get ties
        along their length.
-     - The strip and island cases of our LU.b rule (floorbias:rule-lu-b).
+     - tests/test_rule_latchup.py: our rule flags the strip with the
+       85 x 1 um part beyond 20 um, worked out by hand, and the island; the
+       kit deck flags the island only. ``make check-latchup`` passes the
+       reference, whose psub ring runs along the pull-down strips, and the
+       primitive cells (doc/verification.md).
    * - R10
      - Seven NMOS and five PMOS 20/20 units with the pull-down and Rs take
        about 8,800 um2 before rings and routing, against the 10,000 um2

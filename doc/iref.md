@@ -174,6 +174,15 @@ A few simulator settings are needed on the extracted netlist:
   3.6 V, at tt and tt_res_wcs). reltol=2e-4 with the 1 us step limit passed
   all twelve failing runs collected so far, and the decks now use it.
   We record this because a run that stops is a missed row, never a pass.
+- The op, line and drift decks seed NG, PG and SN near the working state
+  with `.nodeset` (0.9 V, VDD - 1.2 V and VDD). The `.ci/run` of commit
+  0131281 lost one line run at tt_res_bcs, -40 C, because the rising sweep's
+  first point converged to a state with 64 uA in the sinks and nothing in
+  the sources, which no supply can hold, and the sweep followed it to 3.6 V.
+  The same deck on the same extracted netlist with the nodeset gives the
+  working state at every point (1.74 %/V on IOUT). The start-up itself is
+  tested from the zero state by the startup and hold testbenches, which have
+  no nodeset.
 
 ## Measured figures
 
