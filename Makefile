@@ -23,15 +23,21 @@ PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png)
 REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
-.PHONY: all iref primitives netlist pictures signoff mc test install requirements pytest clean \
+.PHONY: all iref primitives netlist lef pictures signoff mc test install requirements pytest clean \
 	check-rules check-rings check-latchup check-wide-metal
 
-all: iref primitives netlist
+all: iref primitives netlist lef
 
 iref: build/gds/iref.gds
 
 build/gds/iref.gds: designs/iref/layout.py $(LIBRARY)
 	$(PYTHON) designs/iref/layout.py $@
+
+# LEF abstract of the reference; lef/iref.lef is the committed copy, which signoff's rebuilt check compares
+lef: build/lef/iref.lef
+
+build/lef/iref.lef: build/gds/iref.gds floorbias/lef.py
+	$(PYTHON) -m floorbias.lef build/gds/iref.gds $@
 
 # primitive test cells, each with its parameter netlist beside it; always redrawn, so a patched copy rebuilds
 primitives:
@@ -88,7 +94,7 @@ check-latchup: iref primitives
 check-wide-metal: iref primitives
 	$(PYTHON) -m floorbias.rules.widemetal build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
-signoff: iref primitives netlist
+signoff: iref primitives netlist lef
 	signoff run signoff/iref.toml
 	signoff run signoff/primitives.toml
 
@@ -106,7 +112,7 @@ requirements:
 pytest:
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
-test: requirements iref primitives netlist check-rules
+test: requirements iref primitives netlist lef check-rules
 	signoff run signoff/iref.toml
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
