@@ -24,7 +24,7 @@ REQUIREMENTS = 'klayout>=0.28' pytest
 PYTEST_FLAGS =
 
 .PHONY: all iref primitives netlist lef pictures signoff mc test install requirements pytest clean \
-	check-rules check-rings check-latchup check-wide-metal
+	check-rules check-rings check-latchup check-wide-metal model check-model fit-model kpex kpex-compare
 
 all: iref primitives netlist lef
 
@@ -94,6 +94,42 @@ check-latchup: iref primitives
 check-wide-metal: iref primitives
 	$(PYTHON) -m floorbias.rules.widemetal build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
 
+# behavioural model of the reference, compiled with OpenVAF
+model: build/model/iref.osdi
+
+build/model/iref.osdi: designs/iref/model/iref.va designs/iref/model/compare_model.py
+	$(PYTHON) designs/iref/model/compare_model.py --compile $< $@
+
+# the model against the schematic netlist at tt, over supply and over temperature
+check-model: model netlist
+	$(PYTHON) designs/iref/model/compare_model.py build/model/iref.osdi build/benches/op.spice --out build/model/compare
+
+# fits the model's coefficients again and writes them into iref.va
+fit-model: netlist
+	$(PYTHON) designs/iref/model/fit_model.py --write designs/iref/model/iref.va
+
+# Second extraction of the reference with klayout-pex's 2.5D engine, against
+# Magic's. klayout-pex needs Python 3.12, so it gets its own environment.
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV = build/kpex-venv
+KPEX = $(KPEX_VENV)/bin/kpex
+
+$(KPEX):
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==0.11.1
+
+kpex: build/kpex/iref.spice
+
+build/kpex/iref.spice: $(KPEX) build/gds/iref.gds build/iref.spice
+	$(KPEX) extract --pdk ihp_sg13g2 --gds build/gds/iref.gds --schematic build/iref.spice \
+		--2.5D --mode CC --threads 1 --out-dir build/kpex --out-netlist build/kpex/iref.spice
+
+# Magic's rules give gate poly over the channel the same capacitance as poly
+# over field, and klayout-pex leaves it out, so the kit's figure is taken off.
+kpex-compare: kpex
+	signoff extract signoff/iref.toml
+	$(PYTHON) -m floorbias.kpex build/kpex/iref.spice build/extracted/iref.spice --gate-area-cap 87.433
+
 signoff: iref primitives netlist lef
 	signoff run signoff/iref.toml
 	signoff run signoff/primitives.toml
@@ -112,7 +148,7 @@ requirements:
 pytest:
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
-test: requirements iref primitives netlist lef check-rules
+test: requirements iref primitives netlist lef check-rules check-model kpex-compare
 	signoff run signoff/iref.toml
 	signoff run signoff/primitives.toml
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)

@@ -1,0 +1,5 @@
+* pair, klayout-pex 2.5D
+.SUBCKT pair A B VSS
+X$1 \$I1 A VSS VSS sg13_hv_nmos w=2e-06 l=1e-06
+X$2 B VSS VSS VSS sg13_hv_nmos w=2e-06 l=1e-06
+.ENDS

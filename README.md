@@ -29,6 +29,14 @@ against ngspice is run as `PYTHONPATH=. python3 designs/iref/sizing.py`. The
 design of the reference, its measured figures and the runs behind them are in
 doc/iref.md, and the findings of the design review in doc/design_review.rst.
 
+`make check-rules` runs our own guard ring, LU.b and wide-metal rules on the
+reference and the primitive test cells (doc/verification.md, which also lists
+the planted faults). `make lef` writes the LEF abstract, `make check-model`
+compiles the Verilog-A model with OpenVAF and holds it against the transistor
+netlist, and `make kpex-compare` builds klayout-pex in a Python 3.12
+environment, extracts the layout a second time and holds it against Magic's
+extraction (doc/views.md). `make test` runs all of these.
+
 The library draws matched devices in Python and writes each as a GDS with
 its SPICE subcircuit beside it:
 
@@ -70,7 +78,9 @@ specification and are never edited here.
 | signoff | sign-off (DRC, LVS, extraction, benches, limits) |
 | xschem with the kit's xschemrc | schematic and testbench netlists |
 | ngspice 45 with the kit's .spiceinit | simulation |
-| KLayout Python module (klayout.db) | drawing |
+| KLayout Python module (klayout.db) and application | drawing, our own rules, the PCell comparison, the kit's LVS deck |
+| OpenVAF | compiling the Verilog-A model |
+| Python 3.12 with klayout-pex 0.11.1 from PyPI | the second extraction (`make kpex` builds it in build/kpex-venv) |
 | Magic and netgen | extraction and LVS, called by signoff |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | models, symbols, DRC deck |
 
