@@ -13,18 +13,18 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES = op line startup hold drift
-LIBRARY = $(wildcard floorbias/*.py)
+LIBRARY = $(filter-out floorbias/datasheet.py, $(wildcard floorbias/*.py))
 SCHEMATIC = designs/iref/iref.sch designs/iref/pulldown.sch designs/iref/pulldown.sym
 PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
 PRIMITIVE_CELLS = mirror_1x2 diffpair centroid_1x4 resarray_8 ring
 PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png)
 
 # what make test needs, as in pyproject.toml; the package itself is not installed
-REQUIREMENTS = 'klayout>=0.28' pytest
+REQUIREMENTS = 'klayout>=0.28' pytest 'matplotlib>=3.6'
 PYTEST_FLAGS =
 
 .PHONY: all iref primitives netlist lef pictures signoff mc test install requirements pytest clean \
-	check-rules check-rings check-latchup check-wide-metal model check-model fit-model kpex kpex-compare
+	check-rules check-rings check-latchup check-wide-metal model check-model fit-model kpex kpex-compare datasheet
 
 all: iref primitives netlist lef
 
@@ -138,6 +138,17 @@ signoff: iref primitives netlist lef
 N ?= 300
 mc: iref netlist
 	signoff sim signoff/iref.toml op --corner tt --samples $(N) --out build/mc
+
+# Datasheet from a finished sign-off run (make signoff, or SIGNOFF_RUN=folder of another).
+# The run has drift at tt only, so the other MOS corners are simulated once into build/datasheet.
+SIGNOFF_RUN ?= build/signoff/iref
+DATASHEET_DRIFT = build/datasheet/drift
+
+datasheet: $(DATASHEET_DRIFT)/spec/values.csv
+	$(PYTHON) -m floorbias.datasheet $(SIGNOFF_RUN) --also $(DATASHEET_DRIFT)
+
+$(DATASHEET_DRIFT)/spec/values.csv: build/gds/iref.gds build/iref.spice build/benches/drift.spice
+	signoff sim signoff/iref.toml drift --corner ss,ff,sf,fs --out $(DATASHEET_DRIFT) -j 1
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'

@@ -267,8 +267,14 @@ after the ramp ends. The hold runs are set by the second start, with SN at
 VDD. The pull-down then has to discharge the sense capacitor before the
 injector fires, which takes up to 24.7 us at ss_res_bcs, 125 C, 2.7 V. With
 SN at 0 V every output is in its band within 0.5 us of the release. During
-start-up IOUT overshoots briefly to about 37 uA. No row of the specification
-limits that, but a block biased from IOUT will see it.
+start-up the injector kicks the core far past its final current. In the
+`.ci/run` of commit a449b3f every 1 us ramp run peaks between 68 and 241 uA on
+IOUT (the highest at ff_res_wcs, -40 C, 3.6 V), and every output is back
+within 10 % of its final value 8.2 to 10.7 us after the ramp starts. settle
+measures only the entry into the band above 90 % of the final value, as the
+specification's row is written, so it reads 0 for these runs and does not see
+the overshoot. No row of the specification limits it, but a block biased from
+IOUT will see it, and the datasheet says so.
 
 Start-up figures at the corners that set them:
 
