@@ -68,10 +68,10 @@ signoff/pending that holds them.
      - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
        temp=125 --at vdd=2.7 --at ramp=1u``: SN at 0.676 V at the ramp end
        and settle 0.249 us after extraction, 0.508 V and 0.147 us on the
-       schematic (design note, R4). The startup_ramp row held at every
-       corner in the ``.ci/run`` of f736118; on some other extractions a
-       1 ms ramp at -40 C stops in the solver, so the row is a tool row of
-       signoff/pending.
+       schematic (design note, R4). The startup_ramp row is held by CI at
+       every corner. Single 1 ms ramps at -40 C that stopped in the solver
+       on some extractions converge since the decks got rshunt (design
+       note, testbenches).
    * - R5
      - Hold bench at ss_res_wcs, -40 C, 2.7 V with trapezoidal integration
        rings point to point by 7 %, so a 2 % final-value test rejects a good

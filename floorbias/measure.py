@@ -127,7 +127,8 @@ def settle_figures(runs, operating_point, start):
 
     runs is a list of (label, table). A run where any output's final value
     is under 0.4 uA, more than 2 % from its operating point, or not held to
-    the end voids every figure of the deck. details has one line for each
+    the end, or whose first point already lies in the band, voids every
+    figure of the deck. details has one line for each
     output of each run, with its operating point, final value and last point.
     """
     figures, reasons, details = [], [], []
@@ -148,6 +149,10 @@ def settle_figures(runs, operating_point, start):
             if abs(final - expected) > OP_AGREEMENT * expected:
                 reasons.append(f'{label} {output}: final value {final * 1e6:.5g} uA is more than '
                                f'{OP_AGREEMENT * 100:g} % from the operating point {expected * 1e6:.5g} uA')
+                continue
+            if current[0] >= BAND * final:
+                reasons.append(f'{label} {output}: starts inside its band at {current[0] * 1e6:.4g} uA, '
+                               f'so the run did not start from the zero state')
                 continue
             settle = settle_time(time, current, start, final)
             if settle is None:

@@ -187,6 +187,27 @@ def test_operating_point_agreement_limit(ratio, given):
         assert "from the operating point" in reasons[0]
 
 
+@pytest.mark.parametrize("first, given", [(0.899e-6, True), (0.901e-6, False)])
+def test_a_run_must_start_outside_the_band(first, given):
+    # a held start that the solver lost begins with the core already running
+    time, current = step(3e-6)
+    current = [first] + current[1:]
+    figures, reasons, _ = measure.settle_figures([("run", table(time, current))], operating_point(1e-6), 0)
+    assert bool(figures) is given
+    if not given:
+        assert "did not start from the zero state" in reasons[0]
+
+
+def test_one_running_start_voids_the_other_run_in_either_order():
+    time, current = step(3e-6)
+    good = ("good", table(time, current))
+    running = ("running", table(time, [1e-6] * len(time)))
+    for runs in ([good, running], [running, good]):
+        figures, reasons, _ = measure.settle_figures(runs, operating_point(1e-6), 0)
+        assert figures == []
+        assert reasons[0].startswith("running IOUT")
+
+
 def test_one_dead_output_voids_every_figure():
     time, current = step(3e-6)
     dead = [value * 1e-3 for value in current]

@@ -172,8 +172,24 @@ A few simulator settings are needed on the extracted netlist:
   `.ci/run` of commit f9397d8, on a fresh extraction whose nets Magic named in
   another order, still lost 2 of its 180 startup runs (1 ms ramp, -40 C,
   3.6 V, at tt and tt_res_wcs). reltol=2e-4 with the 1 us step limit passed
-  all twelve failing runs collected so far, and the decks now use it.
+  all twelve failing runs collected so far, and the decks used it from
+  commit f736118 on. Later extractions still lost one 1 ms ramp at -40 C in
+  most `.ci/run`s (a449b3f, 9099786). A scratch study on seven further
+  extractions collected fourteen such runs, and with the two of those CI
+  runs, `rshunt=1e12` (1 TOhm from every node to ground) passed all sixteen,
+  as did `trtol=1`, while `gmin=1e-13` did not. The startup and hold decks
+  now use rshunt. It moves the outputs by about 0.01 %.
   We record this because a run that stops is a missed row, never a pass.
+- The same study found the hold testbench void at several corners. At -40 C
+  and 3.6 V (ff and sf at every passive corner, tt on some extractions) the
+  operating point with the `.ic` failed gmin and source stepping and fell
+  back to ngspice's transient from power-up, which ignores the `.ic`. Those
+  starts began with the core already running and printed settle 0, which
+  the hold row took as a pass. With rshunt the held
+  operating point converges by gmin stepping, and the second start at tt,
+  -40 C, 3.6 V takes 6.3 us on the sinks and 7.7 us on the sources.
+  floorbias.measure now refuses a run whose first point already lies in the
+  band, so a lost hold can no longer pass.
 - The op, line and drift decks seed NG, PG and SN near the working state
   with `.nodeset` (0.9 V, VDD - 1.2 V and VDD). The `.ci/run` of commit
   0131281 lost one line run at tt_res_bcs, -40 C, because the rising sweep's
@@ -201,8 +217,9 @@ anew on every extraction, and on that extraction one 1 ms ramp at -40 C
 stopped in the solver, one hold run found an operating point of 304.8 uA on
 IBP1 (which no output can carry) and one falling line sweep at -40 C started
 in another state. Our testbenches refuse all three runs, as they must, so the
-rows missed there. The three rows stand in signoff/pending as tool rows
-until the extracted netlist simulates the same way on every extraction.
+rows missed there. The op, line and drift decks then got a nodeset and the
+startup and hold decks rshunt (see Testbenches), and the three rows are held
+by CI again.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
@@ -495,8 +512,10 @@ Every binding row is met after extraction at every locked corner with the
 design as it was, so the block was not changed for this part. The work went
 into the testbenches instead: the final-value and sweep-agreement tests that
 keep a dead or mis-started run from passing, and the simulator settings above.
-Those settings let every run converge on some extractions but not on all, so
-the line, startup and hold rows stand in signoff/pending as tool rows.
+With the nodeset and rshunt of the Testbenches section every run has
+converged on every extraction tried since: the sixteen lost runs collected
+before, and all 270 startup and hold runs of one fresh extraction
+(`signoff sim signoff/iref.toml startup hold` of the tree of this change).
 
 ## Area
 
