@@ -356,6 +356,9 @@ def read(path, scale):
     return table
 
 
+OWN_OUTPUT = re.compile(r'doc/(datasheet\.md|pictures/datasheet-[a-z]+\.png)$')
+
+
 def provenance(folder):
     """Commit, commit date and state of the checkout that holds a run folder, read now."""
     def git(*arguments):
@@ -368,8 +371,10 @@ def provenance(folder):
     if not commit:
         return {'commit': None, 'date': None, 'changed': False, 'written': written}
     commit, date = commit.split(' ', 1)
-    changed = bool(git('status', '--porcelain', '--untracked-files=no'))
-    return {'commit': commit, 'date': date, 'changed': changed, 'written': written}
+    # the datasheet and its plots are this command's own output, written before this is read
+    changed = [line.split(None, 1)[-1] for line in (git('status', '--porcelain', '--untracked-files=no') or '').splitlines()]
+    changed = [path for path in changed if not OWN_OUTPUT.match(path)]
+    return {'commit': commit, 'date': date, 'changed': bool(changed), 'written': written}
 
 
 # plots

@@ -3,6 +3,7 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -305,3 +306,24 @@ def test_place_reads_as_corner_temperature_supply():
     assert datasheet.place("ff_res_wcs temp=-40 vdd=2.7") == "ff_res_wcs, -40 C, 2.7 V"
     assert datasheet.place("tt temp=27 vdd=3.3, sigma/mean of 40 samples") == "tt, 27 C, 3.3 V, sigma/mean of 40 samples"
     assert datasheet.place("the bounding box of iref") == "the bounding box of iref"
+
+
+def test_own_output_is_not_a_change_of_the_checkout(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", "-C", str(tmp_path), *arguments], check=True, capture_output=True)
+
+    (tmp_path / "doc" / "pictures").mkdir(parents=True)
+    run = tmp_path / "build" / "spec"
+    run.mkdir(parents=True)
+    (run / "values.csv").write_text("row\n")
+    for name in ("doc/datasheet.md", "doc/pictures/datasheet-drift.png", "doc/iref.md"):
+        (tmp_path / name).write_text("a\n")
+    git("init", "-q")
+    git("add", "doc")
+    git("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "start")
+
+    for name in ("doc/datasheet.md", "doc/pictures/datasheet-drift.png"):
+        (tmp_path / name).write_text("b\n")
+    assert datasheet.provenance(tmp_path / "build")["changed"] is False
+    (tmp_path / "doc/iref.md").write_text("b\n")
+    assert datasheet.provenance(tmp_path / "build")["changed"] is True

@@ -174,20 +174,29 @@ A few simulator settings are needed on the extracted netlist:
   3.6 V, at tt and tt_res_wcs). reltol=2e-4 with the 1 us step limit passed
   all twelve failing runs collected so far, and the decks used it from
   commit f736118 on. Later extractions still lost one 1 ms ramp at -40 C in
-  most `.ci/run`s (a449b3f, 9099786). A scratch study on seven further
-  extractions collected fourteen such runs, and with the two of those CI
-  runs, `rshunt=1e12` (1 TOhm from every node to ground) passed all sixteen,
-  as did `trtol=1`, while `gmin=1e-13` did not. The startup and hold decks
-  now use rshunt. It moves the outputs by about 0.01 %.
+  most `.ci/run`s (a449b3f, 9099786). A scratch study ran the -40 C points of
+  the startup, hold and line testbenches (105 runs) on nine extractions of
+  commit 0131281, which differ only in the names and order of the net
+  pieces. It lost 14 of the 945 runs, all startup, and collected 19 lost
+  runs with those of other trees and CI. `rshunt=1e12` (1 TOhm from every
+  node to ground) passed all 19 and lost nothing over the 945, `trtol=1`
+  passed 18 (not the line sweep), and `gmin=1e-13`, `gmin=1e-11` and
+  `pivtol=1e-13` passed none. The startup and hold decks now use rshunt. At
+  tt it moves IOUT by +0.015 % at 27 C and +0.019 % at -40 C, and the worst
+  line sensitivity from 2.014 to 2.027 %/V. It was run at -40 C only in that
+  study, and at every temperature in CI since.
   We record this because a run that stops is a missed row, never a pass.
-- The same study found the hold testbench void at several corners. At -40 C
-  and 3.6 V (ff and sf at every passive corner, tt on some extractions) the
-  operating point with the `.ic` failed gmin and source stepping and fell
-  back to ngspice's transient from power-up, which ignores the `.ic`. Those
-  starts began with the core already running and printed settle 0, which
-  the hold row took as a pass. With rshunt the held
-  operating point converges by gmin stepping, and the second start at tt,
-  -40 C, 3.6 V takes 6.3 us on the sinks and 7.7 us on the sources.
+- The same study found the hold testbench void at many points. In 162 of
+  the 540 hold tables at -40 C (12 to 24 of 60 for each extraction) the operating
+  point with the `.ic` failed gmin and source stepping and fell back to
+  ngspice's transient from power-up, which ignores the `.ic`. Those starts
+  began with the core already running (0.861 uA at t = 0 on one of them)
+  and printed settle 0, which the hold row took as a pass, and the hold
+  figure of one corner moved by up to 11.5 us between extractions. With
+  rshunt the held operating point converges by gmin stepping, none of the
+  540 starts is void, and every figure agrees across the nine extractions
+  within 0.001 us. The second start at tt, -40 C, 3.6 V, for example, takes
+  6.3 us on the sinks and 7.7 us on the sources.
   floorbias.measure now refuses a run whose first point already lies in the
   band, so a lost hold can no longer pass.
 - The op, line and drift decks seed NG, PG and SN near the working state
@@ -201,6 +210,11 @@ A few simulator settings are needed on the extracted netlist:
   no nodeset.
 
 ## Measured figures
+
+doc/datasheet.md carries the figures of the latest run it was made from (the
+`.ci/run` of commit 5f868a3, where every binding row was met at every point
+and the iref sign-off ended in SIGNOFF PASS). The history below explains how
+the rows got there.
 
 The rows below come from the `.ci/run` of commit f9397d8 on a clean clone,
 on two cores (`taskset -c 0,1`, 19 min), which runs `signoff run
@@ -513,9 +527,10 @@ design as it was, so the block was not changed for this part. The work went
 into the testbenches instead: the final-value and sweep-agreement tests that
 keep a dead or mis-started run from passing, and the simulator settings above.
 With the nodeset and rshunt of the Testbenches section every run has
-converged on every extraction tried since: the sixteen lost runs collected
-before, and all 270 startup and hold runs of one fresh extraction
-(`signoff sim signoff/iref.toml startup hold` of the tree of this change).
+converged on every extraction tried since: the 19 lost runs collected
+before, the 945 -40 C runs of the study, and all 270 startup and hold runs
+of one fresh extraction (`signoff sim signoff/iref.toml startup hold` of
+commit 5f868a3).
 
 ## Area
 
