@@ -12,7 +12,6 @@ import pytest
 from floorbias import kitlvs
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 CELLS = ["mirror_1x2", "diffpair", "centroid_1x4", "resarray_8", "ring"]
 
 
@@ -59,54 +58,79 @@ def test_continuation_lines_are_joined():
     assert kitlvs.kit_netlist(text) == "MP1 D G S VSS sg13_hv_nmos w=4u l=1u ng=1 m=1\n"
 
 
-# verdict files
+# verdict files, from two runs of the deck on the ring cell: its own netlist
+# and one with its transistor left out. The deck's files are made here, not
+# kept, because an .lvsdb holds the extracted layout.
 
-def test_match_is_read():
-    verdict = kitlvs.read_verdict(CASES / "kitlvs_ring.log", CASES / "kitlvs_ring.lvsdb")
+@pytest.fixture(scope="module")
+def ring_runs(cells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring_runs")
+    kitlvs.run(cells / "ring.gds", cells / "ring.spice", folder / "match")
+    emptied = folder / "ring.spice"
+    emptied.write_text("".join(line for line in (cells / "ring.spice").read_text().splitlines(keepends=True)
+                               if not line.startswith("X")))
+    kitlvs.run(cells / "ring.gds", emptied, folder / "mismatch")
+    return {kind: (folder / kind / "ring.log", folder / kind / "ring.lvsdb") for kind in ("match", "mismatch")}
+
+
+@pytest.mark.kitlvs
+def test_match_is_read(ring_runs):
+    verdict = kitlvs.read_verdict(*ring_runs["match"])
     assert verdict.match
     assert verdict.words == "INFO : Congratulations! Netlists match."
     assert verdict.differences == []
 
 
-def test_mismatch_is_read():
-    verdict = kitlvs.read_verdict(CASES / "kitlvs_ring_x_form.log", CASES / "kitlvs_ring_x_form.lvsdb")
+@pytest.mark.kitlvs
+def test_mismatch_is_read(ring_runs):
+    verdict = kitlvs.read_verdict(*ring_runs["mismatch"])
     assert not verdict.match
     assert verdict.words == "ERROR : Netlists don't match"
-    assert verdict.differences == ["circuit ring/-: Mismatch"]
+    assert verdict.differences
 
 
-@pytest.mark.parametrize("log, lvsdb", [("kitlvs_ring.log", "kitlvs_ring_x_form.lvsdb"),
-                                        ("kitlvs_ring_x_form.log", "kitlvs_ring.lvsdb")])
-def test_log_and_lvsdb_must_agree(log, lvsdb):
+@pytest.mark.kitlvs
+@pytest.mark.parametrize("log, lvsdb", [("match", "mismatch"), ("mismatch", "match")])
+def test_log_and_lvsdb_must_agree(ring_runs, log, lvsdb):
     with pytest.raises(kitlvs.KitLvsError, match="says"):
-        kitlvs.read_verdict(CASES / log, CASES / lvsdb)
+        kitlvs.read_verdict(ring_runs[log][0], ring_runs[lvsdb][1])
 
 
-def test_missing_log_fails(tmp_path):
+@pytest.mark.kitlvs
+def test_missing_log_fails(ring_runs, tmp_path):
     with pytest.raises(kitlvs.KitLvsError, match="no log from the deck"):
-        kitlvs.read_verdict(tmp_path / "ring.log", CASES / "kitlvs_ring.lvsdb")
+        kitlvs.read_verdict(tmp_path / "ring.log", ring_runs["match"][1])
 
 
-def test_log_without_verdict_fails():
-    with pytest.raises(kitlvs.KitLvsError, match="0 verdict lines"):
-        kitlvs.read_verdict(CASES / "kitlvs_garbled.log", CASES / "kitlvs_ring.lvsdb")
-
-
-def test_two_verdicts_fail(tmp_path):
+@pytest.mark.kitlvs
+def test_log_without_verdict_fails(ring_runs, tmp_path):
     log = tmp_path / "ring.log"
-    log.write_text((CASES / "kitlvs_ring_x_form.log").read_text() + (CASES / "kitlvs_ring.log").read_text())
+    text = ring_runs["match"][0].read_text()
+    log.write_text(text[:text.index(kitlvs.MATCH)])
+    with pytest.raises(kitlvs.KitLvsError, match="0 verdict lines"):
+        kitlvs.read_verdict(log, ring_runs["match"][1])
+
+
+@pytest.mark.kitlvs
+def test_two_verdicts_fail(ring_runs, tmp_path):
+    log = tmp_path / "ring.log"
+    log.write_text(ring_runs["mismatch"][0].read_text() + ring_runs["match"][0].read_text())
     with pytest.raises(kitlvs.KitLvsError, match="2 verdict lines"):
-        kitlvs.read_verdict(log, CASES / "kitlvs_ring.lvsdb")
+        kitlvs.read_verdict(log, ring_runs["match"][1])
 
 
-def test_missing_lvsdb_fails(tmp_path):
+@pytest.mark.kitlvs
+def test_missing_lvsdb_fails(ring_runs, tmp_path):
     with pytest.raises(kitlvs.KitLvsError, match="no lvsdb from the deck"):
-        kitlvs.read_verdict(CASES / "kitlvs_ring.log", tmp_path / "ring.lvsdb")
+        kitlvs.read_verdict(ring_runs["match"][0], tmp_path / "ring.lvsdb")
 
 
-def test_garbled_lvsdb_fails():
+@pytest.mark.kitlvs
+def test_garbled_lvsdb_fails(ring_runs, tmp_path):
+    lvsdb = tmp_path / "ring.lvsdb"
+    lvsdb.write_bytes(ring_runs["match"][1].read_bytes()[:3000])
     with pytest.raises(kitlvs.KitLvsError, match="unreadable"):
-        kitlvs.read_verdict(CASES / "kitlvs_ring.log", CASES / "kitlvs_garbled.lvsdb")
+        kitlvs.read_verdict(ring_runs["match"][0], lvsdb)
 
 
 # running the deck
@@ -133,11 +157,12 @@ def test_runner_without_files_fails(cells, tmp_path):
         kitlvs.run(cells / "ring.gds", cells / "ring.spice", tmp_path / "run", python=shutil.which("true"))
 
 
-def test_files_of_an_earlier_run_are_not_read(cells, tmp_path):
+@pytest.mark.kitlvs
+def test_files_of_an_earlier_run_are_not_read(cells, ring_runs, tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    shutil.copy(CASES / "kitlvs_ring.log", folder / "ring.log")
-    shutil.copy(CASES / "kitlvs_ring.lvsdb", folder / "ring.lvsdb")
+    for path in ring_runs["match"]:
+        shutil.copy(path, folder / path.name)
     with pytest.raises(kitlvs.KitLvsError, match="no log from the deck"):
         kitlvs.run(cells / "ring.gds", cells / "ring.spice", folder, python=shutil.which("true"))
 

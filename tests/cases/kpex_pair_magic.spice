@@ -1,4 +1,4 @@
-* pair, extracted by Magic
+* pair, typed in the form that Magic extracts
 .subckt pair A B VSS
 X0 net1__a_10_0t0 A__t0 VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u
 X1 B__t0 VSS VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u
