@@ -24,7 +24,7 @@ REQUIREMENTS = 'klayout>=0.28' pytest 'matplotlib>=3.6'
 PYTEST_FLAGS =
 
 .PHONY: all iref primitives netlist lef pictures signoff mc test install requirements pytest clean \
-	check-rules check-rings check-latchup check-wide-metal model check-model fit-model kpex kpex-compare datasheet
+	check-rules check-rings check-latchup check-wide-metal check-dummies model check-model fit-model kpex kpex-compare datasheet
 
 all: iref primitives netlist lef
 
@@ -74,7 +74,7 @@ doc/pictures/%.png: build/primitives/%.gds floorbias/picture.py
 	$(PYTHON) -m floorbias.picture $< $@ --width 800
 
 # our own layout rules, on the reference and the primitive test cells
-check-rules: check-rings check-latchup check-wide-metal
+check-rules: check-rings check-latchup check-wide-metal check-dummies
 
 # every ring closed, contacted and tied to its net, declared for each GDS
 check-rings: iref primitives
@@ -89,6 +89,16 @@ check-rings: iref primitives
 # LU.b: every part of N+ Activ outside NWell within 20 um of a substrate tie
 check-latchup: iref primitives
 	$(PYTHON) -m floorbias.rules.latchup build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+
+# tied dummies of the row's own size and pitch at both ends of every row, declared for each GDS
+check-dummies: iref primitives
+	$(PYTHON) -m floorbias.rules.dummies \
+		build/gds/iref.gds --row nmos:1 --row pmos:1 --row rppd:1 \
+		build/primitives/mirror_1x2.gds --row nmos:1 --row nmos:1 \
+		build/primitives/diffpair.gds --row nmos:1 \
+		build/primitives/centroid_1x4.gds --row pmos:1 \
+		build/primitives/resarray_8.gds --row rppd:2 \
+		build/primitives/ring.gds
 
 # space beside wide lines: M1.e, M1.f, Mn.e, Mn.f and TM2.bR
 check-wide-metal: iref primitives

@@ -95,6 +95,32 @@ in tests/test_rule_widemetal.py as a listed miss of the kit deck. The kit
 also leaves TopMetal2 under IND (27/0) out of TM2.bR, which ours does not
 read, and none of our cells draws IND.
 
+## Dummies
+
+LVS drops a shorted dummy and R/C extraction does not see one, so a drawing
+that loses its dummies passes signoff. `python -m floorbias.rules.dummies
+GDS --row KIND:COUNT ...` finds every row in the flattened layout (two or
+more MOS units of one size on one band, or rppd segments of one size, at an
+even pitch) and holds each declared row to exactly COUNT tied dummies at
+each end. A dummy is tied when every terminal (source, drain and gates, or
+both heads) has a contact under one Metal1 shape, and it must have the live
+units' size and lie on their pitch to the grid step. A single unit, such as
+each start-up device of the reference, is no row.
+
+| GDS | Rows found and declared |
+|---|---|
+| iref | nmos (7 live units, pitch 42.420 um), pmos (4), rppd (8, pitch 1.320 um), one dummy at each end of each |
+| mirror_1x2 | two nmos rows of 3, one dummy at each end |
+| diffpair | nmos, 4 live units, one dummy at each end |
+| centroid_1x4 | pmos, 5 live units, one dummy at each end |
+| resarray_8 | rppd, 8 live segments, two dummies at each end |
+| ring | no row |
+
+Deleting the right-end dummy of iref's NMOS row, PMOS row or Rs array, one
+at a time in a scratch copy, made the check fail with "right end 0 of 1
+dummies". Rows that run along y are not looked for, and such a row fails as
+a declaration that matches nothing.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults that signoff applies to a copy of the
