@@ -1,11 +1,13 @@
 # Own layout rules and planted faults
 
 signoff runs the kit's DRC deck, Magic and netgen LVS, extraction and our
-testbenches. Three things lie outside what it can see, so we hold them with
+testbenches. Four things lie outside what it can see, so we hold them with
 rules of our own: a guard ring is only a wire to R/C extraction, the kit's
-LU.b passes a long N+ strip as soon as one end is near a tie, and the kit's
-wide-metal spacing leaves out some pairs that its rule text covers. `make check-rules` runs the rules on build/gds/iref.gds and on
-the five primitive test cells, and `make test` (CI) runs it before pytest.
+LU.b passes a long N+ strip as soon as one end is near a tie, the kit's
+wide-metal spacing leaves out some pairs that its rule text covers, and LVS
+drops shorted dummies. `make check-rules` runs the rules on
+build/gds/iref.gds and on the five primitive test cells, and `make test`
+(CI) runs it before pytest.
 
 ## Guard rings
 
