@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from floorbias import layoutfile
+
 # The reference's ports, in the schematic's order
 PORTS = ["VDD", "VSS", "IOUT", "IBN1", "IBP0", "IBP1"]
 
@@ -49,25 +51,7 @@ class Macro:
 
 
 def read(path, top=None):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"cannot read {path}: {error}") from None
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise LefError(f"{path} has no cell {top}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise LefError(f"{path} needs exactly one top cell or a named one, it has {names}")
-    return layout, tops[0]
+    return layoutfile.read(path, top, LefError)
 
 
 def microns(value):

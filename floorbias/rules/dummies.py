@@ -3,11 +3,11 @@
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from floorbias import tech
+from floorbias import layoutfile, tech
+from floorbias.rules import declarations
 
 KINDS = ("nmos", "pmos", "rppd")
 
@@ -126,28 +126,13 @@ def parse_row(text):
 # reading
 
 def _read(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise DummyCheckError("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise DummyCheckError(f"cannot read it as a layout ({str(error).splitlines()[0]})") from None
+    layout, cell = layoutfile.read(path, top, DummyCheckError)
 
     # Steps and offsets are compared and reported in nm
     if abs(layout.dbu - tech.DBU) > 1e-12:
         raise DummyCheckError(f"database unit {layout.dbu:g} um, not {tech.DBU:g} um")
 
-    if top is not None:
-        if not layout.has_cell(top):
-            raise DummyCheckError(f"no cell {top}")
-        return layout, layout.cell(top)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise DummyCheckError(f"needs one top cell or --top, has {names}")
-    return layout, tops[0]
+    return layout, cell
 
 
 def _regions(layout, cell):
@@ -374,29 +359,7 @@ left to right. A GDS without --row must have no rows."""
 
 def _arguments(argv):
     """[(gds, top, [(kind, count)])] from the command line."""
-    jobs = []
-    words = list(argv)
-    while words:
-        word = words.pop(0)
-        if word in ("-h", "--help"):
-            print(USAGE)
-            raise SystemExit(0)
-        if word in ("--row", "--top"):
-            if not jobs or not words:
-                raise ValueError(f"{word} needs a value and must follow its GDS")
-            value = words.pop(0)
-            if word == "--top":
-                jobs[-1][1] = value
-            else:
-                jobs[-1][2].append(parse_row(value))
-        elif word.startswith("-"):
-            raise ValueError(f"unknown option {word}")
-        else:
-            jobs.append([word, None, []])
-    if not jobs:
-        raise ValueError("no GDS given")
-    return jobs
-
+    return declarations(argv, "--row", parse_row, USAGE)
 
 def main(argv=None):
     try:

@@ -4,11 +4,10 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from floorbias import tech
+from floorbias import layoutfile, tech
 
 RULE = "LU.b"
 LIMIT = 20.0
@@ -61,25 +60,7 @@ class Report:
 
 
 def read(path, top=None):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from None
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise LayoutError(f"{path} has no cell {top}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise LayoutError(f"{path} needs exactly one top cell or a named one, it has {names}")
-    return layout, tops[0]
+    return layoutfile.read(path, top, LayoutError)
 
 
 def region(cell, name):

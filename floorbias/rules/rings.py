@@ -2,11 +2,11 @@
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from floorbias import tech
+from floorbias import layoutfile, tech
+from floorbias.rules import declarations
 
 KINDS = ("psub", "nwell")
 
@@ -67,25 +67,7 @@ def parse_ring(text):
 # reading
 
 def _read(path, top):
-    path = Path(path)
-    if not path.is_file():
-        raise RingCheckError("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"cannot read it as a layout ({str(error).splitlines()[0]})") from None
-
-    if top is not None:
-        if not layout.has_cell(top):
-            raise RingCheckError(f"no cell {top}")
-        cell = layout.cell(top)
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise RingCheckError(f"needs one top cell or --top, has {names}")
-        cell = tops[0]
+    layout, cell = layoutfile.read(path, top, RingCheckError)
 
     # Flat, so that every net and label sits in the one top circuit
     layout.flatten(cell.cell_index(), -1, True)
@@ -283,27 +265,7 @@ Each --top and --ring belongs to the GDS before it. KIND is psub or nwell."""
 
 def _arguments(argv):
     """[(gds, top, [(kind, net)])] from the command line."""
-    jobs = []
-    words = list(argv)
-    while words:
-        word = words.pop(0)
-        if word in ("-h", "--help"):
-            print(USAGE)
-            raise SystemExit(0)
-        if word in ("--ring", "--top"):
-            if not jobs or not words:
-                raise ValueError(f"{word} needs a value and must follow its GDS")
-            value = words.pop(0)
-            if word == "--top":
-                jobs[-1][1] = value
-            else:
-                jobs[-1][2].append(parse_ring(value))
-        elif word.startswith("-"):
-            raise ValueError(f"unknown option {word}")
-        else:
-            jobs.append([word, None, []])
-    if not jobs:
-        raise ValueError("no GDS given")
+    jobs = declarations(argv, "--ring", parse_ring, USAGE)
     for gds, _, rings in jobs:
         if not rings:
             raise ValueError(f"{gds}: no --ring declared")

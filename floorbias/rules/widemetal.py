@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from floorbias import layoutfile
 from floorbias.tech import LAYERS
 
 # Distances on Manhattan edges are whole database units. The tolerance only
@@ -68,18 +69,7 @@ class Gap:
 
 
 def read(gds, top=None):
-    layout = db.Layout()
-    layout.read(str(gds))
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise ValueError(f"{gds}: expected one top cell, found {names}")
-        return layout, tops[0]
-    cell = layout.cell(top)
-    if cell is None:
-        raise ValueError(f"{gds}: no cell {top!r}")
-    return layout, cell
+    return layoutfile.read(gds, top)
 
 
 def metal(layout, cell, name):
