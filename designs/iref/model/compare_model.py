@@ -3,7 +3,6 @@
 
 import argparse
 import dataclasses
-import os
 import pathlib
 import re
 import shutil
@@ -11,6 +10,10 @@ import subprocess
 import sys
 
 from floorbias import measure
+
+# the study helpers are plain scripts in a folder beside this one, not a package
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'study'))
+import candidates  # noqa: E402
 
 OUTPUTS = ['IOUT', 'IBN1', 'IBP0', 'IBP1', 'IDD']
 TRANSISTOR = ['i(viout)', 'i(vibn1)', 'i(vibp0)', 'i(vibp1)', 'i(vidd)']
@@ -36,7 +39,6 @@ SWEEPS = [
     Sweep('temperature', 'temperature.txt', 'dc temp -40 125 5', -40.0, 125.0, 34, 'C', '3.3 V'),
 ]
 
-FAILURE = re.compile(r'error|aborted|timestep too small|no convergence', re.IGNORECASE)
 
 MODEL_LINES = '''\
 * the model beside the transistor netlist, on the same supply and loads
@@ -96,11 +98,10 @@ def strip_colour(text):
 # ngspice
 
 def kit_spiceinit(osdi=None):
-    pdk_root = os.environ.get('PDK_ROOT', '/opt/pdk')
-    text = pathlib.Path(pdk_root, 'ihp-sg13g2/libs.tech/ngspice/.spiceinit').read_text()
+    text = candidates.kit_spiceinit()
     if osdi is not None:
-        text += f"\nosdi '{pathlib.Path(osdi).resolve()}'\n"
-    return text + 'set num_threads=1\n'
+        text += f"osdi '{pathlib.Path(osdi).resolve()}'\n"
+    return text
 
 
 def replace_control(deck, control):
@@ -137,24 +138,10 @@ def comparison_deck(bench):
 
 def ngspice(folder, deck, spiceinit):
     """Run one deck in a fresh folder; returns the log and raises ModelError on any failure."""
-    folder = pathlib.Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / 'bench.spice').write_text(deck)
-    (folder / '.spiceinit').write_text(spiceinit)
-    environment = dict(os.environ, OMP_NUM_THREADS='1', PDK='ihp-sg13g2')
-    environment.setdefault('PDK_ROOT', '/opt/pdk')
-    result = subprocess.run(['ngspice', '-b', 'bench.spice'], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / 'run.log').write_text(log)
-    if result.returncode != 0:
-        raise ModelError(f'{folder}: ngspice exited with {result.returncode}, see run.log')
-    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise ModelError(f'{folder}: {failures[0]}')
-    return log
+    try:
+        return candidates.ngspice(pathlib.Path(folder), deck, spiceinit)
+    except candidates.RunError as error:
+        raise ModelError(str(error)) from None
 
 
 # comparison
