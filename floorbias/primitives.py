@@ -244,6 +244,7 @@ class CentroidArray(Primitive):
         self.row = UnitRow(layout, device, w, l, self.order, fingers, stack, dummies, self.rail, space, name=f"{base}_row")
         self.cell.insert(db.CellInstArray(self.row.cell.cell_index(), db.Trans()))
         self.units, self.dummies, self.pitch = self.row.units, self.row.dummies, self.row.pitch
+        self.rows_box = self.row.cell.bbox()
         self.terminals = {}
         if route:
             self._route()
@@ -258,7 +259,7 @@ class CentroidArray(Primitive):
 
     @property
     def row_middle(self):
-        return self.row.cell.bbox().center().y
+        return self.rows_box.center().y
 
     def _stubs(self, tracks, skip=()):
         for unit, placed in self.units.items():
@@ -279,8 +280,7 @@ class CentroidArray(Primitive):
     def _route(self):
         tracks = Tracks(self.cell)
         self._stubs(tracks)
-        box = self.row.cell.bbox()
-        self.terminals = tracks.draw(box.top, box.bottom)
+        self.terminals = tracks.draw(self.rows_box.top, self.rows_box.bottom)
 
     @property
     def ports(self):
@@ -373,22 +373,9 @@ class Mirror(CentroidArray):
                 gate, drain = terminals["G"][0], terminals["D"][0]
                 tracks.stub("CASC", gate.center().x, gate.center().y, upward=True)
                 tracks.stub(unit, drain.right - RAIL_END, drain.center().y, upward=True)
-        for placed in self.units.values():
-            for terminals in placed:
-                source = terminals["S"][0]
-                tracks.stub(self.rail, source.left + RAIL_END, source.center().y, upward=False)
-        for terminals in self.dummies:
-            source = terminals["S"][0]
-            tracks.stub(self.rail, source.left + RAIL_END, source.center().y, upward=False)
-        box = self.row.cell.bbox() + upper.cell.bbox().transformed(shift)
-        self.terminals = tracks.draw(box.top, box.bottom)
-
-    @property
-    def row_middle(self):
-        box = self.row.cell.bbox()
-        if self.cascode:
-            box = self.cell.bbox()
-        return box.center().y
+        self._stubs(tracks, skip=("G", "D"))
+        self.rows_box = self.row.cell.bbox() + upper.cell.bbox().transformed(shift)
+        self.terminals = tracks.draw(self.rows_box.top, self.rows_box.bottom)
 
     @property
     def ports(self):
@@ -504,8 +491,6 @@ class ResArray(Primitive):
         if self.dummy_count and self.dummy_net not in ports:
             ports.append(self.dummy_net)
         return ports
-
-    row_middle = 0
 
     def tie_ring(self, ring):
         """Drop each dummy strip on Metal1 to the ring's bottom side when they share a net."""
