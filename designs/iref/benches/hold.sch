@@ -52,9 +52,8 @@ value="
 .ic v(x1.ng)=0 v(x1.pg)=\{vdd\} v(x1.sn)=\{vdd*sense_high\}
 * pivtol, reltol and the 1 us step limit as in the startup testbench
 * rshunt puts 1 TOhm from every node to ground (a few pA, about 0.01 % of the
-* outputs). Without it the held operating point at -40 C fell back to a
-* transient from power-up, which ignores the .ic, and single 1 ms ramps at
-* -40 C stopped with timestep too small.
+* outputs). Without it the held operating point at -40 C often fell back to
+* a transient from power-up, which ignores the .ic.
 .option method=gear pivtol=1e-18 reltol=2e-4 rshunt=1e12
 .control
 set num_threads=1

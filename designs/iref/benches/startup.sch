@@ -56,9 +56,8 @@ value="
 * three times the fill-in, so pivtol is lowered. With that, the core's turn-on at -40 C
 * needs reltol=2e-4 and a 1 us step limit to converge on the extracted netlist.
 * rshunt puts 1 TOhm from every node to ground (a few pA, about 0.01 % of the
-* outputs). Without it the held operating point at -40 C fell back to a
-* transient from power-up, which ignores the .ic, and single 1 ms ramps at
-* -40 C stopped with timestep too small.
+* outputs). Without it single 1 ms ramps at -40 C stopped with timestep too
+* small on some extractions.
 .option method=gear pivtol=1e-18 reltol=2e-4 rshunt=1e12
 .control
 set num_threads=1
