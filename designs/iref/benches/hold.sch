@@ -50,11 +50,14 @@ value="
 * NG and PG start from the zero state, SN from 0 V or, with sense_high=1, from
 * vdd. The .ic holds them only while the initial operating point is found.
 .ic v(x1.ng)=0 v(x1.pg)=\{vdd\} v(x1.sn)=\{vdd*sense_high\}
-* pivtol, reltol and the 1 us step limit as in the startup testbench
+* pivtol and the 1 us step limit as in the startup testbench
 * rshunt puts 1 TOhm from every node to ground (a few pA, about 0.01 % of the
 * outputs). Without it the held operating point at -40 C often fell back to
 * a transient from power-up, which ignores the .ic.
-.option method=gear pivtol=1e-18 reltol=2e-4 rshunt=1e12
+* reltol is half that of the startup testbench. With 2e-4 the second start
+* at ss_res_wcs, -40 C, 2.7 V stopped in the solver at 14.318 us in one CI
+* run and in 3 of 1000 reordered netlists (designs/iref/study/reorder.py).
+.option method=gear pivtol=1e-18 reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -199,6 +199,28 @@ A few simulator settings are needed on the extracted netlist:
   6.3 us on the sinks and 7.7 us on the sources.
   floorbias.measure now refuses a run whose first point already lies in the
   band, so a lost hold can no longer pass.
+- The hold testbench runs at reltol=1e-4, half the startup testbench's.
+  In the `.ci/run` of commit d3e4f86 one of the 90 hold runs stopped with
+  "timestep too small" (ss_res_wcs, -40 C, 2.7 V, second start, at
+  14.318 us, on the rising edge of the sinks), so the row missed.
+  `designs/iref/study/reorder.py` reruns signoff's run folders on copies of
+  the extracted netlist whose element lines are shuffled with fixed seeds,
+  which changes the order the solver sees as a fresh extraction does. We
+  ran it on the 90 folders of `signoff sim signoff/iref.toml hold` with
+  `--stop 60u` (every start settles before 25 us). At the failing point
+  with `--set reltol=2e-4` it lost 3 of 1000 orders, each at the same
+  14.318 us. With reltol=1e-4 it lost none of 1500 orders there and none
+  of 540 over all 90 points (six orders each). A scratch copy of the same
+  shuffle, which also edited the corner lines, had lost 2 of 1000 orders at
+  that point with reltol=2e-4 and none of 1400 hold runs at -40, 27 and
+  125 C with reltol=1e-4. In that copy `trtol=1` also lost none of 800,
+  while `itl4=40` and `itl4=100` did not rescue the two lost orders, so the
+  Newton iteration diverges there rather than running out of steps.
+  reltol=1e-4 makes the hold runs about 1.2 times slower. The startup
+  testbench lost none of 300 reordered runs at -40 C with its own settings,
+  so it keeps them. `signoff sim signoff/iref.toml hold` with reltol=1e-4
+  met the row at all 90 points, worst 24.593 us at ss_res_bcs, 125 C,
+  2.7 V.
 - The op, line and drift decks seed NG, PG and SN near the working state
   with `.nodeset` (0.9 V, VDD - 1.2 V and VDD). The `.ci/run` of commit
   0131281 lost one line run at tt_res_bcs, -40 C, because the rising sweep's
