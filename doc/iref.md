@@ -217,8 +217,9 @@ A few simulator settings are needed on the extracted netlist:
   while `itl4=40` and `itl4=100` did not rescue the two lost orders, so the
   Newton iteration diverges there rather than running out of steps.
   reltol=1e-4 makes the hold runs about 1.2 times slower. The startup
-  testbench lost none of 300 reordered runs at -40 C with its own settings,
-  so it keeps them. `signoff sim signoff/iref.toml hold` with reltol=1e-4
+  testbench keeps its settings, because with them reorder.py lost none of
+  300 runs on the 60 folders at -40 C of `signoff sim signoff/iref.toml
+  startup` (five orders each, both ramps). `signoff sim signoff/iref.toml hold` with reltol=1e-4
   met the row at all 90 points, worst 24.593 us at ss_res_bcs, 125 C,
   2.7 V.
 - The op, line and drift decks seed NG, PG and SN near the working state
