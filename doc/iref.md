@@ -549,11 +549,14 @@ Every binding row is met after extraction at every locked corner with the
 design as it was, so the block was not changed for this part. The work went
 into the testbenches instead: the final-value and sweep-agreement tests that
 keep a dead or mis-started run from passing, and the simulator settings above.
-With the nodeset and rshunt of the Testbenches section every run has
-converged on every extraction tried since: the 19 lost runs collected
-before, the 945 -40 C runs of the study, and all 270 startup and hold runs
-of one fresh extraction (`signoff sim signoff/iref.toml startup hold` of
-commit 5f868a3).
+With the nodeset and rshunt of the Testbenches section the 19 lost runs
+collected before converged, none of the 945 -40 C runs of the study was
+lost, and all 270 startup and hold runs of one fresh extraction passed
+(`signoff sim signoff/iref.toml startup hold` of commit 5f868a3). The
+`.ci/run` of commit d3e4f86 then lost one hold run in the solver, which led
+to the hold testbench's reltol=1e-4 (Testbenches). The loss rate is
+therefore lowered by the runs above, not shown to be zero: a lost run still
+misses its row, and CI would fail on it.
 
 ## Area
 
