@@ -81,7 +81,10 @@ signoff/pending that holds them.
        value is the mean of the last 10 us.
      - The hold testbench at ss_res_wcs, -40 C, 2.7 V prints the operating
        point, the 10 us mean and the last point of every output, equal to
-       six digits in both starts (design note, R5).
+       six digits in both starts (design note, R5). The second start at
+       this point stopped in the solver in the ``.ci/run`` of commit
+       d3e4f86, and the hold testbench runs at reltol=1e-4 since (design
+       note, testbenches).
    * - R6
      - Eight rppd segments are 1.2 % more resistance than one long device
        because of their contact heads, and the plain Eq. 2.18 misses by -19
