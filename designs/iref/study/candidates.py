@@ -333,6 +333,13 @@ def kit_spiceinit():
     return pathlib.Path(pdk_root, 'ihp-sg13g2/libs.tech/ngspice/.spiceinit').read_text() + '\nset num_threads=1\n'
 
 
+def ngspice_environment():
+    """The environment in which the kit's .spiceinit finds its models: one thread, PDK and PDK_ROOT set."""
+    environment = dict(os.environ, OMP_NUM_THREADS='1', PDK='ihp-sg13g2')
+    environment.setdefault('PDK_ROOT', '/opt/pdk')
+    return environment
+
+
 def ngspice(folder, deck, spiceinit):
     """Run one deck in its own folder; returns the log, raises RunError on any failure."""
     if folder.exists():
@@ -340,9 +347,7 @@ def ngspice(folder, deck, spiceinit):
     folder.mkdir(parents=True)
     (folder / 'bench.spice').write_text(deck)
     (folder / '.spiceinit').write_text(spiceinit)
-    environment = dict(os.environ, OMP_NUM_THREADS='1', PDK='ihp-sg13g2')
-    environment.setdefault('PDK_ROOT', '/opt/pdk')
-    result = subprocess.run(['ngspice', '-b', 'bench.spice'], cwd=folder, env=environment,
+    result = subprocess.run(['ngspice', '-b', 'bench.spice'], cwd=folder, env=ngspice_environment(),
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / 'run.log').write_text(log)

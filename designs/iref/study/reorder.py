@@ -3,19 +3,19 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import random
 import re
 import subprocess
 import sys
 
+from candidates import kit_spiceinit, ngspice_environment
+
 CELL = 'iref'
 STOPPED = re.compile(r'timestep too small|aborted|singular matrix|gmin stepping failed'
                      r'|source stepping failed|transient op started|error', re.IGNORECASE)
 OPTION_LINE = re.compile(r'^\.option\b', re.IGNORECASE)
 TRAN_LINE = re.compile(r'^(tran\s+\S+\s+)(\d\S*)(.*)$', re.IGNORECASE)
-KIT_INIT = pathlib.Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.tech' / 'ngspice' / '.spiceinit'
 JOBS = 7
 
 
@@ -85,14 +85,14 @@ def prepare(source, target, seed, settings, stop):
     target.mkdir(parents=True, exist_ok=True)
     (target / 'run.sp').write_text(deck)
     (target / 'cells.spice').write_text(reorder((source / 'cells.spice').read_text(), seed))
-    init = KIT_INIT.read_text().replace('$PDK_ROOT/$PDK', str(KIT_INIT.parents[2]))
-    (target / '.spiceinit').write_text(init)
+    (target / '.spiceinit').write_text(kit_spiceinit())
 
 
 def run_one(job):
     source, target, seed, settings, stop = job
     prepare(source, target, seed, settings, stop)
-    done = subprocess.run(['ngspice', '-b', 'run.sp'], cwd=target, capture_output=True, text=True)
+    done = subprocess.run(['ngspice', '-b', 'run.sp'], cwd=target, env=ngspice_environment(),
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (target / 'run.log').write_text(log)
     return source.name, seed, verdict(log)
