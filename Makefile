@@ -39,9 +39,11 @@ lef: build/lef/iref.lef
 build/lef/iref.lef: build/gds/iref.gds floorbias/lef.py
 	$(PYTHON) -m floorbias.lef build/gds/iref.gds $@
 
-# primitive test cells, each with its parameter netlist beside it; always redrawn, so a patched copy rebuilds
+# primitive test cells and parameter points, each with its parameter netlist beside it; always redrawn, so a
+# patched copy rebuilds
 primitives:
 	$(PYTHON) designs/primitives/cells.py --out build/primitives $(PRIMITIVE_CELLS)
+	$(PYTHON) designs/primitives/points.py --out build/primitives
 
 netlist: build/iref.spice $(BENCHES:%=build/benches/%.spice)
 
@@ -84,7 +86,8 @@ check-rings: iref primitives
 		build/primitives/diffpair.gds --ring psub:VSS \
 		build/primitives/centroid_1x4.gds --ring nwell:VDD \
 		build/primitives/resarray_8.gds --ring psub:VSS \
-		build/primitives/ring.gds --ring nwell:VDD --ring psub:VSS
+		build/primitives/ring.gds --ring nwell:VDD --ring psub:VSS \
+		build/primitives/point_cli_guardring.gds --ring psub:VSS
 
 # LU.b: every part of N+ Activ outside NWell within 20 um of a substrate tie
 check-latchup: iref primitives

@@ -1,6 +1,7 @@
 """python -m floorbias.cell: draw one primitive and write its GDS and netlist."""
 
 import argparse
+import math
 import sys
 
 import klayout.db as db
@@ -117,7 +118,7 @@ def build(args):
                          dummy_net=args.dummy_net, **keywords)
     else:
         box = _pair(args.box)
-        if len(box) != 4 or not all(isinstance(value, (int, float)) for value in box):
+        if len(box) != 4 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in box):
             raise ValueError(f"box: {args.box!r} is not LEFT,BOTTOM,RIGHT,TOP in um")
         return GuardRing(db.DBox(*box), kind=args.kind, net=args.net, width=args.width, **keywords)
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import tech
+from . import names, tech
 
 AREAS = ("Act.d", "pSD.k", "M1.d", "M2.d")
 RULE = {name: round(value / tech.DBU) for name, value in tech.RULES.items() if name not in AREAS}
@@ -52,10 +52,14 @@ class Drawn:
     def layout(self):
         return self.cell.layout()
 
-    def place(self, parent, x=0, y=0):
-        """Instantiate in parent at (x, y) database units; returns the terminals moved there."""
+    def place(self, parent, x=0, y=0, insert=True):
+        """Instantiate in parent at (x, y) database units; returns the terminals moved there.
+
+        insert=False only moves the terminals, for a parent drawn before.
+        """
         trans = db.Trans(x, y)
-        parent.insert(db.CellInstArray(self.cell.cell_index(), trans))
+        if insert:
+            parent.insert(db.CellInstArray(self.cell.cell_index(), trans))
         return {name: [box.transformed(trans) for box in boxes] for name, boxes in self.terminals.items()}
 
     def terminals_um(self):
@@ -63,13 +67,17 @@ class Drawn:
 
 
 class Painter:
-    def __init__(self, cell):
+    """Draws boxes into a cell. With draw=False it only gives the boxes back, for a cell drawn before."""
+
+    def __init__(self, cell, draw=True):
         self.cell = cell
         self.layout = cell.layout()
+        self.draw = draw
 
     def box(self, layer, left, bottom, right, top):
         box = db.Box(left, bottom, right, top)
-        self.cell.shapes(self.layout.layer(*tech.LAYERS[layer])).insert(box)
+        if self.draw:
+            self.cell.shapes(self.layout.layer(*tech.LAYERS[layer])).insert(box)
         return box
 
     def contacts_in(self, left, bottom, right, top, pitch=CONT_PITCH):
@@ -85,7 +93,7 @@ class Painter:
 
     def via1(self, x, y):
         half = VIA // 2
-        self.box("Via1", x - half, y - half, x + half, y + half)
+        return self.box("Via1", x - half, y - half, x + half, y + half)
 
 
 def _half_grid(length):
@@ -94,57 +102,83 @@ def _half_grid(length):
     return (length // (2 * step)) * step
 
 
-def _new_cell(layout, name, default):
-    return layout.create_cell(layout.unique_cell_name(name or default))
+def new_cell(layout, name, default):
+    """The cell to draw into and whether it is new.
+
+    A default name is made from every drawing parameter, so a cell of that
+    name already in the layout holds the same drawing and is used again. A
+    name the caller gave must be new to the layout.
+    """
+    if name is None:
+        cell = layout.cell(default)
+        return (cell, False) if cell is not None else (layout.create_cell(default), True)
+    names.net(name, "name")
+    if layout.cell(name) is not None:
+        raise ValueError(f"name: the layout already holds a cell {name}; give this one a name of its own")
+    return layout.create_cell(name), True
 
 
 def _integer(value, name, least=1):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise ValueError(f"{name}: must be a whole number of at least {least}, got {value!r}")
-    return value
+    return names.whole(value, name, least)
 
 
 def _within(value, low, high, name, device):
+    names.number(value, name)
     if not low - 1e-9 <= value <= high + 1e-9:
         raise ValueError(f"{name}: {value} um is outside {low} to {high} um for {device}")
 
 
 def _on_grid(value, name):
+    names.number(value, name)
     try:
         return tech.to_dbu(value)
     except ValueError:
         raise ValueError(f"{name}: {value} um is not on the {tech.GRID} um grid") from None
 
 
-def check_mos(device, w, l, ng=1, stack=1):
+def check_mos(device, w, l, fingers=1, stack=1):
     """Raise ValueError naming the parameter unless the device is inside the kit's range."""
     spec = tech.mos_device(device)
-    _integer(ng, "ng")
+    names.number(w, "w")
+    names.number(l, "l")
+    _integer(fingers, "fingers")
     _integer(stack, "stack")
     _within(l, spec.l_min, spec.l_max, "l", device)
-    _within(w / ng, spec.w_min, spec.w_max, "w/ng", device)
-    return spec, _on_grid(w / ng, "w/ng"), _on_grid(l, "l")
+    _within(w / fingers, spec.w_min, spec.w_max, "w/fingers", device)
+    return spec, _on_grid(w / fingers, "w/fingers"), _on_grid(l, "l")
 
 
-def chain(ng, stack):
+def mos_name(device, w, l, fingers=1, stack=1, dummy=False):
+    tokens = [tech.mos_device(device).tag, f"w{names.size(w)}", f"l{names.size(l)}", f"f{fingers}", f"s{stack}"]
+    return names.join(tokens + (["dummy"] if dummy else []))
+
+
+def chain(fingers, stack):
     """Diffusion nets from left to right: S, MIDk-1 .. MID1, D, MID1 .. S, and so on."""
     one = ["D"] + [f"MID{k}" for k in range(1, stack)] + ["S"]
     nets = list(reversed(one))
-    for copy in range(1, ng):
+    for copy in range(1, fingers):
         nets += (one if copy % 2 else list(reversed(one)))[1:]
     return nets
 
 
-def mos(layout, device, w, l, ng=1, stack=1, name=None, tie=None):
-    """An sg13_hv_nmos or sg13_hv_pmos of total width w, ng fingers, and stack devices in series.
+def grid_centre(box):
+    """The centre of a box, moved down onto the 5 nm grid where its width or height is an odd multiple of 5 nm."""
+    centre = box.center()
+    step = round(tech.GRID / tech.DBU)
+    return db.Point(centre.x - centre.x % step, centre.y - centre.y % step)
+
+
+def mos(layout, device, w, l, fingers=1, stack=1, name=None, tie=None):
+    """An sg13_hv_nmos or sg13_hv_pmos of total width w in fingers, and stack devices in series.
 
     Source rail at the bottom, drain rail at the top, gate pads on the poly bus
     under the drain rail. The nodes between the devices of a stack are
     strapped on Metal2. With tie set to a net name every terminal is tied
     together, which makes a dummy.
     """
-    spec, width, length = check_mos(device, w, l, ng, stack)
-    nets = chain(ng, stack)
+    spec, width, length = check_mos(device, w, l, fingers, stack)
+    nets = chain(fingers, stack)
     gates = len(nets) - 1
 
     # Diffusion and gate columns
@@ -161,7 +195,7 @@ def mos(layout, device, w, l, ng=1, stack=1, name=None, tie=None):
     gate_lefts = [END_DIFFUSION + k * (length + INNER_DIFFUSION) for k in range(gates)]
 
     # Room for the Metal2 straps of the stack nodes
-    straps = stack - 1 if ng > 1 else 0
+    straps = stack - 1 if fingers > 1 else 0
     strap_pitch = M2_BAR + RULE["M2.b"]
     via_pad = VIA + 2 * RULE["V1.c1"]
     stripe_low, stripe_high = RULE["Cnt.c"] - RULE["M1.c1"], width - RULE["Cnt.c"] + RULE["M1.c1"]
@@ -175,8 +209,8 @@ def mos(layout, device, w, l, ng=1, stack=1, name=None, tie=None):
     gate_bus = (width + RULE["Gat.d"], width + RULE["Gat.d"] + GATE_BUS)
     drain_bus = (gate_bus[1] + WIDE_SPACE, gate_bus[1] + WIDE_SPACE + BUS)
 
-    cell = _new_cell(layout, name, f"{device}_w{w:g}_l{l:g}_ng{ng}_s{stack}")
-    paint = Painter(cell)
+    cell, fresh = new_cell(layout, name, mos_name(device, w, l, fingers, stack, dummy=bool(tie)))
+    paint = Painter(cell, fresh)
 
     # Active and gates
     paint.box("Activ", 0, 0, active_width, width)
@@ -256,11 +290,15 @@ def check_resistor(device, w, l):
 RPPD_HEAD = RULE["Rppd.c"] + CONT + RULE["Cnt.d"]
 
 
+def rppd_name(device, w, l):
+    return names.join([tech.resistor_device(device).tag, f"w{names.size(w)}", f"l{names.size(l)}"])
+
+
 def rppd(layout, w, l, name=None, device="rppd"):
     """One rppd segment, body along y from 0 to l; PLUS is the bottom head, MINUS the top."""
     _, width, length = check_resistor(device, w, l)
-    cell = _new_cell(layout, name, f"rppd_w{w:g}_l{l:g}")
-    paint = Painter(cell)
+    cell, fresh = new_cell(layout, name, rppd_name(device, w, l))
+    paint = Painter(cell, fresh)
     head = RPPD_HEAD
 
     # Poly at the heads only, as in the kit's PCell; PolyRes alone marks the body
@@ -284,6 +322,8 @@ def rppd(layout, w, l, name=None, device="rppd"):
 
 
 def _check_tap(width, height):
+    names.number(width, "width")
+    names.number(height, "height")
     low = 2 * RULE["Cnt.c"] + CONT
     for value, name in ((width, "width"), (height, "height")):
         if _on_grid(value, name) < low:
@@ -303,8 +343,8 @@ def _tap(paint, left, bottom, right, top):
 def ptap(layout, width, height, name=None):
     """A substrate tie: P+ Activ with contacts under Metal1. Terminal TIE."""
     x, y = _check_tap(width, height)
-    cell = _new_cell(layout, name, f"ptap_{width:g}x{height:g}")
-    paint = Painter(cell)
+    cell, fresh = new_cell(layout, name, names.join(["ptap", f"w{names.size(width)}", f"h{names.size(height)}"]))
+    paint = Painter(cell, fresh)
     metal = _tap(paint, 0, 0, x, y)
     _implant_box(paint, 0, 0, x, y)
     return Drawn(cell, {"TIE": [metal]})
@@ -313,8 +353,8 @@ def ptap(layout, width, height, name=None):
 def ntap(layout, width, height, name=None):
     """An n-well tie: N+ Activ with contacts under Metal1, in its own NWell. Terminal TIE."""
     x, y = _check_tap(width, height)
-    cell = _new_cell(layout, name, f"ntap_{width:g}x{height:g}")
-    paint = Painter(cell)
+    cell, fresh = new_cell(layout, name, names.join(["ntap", f"w{names.size(width)}", f"h{names.size(height)}"]))
+    paint = Painter(cell, fresh)
     metal = _tap(paint, 0, 0, x, y)
     well = RULE["NW.e"]
     paint.box("NWell", -well, -well, x + well, y + well)

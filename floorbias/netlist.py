@@ -23,6 +23,17 @@ def mos(name, device, w, l, ng, stack, drain, gate, source, body):
     return lines
 
 
+def dummy(name, device, w, l, ng, stack, net, body):
+    """Device lines of one dummy unit: every device of the stack with drain, gate and source on net.
+
+    The drawn dummy ties each of its diffusions to the rail, the ones between
+    the devices of a stack too, so the netlist has no middle nodes here.
+    """
+    tech.mos_device(device)
+    return [f"X{name}{'' if stack == 1 else chr(ord('A') + k)} {net} {net} {net} {body} {device} "
+            f"w={_size(w)} l={_size(l)} ng={ng} m=1" for k in range(stack)]
+
+
 def rppd(name, w, l, plus, minus, body, device="rppd"):
     tech.resistor_device(device)
     return [f"X{name} {plus} {minus} {body} {device} w={w:g}e-6 l={l:g}e-6 m=1 b=0"]

@@ -125,6 +125,7 @@ class MosDevice:
     """Limits of one MOS model (width per finger) and the enclosures that depend on the oxide."""
 
     name: str
+    tag: str             # in cell names
     polarity: str        # "n" or "p"
     thick_oxide: bool
     l_min: float
@@ -138,6 +139,7 @@ class MosDevice:
 @dataclass(frozen=True)
 class ResistorDevice:
     name: str
+    tag: str
     w_min: float
     l_min: float
     l_max: float
@@ -149,29 +151,29 @@ class ResistorDevice:
 # would take thick_oxide=False with the NW.c and pSD.i values; there is none
 # yet, so that drawing has never been run.
 MOS_DEVICES = {
-    "sg13_hv_nmos": MosDevice("sg13_hv_nmos", "n", True, l_min=RULES["Gat.a3"], l_max=10.0, w_min=0.30, w_max=10.0,
+    "sg13_hv_nmos": MosDevice("sg13_hv_nmos", "hvnmos", "n", True, l_min=RULES["Gat.a3"], l_max=10.0, w_min=0.30, w_max=10.0,
                               well_enclosure=RULES["NW.c1"], implant_enclosure=RULES["pSD.i1"]),
-    "sg13_hv_pmos": MosDevice("sg13_hv_pmos", "p", True, l_min=RULES["Gat.a4"], l_max=10.0, w_min=0.30, w_max=10.0,
+    "sg13_hv_pmos": MosDevice("sg13_hv_pmos", "hvpmos", "p", True, l_min=RULES["Gat.a4"], l_max=10.0, w_min=0.30, w_max=10.0,
                               well_enclosure=RULES["NW.c1"], implant_enclosure=RULES["pSD.i1"]),
 }
 
 # rppd limits from Rppd.a, Rppd.e and the kit's rppd PCell.
 RESISTOR_DEVICES = {
-    "rppd": ResistorDevice("rppd", w_min=RULES["Rppd.a"], l_min=RULES["Rppd.e"], l_max=1000.0, w_max=1000.0),
+    "rppd": ResistorDevice("rppd", "rppd", w_min=RULES["Rppd.a"], l_min=RULES["Rppd.e"], l_max=1000.0, w_max=1000.0),
 }
 
 
 def mos_device(name):
     try:
         return MOS_DEVICES[name]
-    except KeyError:
+    except (KeyError, TypeError):
         raise ValueError(f"device: unknown MOS device {name!r}; known are {', '.join(sorted(MOS_DEVICES))}") from None
 
 
 def resistor_device(name):
     try:
         return RESISTOR_DEVICES[name]
-    except KeyError:
+    except (KeyError, TypeError):
         raise ValueError(f"device: unknown resistor {name!r}; known are {', '.join(sorted(RESISTOR_DEVICES))}") from None
 
 

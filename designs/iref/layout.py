@@ -17,10 +17,10 @@ NMOS_UNITS = {"M2": 4, "IOUT": 1, "M1": 1, "IBN1": 1}
 PMOS_UNITS = {"IBP0": 1, "M4": 1, "M3": 1, "IBP1": 1}
 DUMMIES = 1
 RS = {"w": 0.5, "l": 18.93, "segments": 8, "dummies": 1}
-PULLDOWN = {"w": 0.3, "l": 10, "ng": 1, "count": 104, "strips": 3}
-SENSE_CAP = {"w": 20, "l": 10, "ng": 2}
-COPY = {"w": 10, "l": 10, "ng": 1}
-INJECTOR = {"w": 4, "l": 1, "ng": 1}
+PULLDOWN = {"w": 0.3, "l": 10, "fingers": 1, "count": 104, "strips": 3}
+SENSE_CAP = {"w": 20, "l": 10, "fingers": 2}
+COPY = {"w": 10, "l": 10, "fingers": 1}
+INJECTOR = {"w": 4, "l": 1, "fingers": 1}
 
 # Channel tracks on Metal3 between the NMOS and PMOS rows, bottom to top
 TRACKS = ["IOUT", "IBN1", "NG", "PG", "SN", "VDD", "IBP0", "IBP1"]
@@ -105,7 +105,7 @@ def build(path):
 
     # NMOS core row at the origin
     nrow = CentroidArray("sg13_hv_nmos", units=NMOS_UNITS, placement="centroid", dummies=DUMMIES, route=False,
-                         layout=layout, name="nmos_core", **UNIT)
+                         ring=False, layout=layout, name="nmos_core", **UNIT)
     block.place(nrow.cell, 0, 0)
     nunits = nrow.units
     nbox = nrow.bbox
@@ -141,7 +141,7 @@ def build(path):
     # Pull-down chain folded into strips under the row; each strip's drain rail is the source rail of the one above
     counts = [PULLDOWN["count"] // PULLDOWN["strips"] + (k < PULLDOWN["count"] % PULLDOWN["strips"])
               for k in range(PULLDOWN["strips"])]
-    size = {key: PULLDOWN[key] for key in ("w", "l", "ng")}
+    size = {key: PULLDOWN[key] for key in ("w", "l", "fingers")}
     strips, above, oxide = [], None, db.Region()
     for index, count in enumerate(counts):
         strip = mos(layout, "sg13_hv_nmos", stack=count, name=f"startup_pulldown_{index}", **size)
@@ -164,7 +164,7 @@ def build(path):
     # Right column: Rs array turned over so both ends of the chain lie at its top, then the sense cap
     column_bottom = bottom
     rs = ResArray(RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", labels=False,
-                  layout=layout, name="rs_array")
+                  ring=False, layout=layout, name="rs_array")
     rs_box = rs.bbox
     rs_x = grid(nbox.right + 3 * GAP - rs_box.left)
     rs_trans = block.place(rs.cell, rs_x, column_bottom + rs_box.top, mirror=True)
@@ -245,7 +245,7 @@ def build(path):
 
     # PMOS row, mirrored so the drain rails face the channel
     prow = CentroidArray("sg13_hv_pmos", units=PMOS_UNITS, placement="interdigitated", dummies=DUMMIES, route=False,
-                         layout=layout, name="pmos_core", **UNIT)
+                         ring=False, layout=layout, name="pmos_core", **UNIT)
     pbox = prow.bbox
     copy = mos(layout, "sg13_hv_pmos", name="startup_copy", **COPY)
     injector = mos(layout, "sg13_hv_pmos", name="startup_injector", **INJECTOR)

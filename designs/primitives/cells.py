@@ -8,7 +8,7 @@ from floorbias import CentroidArray, DiffPair, GuardRing, Mirror, ResArray
 
 
 def mirror_1x2():
-    mirror = Mirror("sg13_hv_nmos", w=4.0, l=4.0, ratio=(1, 2), cascode=True, dummies=1)
+    mirror = Mirror("sg13_hv_nmos", w=4.0, l=4.0, ratio=(1, 2), cascode=True, dummies=1, name="mirror_1x2")
     GuardRing.around(mirror, kind="psub", net="VSS")
     return mirror
 
