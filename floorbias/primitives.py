@@ -267,6 +267,8 @@ class Primitive(Drawn):
         self.ring_specs.pop()
         for shapes, shape in parts:
             shapes.erase(shape)
+        if self.pins.get(ring.net) == ("Metal1", ring.terminals[ring.net][0]):
+            del self.pins[ring.net]
         instance.delete()
         if ring.cell.parent_cells() == 0:
             self.owner.delete_cell(ring.cell.cell_index())

@@ -31,27 +31,27 @@ MAKERS = {
 }
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-UNIT = dict(w=20, l=10, ng=2, stack=2)
+UNIT = dict(w=20, l=10, fingers=2, stack=2)
 
 OUTSIDE = [
-    ("mos", dict(device=NMOS, w=20, l=10.01, ng=2, stack=2), "l"),
-    ("mos", dict(device=PMOS, w=20, l=10.01, ng=2), "l"),
-    ("mos", dict(device=NMOS, w=20.02, l=10, ng=2), "w/ng"),
-    ("mos", dict(device=PMOS, w=10.01, l=10), "w/ng"),
+    ("mos", dict(device=NMOS, w=20, l=10.01, fingers=2, stack=2), "l"),
+    ("mos", dict(device=PMOS, w=20, l=10.01, fingers=2), "l"),
+    ("mos", dict(device=NMOS, w=20.02, l=10, fingers=2), "w/fingers"),
+    ("mos", dict(device=PMOS, w=10.01, l=10), "w/fingers"),
     ("mos", dict(device=NMOS, w=1, l=0.445), "l"),
     ("mos", dict(device=PMOS, w=1, l=0.395), "l"),
-    ("mos", dict(device=NMOS, w=0.59, l=1, ng=2), "w/ng"),
+    ("mos", dict(device=NMOS, w=0.59, l=1, fingers=2), "w/fingers"),
     ("mos", dict(device="nokit", w=1, l=1), "device"),
-    ("mos", dict(device=NMOS, w=1, l=1, ng=0), "ng"),
+    ("mos", dict(device=NMOS, w=1, l=1, fingers=0), "fingers"),
     ("mos", dict(device=NMOS, w=1, l=1, stack=0), "stack"),
-    ("mos", dict(device=NMOS, w=1, l=1, ng=1.5), "ng"),
+    ("mos", dict(device=NMOS, w=1, l=1, fingers=1.5), "fingers"),
     ("rppd", dict(w=0.495, l=19.5), "w"),
     ("rppd", dict(w=0.5, l=0.495), "l"),
     ("rppd", dict(w=0.5, l=19.5, device="nokit"), "device"),
     ("ptap", dict(width=0.295, height=2), "width"),
     ("ntap", dict(width=2, height=0.295), "height"),
     ("UnitRow", dict(device=NMOS, order=["M1"], dummies=1, **{**UNIT, "l": 10.01}), "l"),
-    ("UnitRow", dict(device=NMOS, order=["M1"], dummies=1, **{**UNIT, "w": 20.02}), "w/ng"),
+    ("UnitRow", dict(device=NMOS, order=["M1"], dummies=1, **{**UNIT, "w": 20.02}), "w/fingers"),
     ("UnitRow", dict(device="nokit", order=["M1"], **UNIT), "device"),
     ("UnitRow", dict(device=NMOS, order=[], **UNIT), "order"),
     ("UnitRow", dict(device=NMOS, order=["M1"], dummies=-1, **UNIT), "dummies"),
@@ -73,7 +73,7 @@ def test_outside_the_range_raises_and_draws_nothing(maker, arguments, parameter)
 INSIDE = [
     ("mos", dict(device=NMOS, **UNIT)),
     ("mos", dict(device=PMOS, **UNIT)),
-    ("mos", dict(device=NMOS, w=20, l=10, ng=2)),
+    ("mos", dict(device=NMOS, w=20, l=10, fingers=2)),
     ("mos", dict(device=NMOS, w=0.3, l=0.45)),
     ("mos", dict(device=PMOS, w=0.3, l=0.40)),
     ("rppd", dict(w=0.5, l=0.5)),

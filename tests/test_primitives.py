@@ -82,11 +82,11 @@ BAD = [
     (Mirror, dict(device=NMOS, w=4, l=0.445, ratio=(1, 2)), "l"),
     (Mirror, dict(device=PMOS, w=4, l=0.395, ratio=(1, 2)), "l"),
     (Mirror, dict(device=NMOS, w=4, l=10.005, ratio=(1, 2)), "l"),
-    (Mirror, dict(device=NMOS, w=0.295, l=4, ratio=(1, 2)), "w/ng"),
-    (Mirror, dict(device=NMOS, w=10.005, l=4, ratio=(1, 2)), "w/ng"),
-    (Mirror, dict(device=NMOS, w=20.01, l=4, ratio=(1, 2), fingers=2), "w/ng"),
+    (Mirror, dict(device=NMOS, w=0.295, l=4, ratio=(1, 2)), "w/fingers"),
+    (Mirror, dict(device=NMOS, w=10.005, l=4, ratio=(1, 2)), "w/fingers"),
+    (Mirror, dict(device=NMOS, w=20.01, l=4, ratio=(1, 2), fingers=2), "w/fingers"),
     (Mirror, dict(device=NMOS, w=4, l=4, ratio=(1, 2), dummies=-1), "dummies"),
-    (Mirror, dict(device=NMOS, w=4, l=4, ratio=(1, 2), fingers=0), "ng"),
+    (Mirror, dict(device=NMOS, w=4, l=4, ratio=(1, 2), fingers=0), "fingers"),
     (DiffPair, dict(device="nokit", w=4, l=1), "device"),
     (DiffPair, dict(device=NMOS, w=4, l=1, units=0), "units"),
     (DiffPair, dict(device=NMOS, w=4, l=1, dummies=-1), "dummies"),
@@ -144,7 +144,7 @@ def test_mirror_netlist_counts_units_and_dummies():
     assert len(lines) == 2 * 3 + 2 * 2
     assert sum(line.split()[1] == "IN" and line.split()[2] == "CASC" for line in lines) == 1
     assert sum(line.split()[1] == "OUT" and line.split()[2] == "CASC" for line in lines) == 2
-    assert mirror.netlist().splitlines()[1] == ".subckt mirror_1x2 IN OUT CASC VSS"
+    assert mirror.netlist().splitlines()[1] == ".subckt mirror_1x2_hvnmos_w4_l4_cascode_d1 IN OUT CASC VSS"
 
 
 def test_netlist_does_not_follow_the_drawing():
@@ -182,8 +182,8 @@ def test_every_port_is_labelled_in_the_top_cell(tmp_path):
              CentroidArray(PMOS, 2, 2, {"A": 1, "B": 4}, nets={"A.S": "VDD", "B.S": "VDD"}),
              ResArray(segments=4, dummies=1)]
     for drawn in cells:
-        GuardRing.around(drawn, kind="nwell" if drawn.cell.name.startswith("centroid_sg13_hv_pmos") else "psub",
-                         net="VDD" if "pmos" in drawn.cell.name else "VSS")
+        pmos = getattr(drawn, "polarity", "n") == "p"
+        GuardRing.around(drawn, kind="nwell" if pmos else "psub", net="VDD" if pmos else "VSS")
         gds, _ = drawn.write(tmp_path / f"{drawn.cell.name}.gds")
         assert set(drawn.port_list()) <= set(labels(gds)), drawn.cell.name
 
@@ -239,7 +239,7 @@ def test_command_help(command, tmp_path):
     (["mirror", "--ratio", "1:two"], "ratio"),
     (["mirror", "--device", "nokit"], "device"),
     (["diffpair", "--l", "0.445"], "l"),
-    (["diffpair", "--w", "10.005"], "w/ng"),
+    (["diffpair", "--w", "10.005"], "w/fingers"),
     (["centroid", "--units", "A=1,B=0"], "units"),
     (["centroid", "--units", "A"], "units"),
     (["centroid", "--units", "A=1", "--net", "A.Q=X"], "nets"),
