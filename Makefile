@@ -17,7 +17,8 @@ LIBRARY = $(filter-out floorbias/datasheet.py, $(wildcard floorbias/*.py))
 SCHEMATIC = designs/iref/iref.sch designs/iref/pulldown.sch designs/iref/pulldown.sym
 PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
 PRIMITIVE_CELLS = mirror_1x2 diffpair centroid_1x4 resarray_8 ring
-PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png)
+PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png) doc/pictures/point_cli_mirror.png \
+	doc/pictures/point_stack_pmos.png
 
 # what make test needs, as in pyproject.toml; the package itself is not installed
 REQUIREMENTS = 'klayout>=0.28' pytest 'matplotlib>=3.6'
@@ -71,6 +72,9 @@ doc/pictures/iref-layout.png: build/gds/iref.gds floorbias/picture.py
 .PRECIOUS: build/primitives/%.gds
 build/primitives/%.gds: designs/primitives/cells.py $(LIBRARY)
 	$(PYTHON) designs/primitives/cells.py --out build/primitives $*
+
+build/primitives/point_%.gds: designs/primitives/points.py $(LIBRARY)
+	$(PYTHON) designs/primitives/points.py --out build/primitives point_$*
 
 doc/pictures/%.png: build/primitives/%.gds floorbias/picture.py
 	$(PYTHON) -m floorbias.picture $< $@ --width 800

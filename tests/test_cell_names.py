@@ -1,10 +1,13 @@
 """Cell names follow every drawing parameter, so cells from separate runs can share one layout."""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from floorbias import CentroidArray, DiffPair, GuardRing, Mirror, ResArray, names, tech
 
+ROOT = Path(__file__).resolve().parents[1]
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
 
@@ -150,3 +153,17 @@ def test_a_subcell_of_one_name_is_drawn_once():
     mirror = Mirror(NMOS, 4, 4, ratio=(1, 2), cascode=True, dummies=1)
     assert mirror.upper.cell.cell_index() == mirror.row.cell.cell_index()
     assert sum(1 for _ in mirror.cell.each_inst()) == 3
+
+
+def test_documented_default_names():
+    readme = Mirror(NMOS, w=4.0, l=4.0, ratio=(1, 2), cascode=True, dummies=1)
+    GuardRing.around(readme, kind="psub", net="VSS")
+    bare = Mirror(PMOS, 2, 1, ratio=(1, 2), ring=False)
+    wide = Mirror(PMOS, 2, 1, ratio=(1, 2))
+    GuardRing.around(wide, kind="nwell", net="VDD", clearance=1.0)
+    drawn = [readme, Mirror(PMOS, 2, 1, ratio=(1, 2)), DiffPair(NMOS, 4, 0.455),
+             CentroidArray(PMOS, 2, 2, {"A": 1, "B": 4}, nets={"A.S": "VDD"}),
+             ResArray(device="rppd", segments=8, dummies=2), bare, wide]
+    text = (ROOT / "doc" / "library.md").read_text()
+    for each in drawn:
+        assert f"| {each.cell.name} |" in text

@@ -2,23 +2,12 @@
 
 import math
 import os
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
+from test_primitives import NMOS, PMOS, run_cell
 
 from floorbias import CentroidArray, DiffPair, GuardRing, Mirror, ResArray, tech
-
-ROOT = Path(__file__).resolve().parents[1]
-NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-
-
-def run_cell(*arguments, cwd):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "floorbias.cell", *arguments], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=120)
 
 
 def fresh():

@@ -128,5 +128,11 @@ def test_unrouted_rows_give_metal1_ports():
     assert (d_box.left, d_box.bottom, d_box.right, d_box.top) == (drain.left, drain.bottom, drain.right, drain.top)
 
 
+def test_documented_command_is_a_point():
+    text = (ROOT / "doc" / "library.md").read_text()
+    command = "python -m floorbias.cell " + " ".join(points.COMMAND["point_cli_doc_mirror"]) + " --out build/m.gds"
+    assert f"    {command}\n" in text
+
+
 def test_point_names_follow_the_file_names():
     assert all(re.fullmatch(r"point_[a-z0-9_]+", name) for name in points.POINTS)

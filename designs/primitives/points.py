@@ -60,6 +60,7 @@ COMMAND = {
     "point_cli_resarray": ["resarray"],
     "point_cli_pmos_ring": ["mirror", "--device", PMOS, "--ratio", "1:3", "--dummies", "1", "--ring", "psub:VSS"],
     "point_cli_guardring": ["guardring"],
+    "point_cli_doc_mirror": ["mirror", "--ratio", "1:4", "--cascode", "--dummies", "1", "--ring", "psub:VSS"],
 }
 
 POINTS = [*API, *COMMAND]

@@ -521,7 +521,7 @@ def area(unit, rs_length, startup):
         drawn = devices.mos(layout, group['model'], group['w'], group['l'], group['ng'], group['stack'])
         parts.append((f'start-up {group["name"]} ({group["w"]:g}/{group["l"]:g} um x {group["stack"]})',
                       1, box_area(drawn)))
-    rs = ResArray(RS_WIDTH, rs_length, RS_SEGMENTS, dummies=RS_DUMMIES, labels=False, layout=layout)
+    rs = ResArray(RS_WIDTH, rs_length, RS_SEGMENTS, dummies=RS_DUMMIES, labels=False, ring=False, layout=layout)
     parts.append((f'Rs array {RS_SEGMENTS} + {2 * RS_DUMMIES}', 1, box_area(rs)))
     return parts
 
