@@ -50,12 +50,25 @@ or from the shell:
     python -m floorbias.cell resarray --device rppd --segments 8 --dummies 2 --out build/rs.gds
 
 Run either from the top of the checkout with `PYTHONPATH=.`, or after `make
-install`. Sizes are in um. Bad input (an unknown device, a size outside the
-kit's range, a ratio that is not a pair of positive whole numbers, zero
-segments, an output path that cannot be written) raises ValueError naming the
-parameter, and nothing is written. doc/library.md describes the primitives,
-their ports and placement, and the test cells that `make primitives` writes to
-build/primitives and `signoff run signoff/primitives.toml` signs off.
+install`. Sizes are in um. Every primitive is drawn inside the ring that ties
+its body, a psub ring on VSS for NMOS and rppd and an nwell ring on VDD for
+PMOS, so a cell written with the defaults passes the kit's DRC and LVS on its
+own. `GuardRing.around` with that ring's kind and net draws it again with the
+clearance and width given (the example above keeps one psub ring), any other
+ring goes around it, and `ring=False` leaves it out for a block that ties the
+body itself. The default cell name is made from every drawing parameter
+(mirror_1x2_hvnmos_w4_l4_cascode_d1 above), so cells of different sizes never
+share a name.
+
+Bad input (an unknown device, a size that is not a finite number or lies
+outside the kit's range, a ratio that is not a pair of positive whole numbers,
+zero segments, a name that SPICE cannot take, a ring that contradicts the
+devices inside, an output path that cannot be written) raises ValueError
+naming the parameter, and nothing is written. The command prints the same
+message and exits with 2. doc/library.md describes the primitives, their
+ports, rings, names and placement, and the test cells and parameter points
+that `make primitives` writes to build/primitives and `signoff run
+signoff/primitives.toml` signs off.
 
 ## Sign-off
 
@@ -66,7 +79,9 @@ every figure against the specification in signoff/iref.limits.toml, and does
 the same for the primitive test cells with signoff/primitives.toml. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending, the list of what is not met or not
-built yet, which CI prints on every run.
+built yet, which CI prints on every run. The primitive sign-off ends in
+SIGNOFF OPEN, because signoff's LVS cannot match the lone ring of `python -m
+floorbias.cell guardring`, which holds no device (doc/library.md).
 
 The limits files under signoff/*.limits.toml are copies of the locked
 specification and are never edited here.

@@ -20,7 +20,16 @@ with one subcommand each and `--help` on every one:
 
 Sizes are in um, as in the kit. `w` is the width of one unit over all its
 fingers and must lie between 0.3 and 10 um per finger, and `l` between 0.45
-um (0.40 um for the PMOS) and 10 um.
+um (0.40 um for the PMOS) and 10 um. Any length or width per finger on the
+5 nm grid is drawn on the grid, the odd multiples of 5 nm too: a gate via sits
+at the pad's centre moved down onto the grid.
+
+A primitive is drawn inside its body ring unless it is told otherwise, so
+every cell written with the defaults passes the kit's DRC (LU.a and LU.b
+included) and LVS on its own. The body ring of an NMOS cell and of a ResArray
+is a psub ring on the body net (VSS unless `body` or `rail` says otherwise),
+and that of a PMOS cell is an nwell ring on the well's net (VDD). The rings
+are described under "Body ring and guard rings" below.
 
 ## How a row is built
 
@@ -51,35 +60,105 @@ at the shortest PMOS. Each track carries its net's pin label at its left end.
 
 | Primitive | Ports | Notes |
 |---|---|---|
-| `Mirror(device, w, l, ratio=(a, b), cascode=False, fingers, dummies, placement)` | IN, OUT, the rail (VSS or VDD), CASC with cascode | a input units, b output units |
-| `DiffPair(device, w, l, units=1, fingers, dummies, placement)` | INP, INN, DRAINP, DRAINN, TAIL, the rail | DRAINP is the drain of the INP side |
-| `CentroidArray(device, w, l, units={'A': 1, 'B': 4}, nets={...}, stack, fingers, dummies, placement)` | A_D, A_G, A_S and so on, or the nets given | `nets={'A.S': 'VSS'}` puts a terminal on a named net |
-| `ResArray(w=0.5, l=10, segments, dummies, dummy_net='VSS')` | PLUS, T1 .. Tn-1, MINUS, VSS | segments in series, joined alternately at the top and the bottom |
-| `GuardRing(box, kind='psub' or 'nwell', net)` and `GuardRing.around(primitive, kind, net)` | the net | a contacted P+ or N+ ring |
+| `Mirror(device, w, l, ratio=(a, b), cascode=False, fingers, dummies, placement, rail, ring=True)` | IN, OUT, CASC with cascode, the rail (VSS or VDD) | a input units, b output units |
+| `DiffPair(device, w, l, units=1, fingers, dummies, placement, rail, ring=True)` | INP, INN, DRAINP, DRAINN, TAIL, the rail | DRAINP is the drain of the INP side |
+| `CentroidArray(device, w, l, units={'A': 1, 'B': 4}, nets={...}, stack, fingers, dummies, placement, rail, body, route=True, ring=True)` | A_D, B_D, A_G and so on, or the nets given, then the rail and the body | `nets={'A.S': 'VSS'}` puts a terminal on a named net |
+| `ResArray(w=0.5, l=10, segments, dummies, dummy_net='VSS', body='VSS', labels=True, ring=True)` | PLUS, T1 .. Tn-1, MINUS, the body, dummy_net | segments in series, joined alternately at the top and the bottom |
+| `GuardRing(box, kind='psub' or 'nwell', net, clearance=0.5, width=0.3)` and `GuardRing.around(primitive, kind, net, clearance, width)` | the net | a contacted P+ or N+ ring |
+
+Every primitive also takes `layout` (draw into a klayout.db.Layout of your
+own) and `name`. The same parameter has one name throughout, in the API, in
+the command's options and in the errors (`fingers`, and `w/fingers` for the
+width of one finger).
+
+Each primitive has a `ports` map from net to `Port(layer, box)`, the box in
+um in the cell's own coordinates, in the order of the subcircuit's ports.
+A routed cell gives the pin shape under each label: the left end of the net's
+Metal3 track, a ResArray head on Metal1, or the bottom side of a ring on
+Metal1. A row drawn with `route=False` gives the Metal1 rail or gate pad of
+the first unit on each net (the other units are in `units` and `terminals`,
+because nothing joins them yet). A body that no ring ties has no port shape.
 
 The cascode mirror is the wide-swing kind. A second row of units sits on the
 first so that each column's lower drain rail and cascode source rail are one
 shape. Every lower gate is on IN, which is the drain of the input cascode, and
 the cascode gates are on CASC, biased by the user a few hundred mV above IN.
 
-`GuardRing.around` draws the ring into the primitive's own cell around all of
-it and labels the ring's net there. Where the primitive has a track of the
-same net, a Metal2 riser joins the track to the ring, and a ResArray drops
-each dummy strip onto the ring on Metal1. Rings nest, so a PMOS can sit in an
-nwell ring inside a psub ring (the `ring` test cell below).
+A ResArray joins its dummies to the ring when they share its net. Where
+they do not (another `dummy_net`, or `ring=False`), a Metal2 line over the
+bottom heads joins the dummies at both ends, and the dummy net is labelled
+on the first of them.
+
+## Body ring and guard rings
+
+The body ring is drawn last by the constructor, 0.5 um clear of everything
+and 0.3 um wide, and its net is labelled in the top cell. `GuardRing.around`
+draws a ring into the primitive's own cell around all of it and labels the
+ring's net there. Where the primitive has a track of the same net, a Metal2
+riser joins the track to the ring, and a ResArray drops each dummy strip onto
+the ring on Metal1.
+
+| Call | Result |
+|---|---|
+| `GuardRing.around(m, kind, net)` with the body ring's kind and net | the body ring is drawn again with the clearance and width given, so the README's mirror keeps one psub ring |
+| a ring of another kind or net | drawn around what is there, so a PMOS can sit in its nwell ring inside a psub ring (the `ring` test cell below) |
+| `ring=False` | no body ring, for a block that ties the body itself (the reference does) |
+
+A ring that contradicts the devices inside is refused before anything is
+drawn. An nwell ring fills its inside with NWell, so it is refused around
+NMOS or rppd (`kind:`) and around a psub ring (`kind:`). A psub ring ties the
+substrate, so around NMOS or rppd its net must be the body (`net:`), and
+around PMOS it must be no net of the devices (`net:`). An nwell ring joins
+the wells, so its net must be the PMOS body (`net:`).
+
+`write` refuses a cell that cannot stand on its own, naming the parameter:
+a body that no ring ties (`ring:`, after `ring=False`), a row drawn with
+`route=False` (`route:`), a ResArray with `labels=False` (`labels:`) and a
+ring drawn with `label=False` (`label:`). Such cells are for a block that
+places, ties and labels them, as designs/iref/layout.py does.
+
+## Cell names
+
+A cell's default name is made from every parameter of its drawing, rings
+included, so equal parameters give the same name and different ones never
+share one. Two cells written by separate runs can then be read into one
+layout without merging. The name starts with the kind and the main sizes,
+and a parameter at its default value is left out:
+
+| Cell | Default name |
+|---|---|
+| the README's mirror | mirror_1x2_hvnmos_w4_l4_cascode_d1 |
+| `Mirror('sg13_hv_pmos', 2, 1, ratio=(1, 2))` | mirror_1x2_hvpmos_w2_l1 |
+| `DiffPair('sg13_hv_nmos', 4, 0.455)` | diffpair_1x_hvnmos_w4_l0p455 |
+| `CentroidArray('sg13_hv_pmos', 2, 2, {'A': 1, 'B': 4}, nets={'A.S': 'VDD'})` | centroid_hvpmos_w2_l2_u2_A_1_B_4_net_A_S_VDD |
+| the README's resistor array | resarray_8x_rppd_w0p5_l10_d2 |
+| the mirror above with `ring=False` | mirror_1x2_hvpmos_w2_l1_bare |
+| the mirror above in an nwell ring 1 um clear | mirror_1x2_hvpmos_w2_l1_nwell_VDD_c1 |
+
+Lengths are in um with `p` for the point (0p455), and every value is exact
+to 1 nm. An underscore inside a net or unit name is written twice, so the
+tokens can always be read back. Subcells are named the same way (units such
+as hvnmos_w4_l4_f1_s1, rows, rppd segments, rings by their inner box) and
+are drawn once in a layout and placed again wherever they recur. A name
+given with `name=` is used as it is, and a name the layout already holds is
+refused (`name:`), so no `$` suffix ever reaches a cell or a netlist.
 
 ## Bad input
 
-Every check runs before anything is drawn, and each error names its
-parameter: an unknown device (`device: unknown MOS device 'nokit'`), a length
-or width per finger outside the kit's range, a ratio that is not a pair of
-positive whole numbers (`ratio: ... got (1, 2.5)`), zero segments, negative
-dummies, an unknown placement, a net name that SPICE cannot take, and an
-output path that cannot be written (`out: ...`). `write` puts the GDS and the
-netlist into temporary files in the target folder and renames them only when
-both are complete, so a failed or interrupted write leaves no half file. The
-command prints the same message and exits with 2. tests/test_primitives.py
-holds a case just past each limit.
+Every check runs before anything is drawn, and each error is a ValueError
+that names its parameter: an unknown device (`device: unknown MOS device
+'nokit'`), a size that is not a finite number (`w: must be a number of um,
+got '4'`, or infinity, or NaN), a length or width per finger outside the
+kit's range or off the 5 nm grid, a ratio that is not a pair of positive
+whole numbers (`ratio: ... got (1, 2.5)`), zero segments, negative dummies,
+an unknown placement, a net or cell name that SPICE cannot take (`name: 'a
+b' is not a name`), a ring against the devices inside, and an output path
+that cannot be written (`out: ...`). `write` puts the GDS and the netlist
+into temporary files in the target folder and renames them only when both
+are complete. A write that fails leaves no half file and leaves an earlier
+GDS and netlist of the same name as they were. The command prints the same
+message, with no traceback, and exits with 2. tests/test_primitives.py and
+tests/test_library_inputs.py hold a case just past each limit.
 
 ## Test cells and their sign-off
 
@@ -109,6 +188,54 @@ A planted fault, tests/faults/resarray_drop_segment.patch, deletes one segment
 from every ResArray drawing while the netlist keeps all eight. signoff's LVS
 must then fail on resarray_8, and the faults check of the primitive sign-off
 holds that it does.
+
+### Parameter points
+
+The test cells use lengths that are multiples of 10 nm and no stacked array
+with dummies, so they cannot show every way a drawing can go wrong. A fixed
+list of parameter points in designs/primitives/points.py, written by `make
+primitives`, goes through the same signoff run for DRC, LVS and extraction.
+No bench measures them.
+
+| Point | Drawn as | Holds |
+|---|---|---|
+| point_diffpair_nmos_l0p455 | `DiffPair('sg13_hv_nmos', 4.0, 0.455)` in a psub ring | a length on an odd multiple of 5 nm |
+| point_diffpair_pmos_l0p455 | PMOS pair, 4/0.455 um, 2 units a side, interdigitated, 1 dummy | the same for PMOS |
+| point_mirror_nmos_l1p405 | NMOS 1:2 mirror, 2/1.405 um, 1 dummy | an odd length in a mirror |
+| point_mirror_pmos_l2p925 | PMOS cascode mirror, 3/2.925 um | an odd length in both rows and the CASC stubs |
+| point_mirror_nmos_w0p455 | NMOS 2:1 mirror, 0.91/0.455 um in 2 fingers, 1 dummy | an odd finger width and length |
+| point_centroid_pmos_l0p405 | PMOS A:2, B:2, 1/0.405 um in 2 fingers, sources on VDD | the shortest odd PMOS length |
+| point_stack_nmos | NMOS A:1, B:2, 2/2 um, stack 2, 1 dummy | stacked dummies |
+| point_stack_pmos | PMOS A:1, B:1, 4/1.005 um in 2 fingers, stack 3, 2 dummies | stacked dummies with straps |
+| point_pmos_two_rings | one PMOS, nwell ring 1 um clear, psub ring around it | a body ring drawn again and a ring around it |
+| point_resarray_default | `ResArray()` | a resistor with the defaults |
+| point_resarray_ring | 4 segments of 0.5 x 5 um, 1 dummy, psub ring 1 um clear | a ring of the user's own |
+| point_resarray_dummy_net | the same with `dummy_net='DUM'` | dummies on a net of their own |
+| point_resarray_body | 3 segments, 1 dummy, `body='SUB'` | the body apart from the dummies |
+| point_resarray_w0p505 | 3 segments of 0.505 x 5.555 um, 1 dummy | an odd resistor width and length |
+| point_cli_mirror, point_cli_diffpair, point_cli_centroid, point_cli_resarray | each subcommand with its defaults (`--units A=1,B=2` for centroid) | a user's first cell |
+| point_cli_pmos_ring | `mirror --device sg13_hv_pmos --ratio 1:3 --dummies 1 --ring psub:VSS` | a psub ring around a PMOS cell |
+| point_cli_doc_mirror | the command example at the top of this note | the example as typed |
+| point_cli_guardring | `guardring` with its defaults | a ring on its own |
+| mirror_1x2_hvnmos_w4_l4_cascode_d1, resarray_8x_rppd_w0p5_l10_d2 | the README's Python and shell examples, run as typed in build/primitives/readme | the examples as typed, under their default names |
+
+| point_cli_mirror, the command's mirror with its defaults and its body ring | point_stack_pmos, three devices in series a unit, two tied dummies at each end |
+|---|---|
+| ![point_cli_mirror](pictures/point_cli_mirror.png) | ![point_stack_pmos](pictures/point_stack_pmos.png) |
+
+In `signoff run signoff/primitives.toml` on commit 67289e1 (after `make
+primitives`) every point passed DRC, LVS and extraction, except the LVS of
+point_cli_guardring. signoff's LVS refuses a cell with no device ("the
+schematic holds no device"), so a lone ring cannot be matched there. That
+item stands in signoff/pending with a reason that starts with 'tool:', and
+the ring is signed off by signoff's DRC and by our guard ring rule, which
+`make check-rings` runs on it (closed, contacted and on VSS). The list
+without point_cli_doc_mirror, drawn with the library of 2113169 from before
+this repair and run through `signoff run signoff/primitives.toml --only
+drc,lvs` in a scratch worktree, failed LVS in 18 of the 21 cells that could
+be compared (the README's mirror could not, because its old default name was
+the test cell's mirror_1x2), and DRC found off-grid vias and metal and LU.a
+or LU.b misses among them.
 
 | mirror_1x2 | diffpair | centroid_1x4 |
 |---|---|---|

@@ -39,9 +39,14 @@ cells are in the `check-rings` rule of the Makefile.
 | centroid_1x4 | nwell VDD | 0.148 um |
 | resarray_8 | psub VSS | 0.098 um |
 | ring | nwell VDD, psub VSS | 0.158 um, 0.163 um |
+| point_cli_guardring | psub VSS | 0.110 um |
 
 Every ring is closed in both layers and carries only its own net (`make
-check-rings` on commit 9099786). tests/cases/rings_hand.txt is a ring typed
+check-rings` on commit 9099786, and on 67289e1 for point_cli_guardring).
+point_cli_guardring is the cell of `python -m floorbias.cell guardring`, a
+ring with no device inside. signoff's LVS cannot match a cell without a
+device, so this rule and signoff's DRC sign it off, and its LVS stands in
+signoff/pending. tests/cases/rings_hand.txt is a ring typed
 out as coordinates in GDS text form, not drawn by GuardRing, with contacts at
 0.42 um pitch. The check passes it at 0.130 um.
 
