@@ -17,6 +17,8 @@ LIBRARY = $(filter-out floorbias/datasheet.py, $(wildcard floorbias/*.py))
 SCHEMATIC = designs/iref/iref.sch designs/iref/pulldown.sch designs/iref/pulldown.sym
 PICTURES = doc/pictures/iref-schematic.svg doc/pictures/iref-layout.png
 PRIMITIVE_CELLS = mirror_1x2 diffpair centroid_1x4 resarray_8 ring
+# parameter points and the README's examples, as the shell finds them after make primitives
+POINT_GDS = build/primitives/point_*.gds build/primitives/readme/build/*.gds
 PRIMITIVE_PICTURES = $(PRIMITIVE_CELLS:%=doc/pictures/%.png) doc/pictures/point_cli_mirror.png \
 	doc/pictures/point_stack_pmos.png
 
@@ -95,7 +97,7 @@ check-rings: iref primitives
 
 # LU.b: every part of N+ Activ outside NWell within 20 um of a substrate tie
 check-latchup: iref primitives
-	$(PYTHON) -m floorbias.rules.latchup build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+	$(PYTHON) -m floorbias.rules.latchup build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds) $(POINT_GDS)
 
 # tied dummies of the row's own size and pitch at both ends of every row, declared for each GDS
 check-dummies: iref primitives
@@ -109,7 +111,7 @@ check-dummies: iref primitives
 
 # space beside wide lines: M1.e, M1.f, Mn.e, Mn.f and TM2.bR
 check-wide-metal: iref primitives
-	$(PYTHON) -m floorbias.rules.widemetal build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds)
+	$(PYTHON) -m floorbias.rules.widemetal build/gds/iref.gds $(PRIMITIVE_CELLS:%=build/primitives/%.gds) $(POINT_GDS)
 
 # behavioural model of the reference, compiled with OpenVAF
 model: build/model/iref.osdi

@@ -208,8 +208,7 @@ class Primitive(Drawn):
 
     def _finish(self):
         if self.body_ring:
-            kind, net, clearance, width = self._body_ring_spec()
-            GuardRing.around(self, kind, net, clearance, width)
+            GuardRing.around(self, self.body_kind, self.body)
 
     # Names and rings
 
@@ -219,7 +218,7 @@ class Primitive(Drawn):
         raise NotImplementedError
 
     def _body_ring_spec(self):
-        return (self.body_kind, self.body, RING_CLEARANCE, RING_WIDTH)
+        return (self.body_kind, self.body, tech.snap(RING_CLEARANCE), tech.to_dbu(RING_WIDTH))
 
     def _cell_name(self, specs):
         if self.given_name:
@@ -230,10 +229,10 @@ class Primitive(Drawn):
         elif list(specs) != [self._body_ring_spec()]:
             for kind, net, clearance, width in specs:
                 tokens += [kind, names.escaped(net)]
-                if clearance != RING_CLEARANCE:
-                    tokens.append(f"c{names.size(clearance)}")
-                if width != RING_WIDTH:
-                    tokens.append(f"rw{names.size(width)}")
+                if clearance != tech.snap(RING_CLEARANCE):
+                    tokens.append(f"c{names.size(clearance * tech.DBU)}")
+                if width != tech.to_dbu(RING_WIDTH):
+                    tokens.append(f"rw{names.size(width * tech.DBU)}")
         return names.join(tokens)
 
     def device_nets(self):
@@ -345,13 +344,13 @@ class Primitive(Drawn):
             had_gds = os.path.exists(path)
             if had_gds:
                 os.replace(path, kept)
-            os.replace(parts[0], path)
             try:
+                os.replace(parts[0], path)
                 os.replace(parts[1], spice)
             except OSError:
                 if had_gds:
                     os.replace(kept, path)
-                else:
+                elif os.path.exists(path):
                     os.remove(path)
                 raise
             if had_gds:
@@ -834,20 +833,11 @@ class GuardRing(Primitive):
     def __init__(self, box: Union[db.Box, db.DBox], kind: str = "psub", net: str = "VSS",
                  clearance: float = RING_CLEARANCE, width: float = RING_WIDTH, label: bool = True,
                  layout: Optional[db.Layout] = None, name: Optional[str] = None):
-        if kind not in self.KINDS:
-            raise ValueError(f"kind: {kind!r} is not one of {', '.join(self.KINDS)}")
-        names.net(net, "net")
+        _, _, clear, ring = self.check(kind, net, clearance, width)
         if isinstance(box, db.DBox):
             box = box.to_itype(tech.DBU)
         if not isinstance(box, db.Box) or box.empty():
             raise ValueError(f"box: needs a non-empty klayout.db.Box or DBox, got {box!r}")
-        ring = devices._on_grid(width, "width")
-        if ring < 2 * RULE["Cnt.c"] + devices.CONT:
-            raise ValueError(f"width: {width} um is under the 0.30 um of one contact row")
-        names.number(clearance, "clearance")
-        if clearance < tech.RULES["TGO.b"]:
-            raise ValueError(f"clearance: {clearance} um is under {tech.RULES['TGO.b']} um (TGO.b)")
-        clear = tech.snap(clearance)
         _flag(label, "label")
 
         layout = self.owner = _layout(layout)
@@ -901,6 +891,20 @@ class GuardRing(Primitive):
             _shapes(self.cell, "Metal1.text").insert(db.Text(net, db.Trans(sides[0].center())))
 
     @classmethod
+    def check(cls, kind, net, clearance, width):
+        """(kind, net, clearance, width) with the last two in database units, or ValueError naming the parameter."""
+        if kind not in cls.KINDS:
+            raise ValueError(f"kind: {kind!r} is not one of {', '.join(cls.KINDS)}")
+        names.net(net, "net")
+        ring = devices._on_grid(width, "width")
+        if ring < 2 * RULE["Cnt.c"] + devices.CONT:
+            raise ValueError(f"width: {width} um is under the 0.30 um of one contact row")
+        names.number(clearance, "clearance")
+        if clearance < tech.RULES["TGO.b"]:
+            raise ValueError(f"clearance: {clearance} um is under {tech.RULES['TGO.b']} um (TGO.b)")
+        return kind, net, tech.snap(clearance), ring
+
+    @classmethod
     def around(cls, drawn: Drawn, kind: str = "psub", net: str = "VSS", clearance: float = RING_CLEARANCE,
                width: float = RING_WIDTH, name: Optional[str] = None) -> "GuardRing":
         """A ring drawn into the primitive's own cell, around all of it, and joined to its net.
@@ -908,11 +912,9 @@ class GuardRing(Primitive):
         A ring of the kind and net of the primitive's own body ring takes that
         ring's place, so the README's mirror keeps one psub ring.
         """
-        if kind not in cls.KINDS:
-            raise ValueError(f"kind: {kind!r} is not one of {', '.join(cls.KINDS)}")
-        names.net(net, "net")
-        names.number(clearance, "clearance")
-        names.number(width, "width")
+        spec = cls.check(kind, net, clearance, width)
+        if name is not None and drawn.layout.cell(names.net(name, "name")) is not None:
+            raise ValueError(f"name: the layout already holds a cell {name}; give the ring a name of its own")
         primitive = isinstance(drawn, Primitive) and not isinstance(drawn, GuardRing)
         if primitive:
             drawn.check_ring(kind, net)
@@ -920,7 +922,6 @@ class GuardRing(Primitive):
                 and (drawn.device == "rppd" or tech.mos_device(drawn.device).polarity == "n"):
             raise ValueError(f"kind: an nwell ring fills its inside with NWell, which would hold the {drawn.device}")
 
-        spec = (kind, net, clearance, width)
         replace = primitive and drawn.body_ring and drawn.ring_specs == [drawn._body_ring_spec()] \
             and spec[:2] == drawn._body_ring_spec()[:2]
         if primitive:

@@ -167,3 +167,14 @@ def test_documented_default_names():
     text = (ROOT / "doc" / "library.md").read_text()
     for each in drawn:
         assert f"| {each.cell.name} |" in text
+
+
+def test_ring_names_follow_the_drawn_clearance():
+    near = [ringed(Mirror(NMOS, 4, 4), kind="psub", net="VSS", clearance=value) for value in (0.4999996, 0.5000004,
+                                                                                             0.5024, 0.505)]
+    default = Mirror(NMOS, 4, 4)
+    bboxes = [each.cell.bbox() for each in near]
+    found = [each.cell.name for each in near]
+    assert found[0] == default.cell.name and bboxes[0] == default.cell.bbox()
+    assert found[1] == found[2] == found[3] != found[0]
+    assert bboxes[1] == bboxes[2] == bboxes[3] != bboxes[0]

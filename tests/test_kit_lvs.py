@@ -1,5 +1,6 @@
 """The kit's KLayout LVS deck on the primitive test cells (floorbias.kitlvs)."""
 
+import importlib.util
 import os
 import re
 import shutil
@@ -13,6 +14,9 @@ from floorbias import kitlvs
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["mirror_1x2", "diffpair", "centroid_1x4", "resarray_8", "ring"]
+SPEC = importlib.util.spec_from_file_location("points", ROOT / "designs" / "primitives" / "points.py")
+points = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(points)
 
 
 @pytest.fixture(scope="module")
@@ -197,3 +201,39 @@ def test_missing_resistor_is_a_mismatch(cells, tmp_path):
     verdict = kitlvs.run(cells / "resarray_8.gds", spice, tmp_path / "run")
     assert not verdict.match
     assert any(re.fullmatch(r"device \S+/-: Mismatch", item) for item in verdict.differences)
+
+
+# the parameter points of the primitive sign-off
+
+README_CELLS = {"mirror_1x2": "mirror_1x2_hvnmos_w4_l4_cascode_d1", "rs": "resarray_8x_rppd_w0p5_l10_d2"}
+
+
+@pytest.fixture(scope="module")
+def point_cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("points")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(ROOT / "designs/primitives/points.py"), "--out", str(folder)],
+                   env=environment, check=True, capture_output=True, timeout=300)
+    return folder
+
+
+@pytest.mark.kitlvs
+@pytest.mark.parametrize("name", [name for name in points.POINTS if name != "point_cli_guardring"])
+def test_point_matches(point_cells, tmp_path, name):
+    verdict = kitlvs.run(point_cells / f"{name}.gds", point_cells / f"{name}.spice", tmp_path)
+    assert verdict.match, f"{name}: {verdict.words}; " + "; ".join(verdict.differences)
+
+
+@pytest.mark.kitlvs
+@pytest.mark.parametrize("stem", README_CELLS)
+def test_readme_example_matches(point_cells, tmp_path, stem):
+    folder = point_cells / "readme" / "build"
+    verdict = kitlvs.run(folder / f"{stem}.gds", folder / f"{stem}.spice", tmp_path, cell=README_CELLS[stem])
+    assert verdict.match, f"{stem}: {verdict.words}; " + "; ".join(verdict.differences)
+
+
+@pytest.mark.kitlvs
+def test_lone_ring_has_nothing_to_compare(point_cells, tmp_path):
+    # the deck finds no device on either side, so it writes no circuit cross-reference
+    with pytest.raises(kitlvs.KitLvsError, match="no circuit cross-reference"):
+        kitlvs.run(point_cells / "point_cli_guardring.gds", point_cells / "point_cli_guardring.spice", tmp_path)

@@ -147,6 +147,23 @@ def test_a_ring_against_the_devices_inside_is_refused(make, kind, net, parameter
     assert (drawn.cell.bbox(), len(drawn.rings), drawn.cell.name) == shapes
 
 
+@pytest.mark.parametrize("arguments, parameter", [
+    (dict(kind="psub", net="VSS", clearance=0.265), "clearance"),
+    (dict(kind="psub", net="VSS", width=0.295), "width"),
+    (dict(kind="psub", net="VSS", width=0.3025), "width"),
+    (dict(kind="psub", net="VSS", width=math.inf), "width"),
+    (dict(kind="psub", net="VSS", name="hvnmos_w4_l4_f1_s1"), "name"),
+    (dict(kind="psub", net="VSS", name="a b"), "name"),
+    (dict(kind="nokit", net="VSS"), "kind"),
+])
+def test_a_bad_ring_leaves_the_body_ring_in_place(arguments, parameter):
+    mirror = Mirror(NMOS, 4, 4)
+    before = mirror.cell.bbox(), mirror.cell.name, mirror.netlist(), len(list(mirror.cell.each_inst()))
+    with pytest.raises(ValueError, match=f"^{parameter}:"):
+        GuardRing.around(mirror, **arguments)
+    assert (mirror.cell.bbox(), mirror.cell.name, mirror.netlist(), len(list(mirror.cell.each_inst()))) == before
+
+
 def test_an_nwell_ring_cannot_go_around_a_psub_ring():
     mirror = Mirror(PMOS, 4, 4)
     GuardRing.around(mirror, kind="psub", net="VSS")
@@ -211,6 +228,22 @@ def test_api_rewrite_that_fails_late_restores_the_earlier_cell(tmp_path, monkeyp
         replace(source, target)
 
     monkeypatch.setattr(os, "replace", refuse_the_netlist)
+    with pytest.raises(ValueError, match="^out: .*Permission denied"):
+        ResArray(segments=4).write(tmp_path / "rs.gds")
+    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
+
+
+def test_api_rewrite_that_fails_on_the_gds_restores_the_earlier_cell(tmp_path, monkeypatch):
+    ResArray(segments=2).write(tmp_path / "rs.gds")
+    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    replace = os.replace
+
+    def refuse_the_layout(source, target):
+        if str(source).endswith(".gds.part"):
+            raise PermissionError(13, "Permission denied")
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", refuse_the_layout)
     with pytest.raises(ValueError, match="^out: .*Permission denied"):
         ResArray(segments=4).write(tmp_path / "rs.gds")
     assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before

@@ -1,7 +1,7 @@
 """The parameter points of the primitive sign-off, the README's examples, the drawing grid and the ports map."""
 
+import importlib.util
 import re
-import sys
 import tomllib
 from pathlib import Path
 
@@ -11,8 +11,9 @@ import pytest
 from floorbias import CentroidArray, DiffPair, GuardRing, Mirror, ResArray, tech
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "designs" / "primitives"))
-import points  # noqa: E402
+SPEC = importlib.util.spec_from_file_location("points", ROOT / "designs" / "primitives" / "points.py")
+points = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(points)
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 STEP = round(tech.GRID / tech.DBU)

@@ -136,7 +136,8 @@ and a parameter at its default value is left out:
 | the mirror above in an nwell ring 1 um clear | mirror_1x2_hvpmos_w2_l1_nwell_VDD_c1 |
 
 Lengths are in um with `p` for the point (0p455), and every value is exact
-to 1 nm. An underscore inside a net or unit name is written twice, so the
+to 1 nm. A ring's clearance is rounded up to the 5 nm grid before it is
+drawn, and the name gives the drawn value. An underscore inside a net or unit name is written twice, so the
 tokens can always be read back. Subcells are named the same way (units such
 as hvnmos_w4_l4_f1_s1, rows, rppd segments, rings by their inner box) and
 are drawn once in a layout and placed again wherever they recur. A name
@@ -291,6 +292,12 @@ deck purges such devices from the layout side only. The deck therefore does
 not see dummies or rings, and it compares W and L but not the finger count.
 Two wrong netlists of resarray_8 (one segment 19 um long, one segment left
 out) are reported as mismatches, which the test holds.
+
+The same test runs the deck on every parameter point and on the README's two
+examples. Run on the cells of commit 67289e1, all of them matched but the
+lone ring of point_cli_guardring, where the deck finds no device on either
+side and writes no circuit cross-reference. The test holds that it reports
+so, rather than a match.
 
 ## Drawing speed
 

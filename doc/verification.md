@@ -72,7 +72,11 @@ By hand, the tie reaches 20 - 5 = 15 um along the strip, which leaves 85 x
 1 um beyond it. An island whose farthest point is 20.00 um from a tie passes
 and one at 20.01 um fails. The reference passes: its pull-down chain is
 three N+ strips of about 360 x 0.3 um, and the psub ring runs along their
-whole length, so no part lies more than 11.5 um from a tie.
+whole length, so no part lies more than 11.5 um from a tie. `make
+check-latchup` also runs the rule on the parameter points of the primitive
+sign-off and on the README's two examples (doc/library.md). Every one of them
+passed when the rule was run on the cells built from commit 67289e1, because
+each is drawn inside its body ring.
 
 ## Space beside wide metal
 
@@ -88,7 +92,8 @@ than the rule's width, the space and the parallel run to each facing edge:
 
 Wide lines are found by shrinking each layer by half the width and growing it
 back, and the run is the overlap of two parallel edges. The reference and the
-primitive cells pass. Their least Metal1 space beside a wide rail is exactly
+primitive cells pass, and so did the parameter points and the README's two
+examples when the rule was run on the cells built from commit 67289e1. Their least Metal1 space beside a wide rail is exactly
 0.220 um, because the library spaces its rails at M1.e, and no line is wider
 than 10 um.
 
