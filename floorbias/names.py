@@ -1,12 +1,4 @@
-"""Cell names and net names, and the checks on numbers that every drawing takes.
-
-A default cell name is a list of tokens joined by "_", in an order fixed for
-each kind of cell: words (mirror, cascode, hvnmos), numbers behind a
-lowercase tag (w4, l0p455, d1) and net names, each behind the word that
-says what it is (rail VSS). An underscore inside a net name is written twice,
-and no token starts with one, so the tokens can be read back and two
-different parameter sets never give the same name.
-"""
+"""Cell names, net names, and the checks on numbers that every drawing takes."""
 
 import math
 import numbers
@@ -46,6 +38,13 @@ def size(value):
     text = f"{whole_um}" + (f"p{part:03d}".rstrip("0") if part else "")
     return ("m" if units < 0 else "") + text
 
+
+# A default cell name is a list of tokens joined by "_", in an order fixed for
+# each kind of cell: words (mirror, cascode, hvnmos), numbers behind a
+# lowercase tag (w4, l0p455, d1) and net names, each behind the word that says
+# what it is (rail VSS). An underscore inside a net name is written twice, and
+# no token starts with one, so the tokens can be read back and two different
+# parameter sets never give the same name.
 
 def escaped(name):
     return name.replace("_", "__")

@@ -70,7 +70,8 @@ def readme(folder):
     """Run the README's two examples as typed, in folder, with this checkout's floorbias first on the path."""
     folder.mkdir(parents=True, exist_ok=True)
     root = Path(__file__).resolve().parents[2]
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(root), os.environ.get("PYTHONPATH", "")]))
+    paths = [str(root)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(paths))
     subprocess.run([sys.executable, "-c", README_PYTHON], cwd=folder, env=environment, check=True)
     command = README_SHELL.split()
     subprocess.run([sys.executable, *command[1:]], cwd=folder, env=environment, check=True)
