@@ -19,13 +19,16 @@ points = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(points)
 
 
+def written(script, folder):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(ROOT / "designs/primitives" / script), "--out", str(folder)],
+                   env=environment, check=True, capture_output=True, timeout=300)
+    return folder
+
+
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("primitives")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([sys.executable, str(ROOT / "designs/primitives/cells.py"), "--out", str(folder)],
-                   env=environment, check=True, capture_output=True, timeout=120)
-    return folder
+    return written("cells.py", tmp_path_factory.mktemp("primitives"))
 
 
 # netlist conversion
@@ -210,11 +213,7 @@ README_CELLS = {"mirror_1x2": "mirror_1x2_hvnmos_w4_l4_cascode_d1", "rs": "resar
 
 @pytest.fixture(scope="module")
 def point_cells(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("points")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([sys.executable, str(ROOT / "designs/primitives/points.py"), "--out", str(folder)],
-                   env=environment, check=True, capture_output=True, timeout=300)
-    return folder
+    return written("points.py", tmp_path_factory.mktemp("points"))
 
 
 @pytest.mark.kitlvs

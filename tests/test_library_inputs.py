@@ -217,33 +217,21 @@ def test_api_rewrite_over_a_folder_keeps_the_earlier_cell(tmp_path):
     assert {path.name: path.read_bytes() for path in tmp_path.iterdir() if path.is_file()} == before
 
 
-def test_api_rewrite_that_fails_late_restores_the_earlier_cell(tmp_path, monkeypatch):
+@pytest.mark.parametrize("refused", [
+    lambda source, target: str(target).endswith(".spice"),
+    lambda source, target: str(source).endswith(".gds.part"),
+], ids=["netlist", "layout"])
+def test_api_rewrite_that_fails_late_restores_the_earlier_cell(tmp_path, monkeypatch, refused):
     ResArray(segments=2).write(tmp_path / "rs.gds")
     before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
     replace = os.replace
 
-    def refuse_the_netlist(source, target):
-        if str(target).endswith(".spice"):
+    def refusing(source, target):
+        if refused(source, target):
             raise PermissionError(13, "Permission denied")
         replace(source, target)
 
-    monkeypatch.setattr(os, "replace", refuse_the_netlist)
-    with pytest.raises(ValueError, match="^out: .*Permission denied"):
-        ResArray(segments=4).write(tmp_path / "rs.gds")
-    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
-
-
-def test_api_rewrite_that_fails_on_the_gds_restores_the_earlier_cell(tmp_path, monkeypatch):
-    ResArray(segments=2).write(tmp_path / "rs.gds")
-    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
-    replace = os.replace
-
-    def refuse_the_layout(source, target):
-        if str(source).endswith(".gds.part"):
-            raise PermissionError(13, "Permission denied")
-        replace(source, target)
-
-    monkeypatch.setattr(os, "replace", refuse_the_layout)
+    monkeypatch.setattr(os, "replace", refusing)
     with pytest.raises(ValueError, match="^out: .*Permission denied"):
         ResArray(segments=4).write(tmp_path / "rs.gds")
     assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
