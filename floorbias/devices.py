@@ -112,10 +112,16 @@ def new_cell(layout, name, default):
     if name is None:
         cell = layout.cell(default)
         return (cell, False) if cell is not None else (layout.create_cell(default), True)
+    return layout.create_cell(free_name(layout, name)), True
+
+
+def free_name(layout, name):
+    """The name, or ValueError where it is no cell name or the layout already holds a cell of that name."""
     names.net(name, "name")
     if layout.cell(name) is not None:
-        raise ValueError(f"name: the layout already holds a cell {name}; give this one a name of its own")
-    return layout.create_cell(name), True
+        raise ValueError(f"name: the layout already holds a cell {name}; place that one again, "
+                         f"or give this one a name of its own")
+    return name
 
 
 def _integer(value, name, least=1):

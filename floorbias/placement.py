@@ -1,9 +1,8 @@
 """Unit orders for matched rows: common-centroid and interdigitated."""
 
-import re
+from .names import NET as NAME
 
 PLACEMENTS = ("centroid", "interdigitated")
-NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 
 
 def check_units(units):

@@ -6,7 +6,7 @@ from typing import Mapping, Optional, Sequence, Tuple, Union
 
 import klayout.db as db
 
-from . import devices, names, netlist, tech
+from . import devices, names, netlist, route, tech
 from . import placement as patterns
 from .devices import RULE, VIA, Drawn, Painter, grid_centre
 
@@ -64,6 +64,14 @@ def _cut(cell, layer, x, y):
     return _shapes(cell, layer).insert(db.Box(x - half, y - half, x + half, y + half))
 
 
+def _row_space(space):
+    """The space between units in database units, or ValueError naming space."""
+    names.number(space, "space")
+    if space < tech.RULES["M1.e"]:
+        raise ValueError(f"space: {space} um is under the {tech.RULES['M1.e']} um between rails")
+    return devices._on_grid(space, "space")
+
+
 def _flag(value, what):
     if not isinstance(value, bool):
         raise ValueError(f"{what}: must be True or False, got {value!r}")
@@ -89,17 +97,12 @@ class UnitRow(Drawn):
                 or not all(isinstance(unit, str) and unit for unit in order)):
             raise ValueError(f"order: must be a non-empty list of unit names, got {order!r}")
         devices._integer(dummies, "dummies", 0)
-        names.number(space, "space")
-        if space < tech.RULES["M1.e"]:
-            raise ValueError(f"space: {space} um is under the {tech.RULES['M1.e']} um between rails")
-        gap = devices._on_grid(space, "space")
+        gap = _row_space(space)
         self.rail = names.net(rail, "rail") if rail is not None else ("VSS" if spec.polarity == "n" else "VDD")
         default = names.join(["row", devices.mos_name(device, w, l, fingers, stack), f"n{len(order)}", f"d{dummies}",
                               f"sp{names.size(space)}"])
         if name is not None:
-            names.net(name, "name")
-            if layout.cell(name) is not None:
-                raise ValueError(f"name: the layout already holds a cell {name}; give this one a name of its own")
+            devices.free_name(layout, name)
 
         unit = devices.mos(layout, device, w, l, fingers, stack)
         dummy = devices.mos(layout, device, w, l, fingers, stack, tie=self.rail) if dummies else None
@@ -201,10 +204,7 @@ class Primitive(Drawn):
         self.pins = {}
         self.cell = None
         chosen = self._cell_name([self._body_ring_spec()] if ring else [])
-        if layout.cell(chosen) is not None:
-            raise ValueError(f"name: the layout already holds a cell {chosen}; place that one again, "
-                             f"or give this one a name of its own")
-        self.cell = layout.create_cell(chosen)
+        self.cell = layout.create_cell(devices.free_name(layout, chosen))
 
     def _finish(self):
         if self.body_ring:
@@ -404,10 +404,7 @@ class CentroidArray(Primitive):
         self.counts = patterns.check_units(units)
         self.order = patterns.pattern(self.counts, placement)
         devices._integer(dummies, "dummies", 0)
-        names.number(space, "space")
-        if space < tech.RULES["M1.e"]:
-            raise ValueError(f"space: {space} um is under the {tech.RULES['M1.e']} um between rails")
-        devices._on_grid(space, "space")
+        _row_space(space)
         self.device, self.w, self.l, self.fingers, self.stack, self.dummy_count = device, w, l, fingers, stack, dummies
         self.placement, self.space, self.route = placement, space, _flag(route, "route")
         self.polarity = spec.polarity
@@ -752,8 +749,7 @@ class ResArray(Primitive):
         self._finish()
 
     def _label(self, net, box):
-        _shapes(self.cell, "Metal1.pin").insert(box)
-        _shapes(self.cell, "Metal1.text").insert(db.Text(net, db.Trans(box.center())))
+        route.label(self.cell, net, box)
         self.pins.setdefault(net, ("Metal1", box))
 
     def _join_dummies(self, dummies):
@@ -849,7 +845,7 @@ class GuardRing(Primitive):
         default = names.join(["ring", kind, names.escaped(net)]
                              + [f"{axis}{names.size(value * tech.DBU)}"
                                 for axis, value in zip("xyxy", (inner.left, inner.bottom, inner.right, inner.top))]
-                             + ([] if width == RING_WIDTH else [f"rw{names.size(width)}"])
+                             + ([] if ring == tech.to_dbu(RING_WIDTH) else [f"rw{names.size(ring * tech.DBU)}"])
                              + ([] if label else ["unlabelled"]))
         self.cell, fresh = devices.new_cell(layout, name, default)
         paint = Painter(self.cell, fresh)
@@ -887,8 +883,7 @@ class GuardRing(Primitive):
             paint.box("NWell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
 
         if label:
-            _shapes(self.cell, "Metal1.pin").insert(sides[0])
-            _shapes(self.cell, "Metal1.text").insert(db.Text(net, db.Trans(sides[0].center())))
+            route.label(self.cell, net, sides[0])
 
     @classmethod
     def check(cls, kind, net, clearance, width):
@@ -913,8 +908,8 @@ class GuardRing(Primitive):
         ring's place, so the README's mirror keeps one psub ring.
         """
         spec = cls.check(kind, net, clearance, width)
-        if name is not None and drawn.layout.cell(names.net(name, "name")) is not None:
-            raise ValueError(f"name: the layout already holds a cell {name}; give the ring a name of its own")
+        if name is not None:
+            devices.free_name(drawn.layout, name)
         primitive = isinstance(drawn, Primitive) and not isinstance(drawn, GuardRing)
         if primitive:
             drawn.check_ring(kind, net)
@@ -927,8 +922,8 @@ class GuardRing(Primitive):
         if primitive:
             specs = drawn.ring_specs[:-1] if replace else list(drawn.ring_specs)
             chosen = drawn._cell_name(specs + [spec])
-            if chosen != drawn.cell.name and drawn.layout.cell(chosen) is not None:
-                raise ValueError(f"name: the layout already holds a cell {chosen}; give this one a name of its own")
+            if chosen != drawn.cell.name:
+                devices.free_name(drawn.layout, chosen)
             if replace:
                 drawn._drop_body_ring()
         ring = cls(drawn.cell.bbox(), kind, net, clearance, width, label=False, layout=drawn.cell.layout(), name=name)
