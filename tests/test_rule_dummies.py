@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from floorbias import CentroidArray, ResArray, devices, tech
+from floorbias import CentroidArray, GuardRing, ResArray, devices, tech
 from floorbias.rules import dummies
 from floorbias.rules.dummies import DummyCheckError
 
@@ -163,6 +163,22 @@ def test_dummy_of_another_size_fails(tmp_path, side, change, size):
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
+def test_resistor_dummy_of_another_length_fails(tmp_path, side):
+    array = res_row()
+    instance = end(array.cell, side)
+
+    # Shorter, so that the bottom head keeps the band and the dummy's own strip still joins both heads
+    other = devices.rppd(array.owner, 0.5, 4.0, name="other_dummy")
+    instance.cell_index = other.cell.cell_index()
+    row, line = single_row(tmp_path, array.cell, ["rppd:1"])
+    assert not row.passed
+    assert f"{side} end 0 of 1 dummies" in line
+    assert f"{side} of the row, a unit of another size (w 0.50 l 4.00 um)" in line
+    assert line.endswith(", tied)")
+    assert row.live == 4
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
 @pytest.mark.parametrize("shift", [-5, 5])
 def test_dummy_one_grid_step_off_the_pitch_fails(tmp_path, side, shift):
     array = mos_row()
@@ -224,6 +240,33 @@ def test_rows_of_one_kind_pair_from_the_bottom(tmp_path, declared, passed):
     found = rows(tmp_path, top, declared)
     assert [row.passed for row in found] == passed
     assert [row.required for row in found] == [int(text[-1]) for text in declared]
+
+
+def one_band(extra):
+    """Two rows of three units with a dummy each end, side by side, the step between them 1.5 pitches plus extra nm."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    arrays = [CentroidArray(NMOS, units={"A": 3}, dummies=1, route=False, ring=False, layout=layout, name=name, **SIZE)
+              for name in ("first", "second")]
+    pitch = arrays[0].pitch
+    assert pitch % 2 == 0
+    for array, x in zip(arrays, (0, 4 * pitch + 3 * pitch // 2 + extra)):
+        top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans(x, 0)))
+    return layout, top, pitch
+
+
+@pytest.mark.parametrize("extra, count", [(0, 1), (5, 2)])
+def test_rows_on_one_band_split_past_one_and_a_half_pitches(tmp_path, extra, count):
+    layout, top, pitch = one_band(extra)
+    found = dummies.check(write(tmp_path, top), ["nmos:1", "nmos:1"])
+    if count == 1:
+        row, missing = found
+        assert (row.live, row.left, row.right) == (8, 1, 1)
+        assert f"live units at unequal steps of {pitch / 1000:.3f}, {3 * pitch / 2000:.3f} um" in row.line("t")
+        assert not missing.matched
+    else:
+        assert [(row.live, row.left, row.right, row.passed) for row in found] == [(3, 1, 1, True)] * 2
 
 
 def test_undeclared_row_fails(tmp_path):
@@ -302,6 +345,28 @@ def test_garbled_gds_fails(tmp_path, name, capsys):
         dummies.check(path, ["nmos:1"])
     assert dummies.main([str(path), "--row", "nmos:1"]) == 2
     assert "check could not run" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("layer", [None, "Metal1", "GatPoly"])
+@pytest.mark.parametrize("declared", [[], ["nmos:1"]])
+def test_layout_without_devices_layers_fails(tmp_path, capsys, layer, declared):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("top")
+    if layer:
+        cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Box(0, 0, 1000, 1000))
+    path = write(tmp_path, cell)
+    with pytest.raises(DummyCheckError, match="no Activ or PolyRes in the layout: dummies cannot be checked"):
+        dummies.check(path, declared)
+    argv = [str(path)] + [word for row in declared for word in ("--row", row)]
+    assert dummies.main(argv) == 2
+    assert "FAIL, check could not run, no Activ or PolyRes in the layout" in capsys.readouterr().out
+
+
+def test_ring_alone_has_no_row(tmp_path, capsys):
+    ring = GuardRing(db.Box(0, 0, 4000, 3000), kind="psub", net="VSS")
+    assert dummies.main([str(write(tmp_path, ring.cell))]) == 0
+    assert "no row of two or more equal units, none declared: pass" in capsys.readouterr().out
 
 
 def test_top_cell_and_exit_codes(tmp_path):

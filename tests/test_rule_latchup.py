@@ -9,6 +9,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
+from floorbias import tech
 from floorbias.rules import latchup
 
 CASES = Path(__file__).parent / "cases"
@@ -18,12 +19,12 @@ GARBLED = CASES / "latchup_garbled.txt"
 RUN_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 
 
-def draw(folder, name, nplus=(), ties=(), wells=()):
-    """A GDS with N+ Activ boxes, P+ tie boxes (Activ under pSD) and NWell boxes, in um."""
+def draw(folder, name, nplus=(), ties=(), wells=(), blocks=(), metal=()):
+    """A GDS with N+ Activ boxes, P+ tie boxes (Activ under pSD), NWell, nSD.block and Metal1 boxes, in um."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    activ, psd, nwell = (layout.layer(*latchup.LAYERS[layer]) for layer in ("Activ", "pSD", "NWell"))
+    activ, psd, nwell, block = (layout.layer(*latchup.LAYERS[layer]) for layer in ("Activ", "pSD", "NWell", "nSD.block"))
     for box in nplus:
         cell.shapes(activ).insert(db.DBox(*box))
     for box in ties:
@@ -31,6 +32,10 @@ def draw(folder, name, nplus=(), ties=(), wells=()):
         cell.shapes(psd).insert(db.DBox(*box).enlarged(0.18, 0.18))
     for box in wells:
         cell.shapes(nwell).insert(db.DBox(*box))
+    for box in blocks:
+        cell.shapes(block).insert(db.DBox(*box))
+    for box in metal:
+        cell.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(db.DBox(*box))
     path = folder / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -89,6 +94,32 @@ def test_nwell_holds_no_n_plus_and_no_tie(tmp_path):
 
     tie_in_well = draw(tmp_path, "tie_in_well", nplus=[(2, 0, 3, 1)], ties=[(-1, 0, 0, 1)], wells=[(-3, -3, 1, 3)])
     assert areas(latchup.check(tie_in_well)) == [1.0]
+
+
+@pytest.mark.parametrize("block, far", [((29, -1, 33, 2), []), ((29, -1, 31, 2), [1.0])])
+def test_activ_under_nsd_block_is_no_n_plus(tmp_path, block, far):
+    report = latchup.check(draw(tmp_path, "blocked", nplus=[(30, 0, 32, 1)], ties=[(-1, 0, 0, 1)], blocks=[block]))
+    assert areas(report) == far
+    if far:
+        assert report.parts[0].box == db.DBox(31, 0, 32, 1)
+
+
+# layers missing
+
+@pytest.mark.parametrize("layers", [{}, {"metal": [(0, 0, 1, 1)]}, {"wells": [(0, 0, 5, 5)]}])
+def test_layout_without_activ_fails(tmp_path, capsys, layers):
+    path = draw(tmp_path, "bare", **layers)
+    with pytest.raises(latchup.LayoutError, match="no Activ in the layout: LU.b cannot be checked"):
+        latchup.check(path)
+    assert latchup.main([str(path)]) == 2
+    assert f"{path}: LU.b ERROR, no Activ in the layout" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("layers", [{"ties": [(0, 0, 1, 1)]}, {"nplus": [(50, 0, 52, 1)], "wells": [(45, -5, 60, 5)]}])
+def test_activ_without_n_plus_passes(tmp_path, layers):
+    report = latchup.check(draw(tmp_path, "no_n_plus", **layers))
+    assert report.passed
+    assert report.areas == 0
 
 
 # two far parts, in both orders

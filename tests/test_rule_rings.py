@@ -256,6 +256,41 @@ def test_n_plus_loop_outside_the_well_is_no_tie(tmp_path):
     assert "skip, not a psub or nwell tie (N+ outside NWell)" in results[1].line("t")
 
 
+def test_p_plus_loop_inside_the_well_is_no_tie(tmp_path):
+    sketch = Sketch()
+    outer = ring(sketch, "psub", 0, 0, 4, 3, label="VSS")
+    sketch.add("NWell", outer.enlarged(240, 240))
+    results = rings.check(sketch.write(tmp_path), ["psub:VSS"])
+    assert [ring_found.passed for ring_found in results] == [False, False]
+    assert "psub ring VSS: FAIL (ring open, no closed psub Activ loop)" in results[0].line("t")
+    assert "skip, not a psub or nwell tie (P+ in NWell)" in results[1].line("t")
+
+
+# layers missing
+
+def test_layout_without_activ_fails(tmp_path, capsys):
+    sketch = Sketch()
+    path = sketch.write(tmp_path, "empty")
+    assert rings.main([str(path), "--ring", "psub:VSS"]) == 1
+    assert "psub ring VSS: FAIL (ring open, no closed psub Activ loop)" in capsys.readouterr().out
+
+    ring(sketch, "psub", 0, 0, 4, 3)
+    sketch.shapes("Activ").clear()
+    path = sketch.write(tmp_path, "metal_only")
+    assert rings.main([str(path), "--ring", "psub:VSS"]) == 1
+    assert "psub ring VSS: FAIL (ring open, no closed psub Activ loop)" in capsys.readouterr().out
+
+
+def test_ring_of_activ_alone_fails(tmp_path):
+    sketch = Sketch()
+    ring(sketch, "psub", 0, 0, 4, 3, label=None)
+    for layer in ("Cont", "Metal1"):
+        sketch.shapes(layer).clear()
+    found = single(tmp_path, sketch, ["psub:VSS"])
+    assert not found.passed
+    assert "FAIL (Metal1 open, no contact under Metal1, no label on its net)" in found.line("t")
+
+
 # the hand-typed ring
 
 def test_ring_drawn_by_hand_passes():

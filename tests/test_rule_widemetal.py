@@ -112,6 +112,19 @@ def test_a_layer_without_shapes_passes(tmp_path):
     assert "no line wider than 0.39 um" in only(findings, "M4.e")[0].line()
 
 
+# layers missing
+
+@pytest.mark.parametrize("shapes", [[], [("Activ", (0, 0, 1, 1))], [("GatPoly", (0, 0, 0.5, 3))]])
+def test_layout_without_metal_fails(tmp_path, shapes):
+    gds = draw(tmp_path / "bare.gds", shapes)
+    with pytest.raises(widemetal.WideMetalError, match="no Metal1, Metal2, Metal3, Metal4, Metal5 or TopMetal2 in the "
+                                                      "layout: the wide-metal rules cannot be checked"):
+        widemetal.check(gds)
+    result = run(gds)
+    assert result.returncode == 2
+    assert result.stdout.startswith(f"ERROR  {gds}  no Metal1")
+
+
 # picks of the least space, the narrowest width and the wider line
 
 @pytest.mark.parametrize("left, right", [(0.25, 0.30), (0.30, 0.25)])
@@ -290,18 +303,30 @@ def test_the_kit_deck_reports_the_same_gaps(tmp_path):
         [figure for gap in ours for figure in gap[1:]], abs=1e-4)
 
 
+class KitDeckMiss(Exception):
+    """The kit deck ran, holds M2.e, and reported nothing there."""
+
+
 # Listed miss of the kit deck, a file we cannot change: two wide lines side by
 # side, each over the width limit, are closer than the rule allows, and the
-# kit's separation check leaves the pair out. Ours flags it.
+# kit's separation check leaves the pair out. Ours flags it. Only KitDeckMiss
+# counts as the miss, so a crash of ours or a deck that did not run fails.
 @pytest.mark.drc
-@pytest.mark.xfail(strict=False, reason="kit deck: M2.e not reported for two 0.5 um Metal2 lines 0.22 um apart over 3 um")
+@pytest.mark.xfail(strict=True, raises=KitDeckMiss,
+                   reason="kit deck: M2.e not reported for two 0.5 um Metal2 lines 0.22 um apart over 3 um")
 def test_the_kit_deck_flags_two_wide_lines(tmp_path):
     shapes = [("Metal2", (0, 0, 0.5, 3)), ("Metal2", (0.72, 0, 1.22, 3))]
     gds = draw(tmp_path / "pair.gds", shapes)
     assert [finding.rule.name for finding in widemetal.check(gds) if not finding.passed] == ["M2.e"]
     folder = tmp_path / "kit"
-    subprocess.run([sys.executable, str(DRC / "run_drc.py"), f"--path={gds}", "--table=metaln", f"--run_dir={folder}"],
-                   capture_output=True, text=True, timeout=300)
+    result = subprocess.run([sys.executable, str(DRC / "run_drc.py"), f"--path={gds}", "--table=metaln",
+                             f"--run_dir={folder}"], capture_output=True, text=True, timeout=300)
     reports = list(folder.glob("*.lyrdb"))
-    assert len(reports) == 1
-    assert [gap[0] for gap in kit_gaps(reports[0], {"M2.e"})] == ["M2.e"]
+    assert len(reports) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+    database = rdb.ReportDatabase("")
+    database.load(str(reports[0]))
+    assert "M2.e" in [category.name() for category in database.each_category()], f"no M2.e in {reports[0]}"
+    gaps = kit_gaps(reports[0], {"M2.e"})
+    if not gaps:
+        raise KitDeckMiss(f"{reports[0]}: M2.e holds no item")
+    assert [gap[0] for gap in gaps] == ["M2.e"]

@@ -330,6 +330,8 @@ def check(gds, declared, top=None):
     declared = [parse_row(row if isinstance(row, str) else f"{row[0]}:{row[1]}") for row in declared]
     layout, cell = _read(gds, top)
     regions = _regions(layout, cell)
+    if regions["Activ"].is_empty() and regions["PolyRes"].is_empty():
+        raise DummyCheckError("no Activ or PolyRes in the layout: dummies cannot be checked")
     devices = find_units(regions) + find_segments(regions)
     rows = find_rows(devices)
 

@@ -85,6 +85,8 @@ def check(path, top=None):
     """Report every part of N+ Activ outside NWell that lies farther than LIMIT um from a substrate tie."""
     layout, cell = read(path, top)
     activ = region(cell, "Activ")
+    if activ.is_empty():
+        raise LayoutError(f"no Activ in the layout: {RULE} cannot be checked")
     psd = region(cell, "pSD")
 
     # Layers as the kit derives them (ihp-sg13g2.drc): pwell, nactiv, ptap, nact_fet

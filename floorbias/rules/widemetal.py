@@ -68,8 +68,12 @@ class Gap:
     corners: frozenset
 
 
+class WideMetalError(RuntimeError):
+    """The check could not run on a file."""
+
+
 def read(gds, top=None):
-    return layoutfile.read(gds, top)
+    return layoutfile.read(gds, top, WideMetalError)
 
 
 def metal(layout, cell, name):
@@ -189,11 +193,13 @@ def check(gds, top=None):
     """Findings of every wide-metal rule on one GDS, violations first within each rule."""
     layout, cell = read(gds, top)
     dbu = layout.dbu
-    regions = {}
+    regions = {rule.layer: metal(layout, cell, rule.layer) for rule in RULES}
+    if all(region.is_empty() for region in regions.values()):
+        names = list(regions)
+        raise WideMetalError(f"no {', '.join(names[:-1])} or {names[-1]} in the layout: "
+                             "the wide-metal rules cannot be checked")
     findings = []
     for rule in RULES:
-        if rule.layer not in regions:
-            regions[rule.layer] = metal(layout, cell, rule.layer)
         violations, nearest = check_rule(rule, regions[rule.layer], dbu)
         for item in violations:
             findings.append(figures(gds, rule, False, item, dbu))
