@@ -1,4 +1,4 @@
-"""Datasheet of the current reference from a sign-off run (spec/table.md, spec/values.csv and the run folders)."""
+"""Datasheet of the current reference from a sign-off run (report.json, spec/ and the testbench tables)."""
 
 import argparse
 import csv
@@ -631,23 +631,69 @@ def figure_name(row):
     return row['spec']['figure'].split('.', 1)[1]
 
 
-def report_reasons(run):
-    """Why signoff gave no value for a row, from report.json where it is there."""
-    report = pathlib.Path(run) / 'report.json'
-    if not report.is_file():
-        return {}
+# report.json
+
+def section(report, keys, kind, path):
+    value = report
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise DatasheetError(f'{path}: no {".".join(keys[:depth + 1])} section')
+        value = value[key]
+    if not isinstance(value, kind):
+        raise DatasheetError(f'{path}: {".".join(keys)} is not a {"list" if kind is list else "table"}')
+    return value
+
+
+def read_report(run):
+    """(spec items, figures) of signoff's report.json in a run folder."""
+    path = pathlib.Path(run) / 'report.json'
+    if not path.is_file():
+        raise DatasheetError(f'{path}: no such report')
     try:
-        items = json.loads(report.read_text())['checks']['spec']['items']
-    except (ValueError, KeyError, TypeError):
-        return {}
+        report = json.loads(path.read_text())
+    except ValueError as error:
+        raise DatasheetError(f'{path}: not JSON ({error})') from None
+    items = section(report, ['checks', 'spec', 'items'], list, path)
+    figures = section(report, ['figures'], dict, path)
+    for number, item in enumerate(items, start=1):
+        if not (isinstance(item, dict) and all(isinstance(item.get(key), str) for key in ('name', 'status', 'text'))
+                and item['name']):
+            raise DatasheetError(f'{path}: item {number} of checks.spec.items has no name, status and text')
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f'{path}: figure {name} is {value!r}, not a number')
+    return items, figures
+
+
+def report_reasons(items):
+    """Why signoff gave no value for a row, from the error items of its spec check."""
     reasons = {}
     for item in items:
-        if not isinstance(item, dict) or item.get('status') != 'error' or not item.get('text'):
+        if item['status'] != 'error' or not item['text']:
             continue
         head, _, rest = item['text'].partition(': ')
         first = rest.split(',')[0]
         reasons[item['name']] = f'{head}, the first at {place(first[3:])}' if first.startswith('at ') else head
     return reasons
+
+
+def check_figures(rows, figures, path):
+    """The report's figure of every row must be the worst value of values.csv, so both come from one run."""
+    for row in rows:
+        names = [name for name in (f'spec.{row["name"]}', f'spec.{row["name"]}.schematic') if name in figures]
+        if row['worst'] is None:
+            if names:
+                raise DatasheetError(f'{path}: figure {names[0]} is {figures[names[0]]:g}, '
+                                     f'but values.csv has no value for row {row["name"]}')
+            continue
+        if not names:
+            raise DatasheetError(f'{path}: no figure spec.{row["name"]} for a row that values.csv gives values for')
+        if len(names) > 1:
+            raise DatasheetError(f'{path}: figures {" and ".join(names)} are both given')
+        value = figures[names[0]]
+        if abs(value - row['worst']) > AGREEMENT * max(abs(value), abs(row['worst'])) + 1e-12:
+            raise DatasheetError(f'{path}: figure {names[0]} is {value:.6g}, values.csv gives the worst '
+                                 f'value {row["worst"]:.6g}, so the two are not from one run')
 
 
 def generate(run, also, config, note, out, pictures, command, root):
@@ -661,6 +707,8 @@ def generate(run, also, config, note, out, pictures, command, root):
     table = read_spec_table(run / 'spec' / 'table.md')
     values = read_values(run / 'spec' / 'values.csv')
     rows = spec_rows(table, values, specs)
+    items, report_figures = read_report(run)
+    check_figures(rows, report_figures, run / 'report.json')
 
     cell = next((cell for cell in cells if cell.get('ports')), None)
     if cell is None:
@@ -696,7 +744,7 @@ def generate(run, also, config, note, out, pictures, command, root):
     parasitics = PARASITICS.get(cell.get('parasitics')) if 'layout' in netlists else None
     figures = {
         'parasitics': f' ({parasitics})' if parasitics else '',
-        'reasons': report_reasons(run),
+        'reasons': report_reasons(items),
         'mismatch': mismatch,
         'drift': curves['drift'],
         'peaks': peaks,
@@ -709,7 +757,7 @@ def generate(run, also, config, note, out, pictures, command, root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='python3 -m floorbias.datasheet', description=__doc__.splitlines()[0])
     parser.add_argument('run', nargs='?', default='build/signoff/iref',
-                        help='signoff run folder, holding spec/table.md and spec/values.csv')
+                        help='signoff run folder, holding report.json, spec/table.md and spec/values.csv')
     parser.add_argument('--also', action='append', default=[], metavar='RUN',
                         help='another run folder to take testbench tables from (drift at the other MOS corners)')
     parser.add_argument('--config', default='signoff/iref.toml')

@@ -17,9 +17,12 @@ NOTE = ROOT / "doc" / "iref.md"
 SAMPLE = "tt_temp_27_vdd_3.3_sample_{}"
 
 
-def make_run(folder, table="datasheet_table.md", values="datasheet_values.csv", corners=datasheet.MOS_CORNERS):
+def make_run(folder, table="datasheet_table.md", values="datasheet_values.csv", corners=datasheet.MOS_CORNERS,
+             report="datasheet_report.json"):
     spec = folder / "spec"
     spec.mkdir(parents=True)
+    if report:
+        shutil.copy(CASES / report, folder / "report.json")
     if table:
         shutil.copy(CASES / table, spec / "table.md")
     if values:
@@ -127,6 +130,36 @@ def test_startup_figures_against_hand_calculation(tmp_path):
     assert "from 6.0 us (2.7 V) and 6.0 us (3.6 V) after the start of the ramp" in text
 
 
+def settling(changes):
+    """1 uA on a 1 us grid from 0 to 30 us, with the given {time in us: current in uA}."""
+    time = [k * 1e-6 for k in range(31)]
+    return time, [changes.get(k, 1.0) * 1e-6 for k in range(31)]
+
+
+def test_time_within_counts_an_undershoot():
+    # nothing up to 4 us, then 1 uA: within 10 % from 5 us
+    time, current = settling({k: 0.0 for k in range(5)})
+    assert datasheet.time_within(time, current) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("changes", [{3: 1.5, 7: 0.85}, {3: 0.85, 7: 1.5}])
+def test_time_within_takes_the_last_point_outside_in_either_order(changes):
+    time, current = settling(changes)
+    assert datasheet.time_within(time, current) == pytest.approx(8e-6)
+
+
+@pytest.mark.parametrize("value, within", [(0.8999, 8e-6), (0.9001, 0.0), (1.1001, 8e-6), (1.0999, 0.0)])
+def test_time_within_band_edges(value, within):
+    time, current = settling({7: value})
+    assert datasheet.time_within(time, current) == pytest.approx(within)
+
+
+def test_time_within_of_an_output_that_ends_outside_fails():
+    time, current = settling({30: 0.5})
+    with pytest.raises(datasheet.DatasheetError, match="ends outside its band"):
+        datasheet.time_within(time, current)
+
+
 # missing and garbled inputs
 
 def test_missing_table_fails(tmp_path):
@@ -171,13 +204,133 @@ def test_row_missing_from_values_fails(tmp_path):
 
 
 def test_row_not_measured_gives_the_reason_from_the_report(tmp_path):
-    run = make_run(tmp_path / "run")
-    (run / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
-        {"name": "startup_ramp", "status": "error",
-         "text": "1 of 180 runs gave no value: at tt ramp=1m temp=-40 vdd=2.7, ngspice: timestep too small"}]}}}))
-    text, _ = generate(tmp_path, run)
+    text, _ = generate(tmp_path, make_run(tmp_path / "run"))
     assert ('The row "Start-up after a supply ramp" has no value in this run '
             '(1 of 180 runs gave no value, the first at tt, ramp=1m, -40 C, 2.7 V)') in text
+
+
+def test_row_not_measured_without_an_error_item_gives_no_reason(tmp_path):
+    run = make_run(tmp_path / "run")
+    edit_report(run, lambda report: report["checks"]["spec"]["items"].pop(2))
+    text, _ = generate(tmp_path, run)
+    assert 'The row "Start-up after a supply ramp" has no value in this run, so the table gives none.' in text
+
+
+# report.json
+
+def edit_report(run, change):
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match=r"run/report.json: no such report"):
+        generate(tmp_path, make_run(tmp_path / "run", report=None))
+
+
+def test_report_cut_short_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    path = run / "report.json"
+    path.write_text(path.read_text()[:700])
+    with pytest.raises(datasheet.DatasheetError, match=r"run/report.json: not JSON \(Unterminated string"):
+        generate(tmp_path, run)
+
+
+def test_report_that_is_not_text_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_bytes(b"\xff\xfe{}")
+    with pytest.raises(datasheet.DatasheetError, match=r"run/report.json: not JSON"):
+        generate(tmp_path, run)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report.pop("checks"), "no checks section"),
+    (lambda report: report["checks"].pop("spec"), "no checks.spec section"),
+    (lambda report: report["checks"]["spec"].pop("items"), "no checks.spec.items section"),
+    (lambda report: report["checks"]["spec"].update(items={}), "checks.spec.items is not a list"),
+    (lambda report: report.pop("figures"), "no figures section"),
+    (lambda report: report.update(figures=[1.04]), "figures is not a table"),
+    (lambda report: report["checks"]["spec"]["items"][1].pop("status"),
+     "item 2 of checks.spec.items has no name, status and text"),
+    (lambda report: report["checks"]["spec"]["items"].append("startup_ramp"),
+     "item 6 of checks.spec.items has no name, status and text"),
+], ids=["checks", "spec", "items", "items-table", "figures", "figures-list", "item-status", "item-string"])
+def test_report_without_a_section_fails(tmp_path, change, message):
+    run = make_run(tmp_path / "run")
+    edit_report(run, change)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(f"run/report.json: {message}")):
+        generate(tmp_path, run)
+
+
+def test_report_that_is_a_list_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_text("[]")
+    with pytest.raises(datasheet.DatasheetError, match="run/report.json: no checks section"):
+        generate(tmp_path, run)
+
+
+@pytest.mark.parametrize("value", ["2.5", None, True, [2.5]])
+def test_figure_that_is_not_a_number_fails(tmp_path, value):
+    run = make_run(tmp_path / "run")
+    edit_report(run, lambda report: report["figures"].update({"spec.line_sensitivity": value}))
+    with pytest.raises(datasheet.DatasheetError,
+                       match=re.escape(f"run/report.json: figure spec.line_sensitivity is {value!r}, not a number")):
+        generate(tmp_path, run)
+
+
+def test_figure_that_is_not_finite_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    path = run / "report.json"
+    path.write_text(path.read_text().replace('"spec.area": 22030.74', '"spec.area": NaN'))
+    with pytest.raises(datasheet.DatasheetError, match="figure spec.area is nan, not a number"):
+        generate(tmp_path, run)
+
+
+@pytest.mark.parametrize("figure, given", [(2.5002, True), (2.5003, False), (2.4998, True), (2.4997, False)])
+def test_figure_must_be_the_worst_value_of_values_csv(tmp_path, figure, given):
+    # agreement within 1e-4 of the larger, 2.5 x 1e-4 = 0.00025
+    run = make_run(tmp_path / "run")
+    edit_report(run, lambda report: report["figures"].update({"spec.line_sensitivity": figure}))
+    if given:
+        generate(tmp_path, run)
+        return
+    with pytest.raises(datasheet.DatasheetError, match=f"figure spec.line_sensitivity is {figure:g}, values.csv gives "
+                                                       "the worst value 2.5, so the two are not from one run"):
+        generate(tmp_path, run)
+
+
+def test_figure_of_a_schematic_row_is_read(tmp_path):
+    run = make_run(tmp_path / "run")
+    edit_report(run, lambda report: report["figures"].update(
+        {"spec.line_sensitivity.schematic": report["figures"].pop("spec.line_sensitivity")}))
+    generate(tmp_path, run)
+
+
+def test_row_without_a_figure_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    edit_report(run, lambda report: report["figures"].pop("spec.mismatch_source"))
+    with pytest.raises(datasheet.DatasheetError, match="no figure spec.mismatch_source for a row that values.csv"):
+        generate(tmp_path, run)
+
+
+def test_figure_for_a_row_not_measured_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    edit_report(run, lambda report: report["figures"].update({"spec.startup_ramp": 0.3}))
+    with pytest.raises(datasheet.DatasheetError, match="figure spec.startup_ramp is 0.3, but values.csv has no value"):
+        generate(tmp_path, run)
+
+
+def test_command_names_the_report_and_stops(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_text("{")
+    pictures(tmp_path / "pictures")
+    arguments = [str(run), "--config", str(CONFIG), "--note", str(NOTE), "--out", str(tmp_path / "datasheet.md"),
+                 "--pictures", str(tmp_path / "pictures")]
+    assert datasheet.main(arguments) == 2
+    assert f"datasheet: {run / 'report.json'}: not JSON" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
 
 
 def test_values_for_a_row_not_measured_fail(tmp_path):
@@ -285,6 +438,7 @@ def test_row_just_past_its_maximum_is_missed(tmp_path):
     values = run / "spec" / "values.csv"
     table = run / "spec" / "table.md"
     values.write_text(values.read_text().replace("ff temp=-40,2.5,", "ff temp=-40,3.0001,"))
+    edit_report(run, lambda report: report["figures"].update({"spec.line_sensitivity": 3.0001}))
     table.write_text(table.read_text().replace("| at most 3 | 2.5 | %/V | ff temp=-40 | 1.2 | 2.5 | met |",
                                                "| at most 3 | 3.0001 | %/V | ff temp=-40 | 1.2 | 3.0001 | met |"))
     with pytest.raises(datasheet.DatasheetError, match="is missed against at most 3, but table.md says 'met'"):

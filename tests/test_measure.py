@@ -228,14 +228,17 @@ def test_a_bad_run_voids_the_other_run_in_either_order():
 
 
 def test_settle_figures_in_us_for_each_output_and_run():
-    early, late = step(5e-6), step(30e-6)
-    runs = [("a", table(early[0], early[1], early[1], late[1] if early[0] == late[0] else early[1], early[1])),
-            ("b", table(late[0], late[1]))]
+    # one time axis for both steps, so that run a can hold IBP0 late among early outputs
+    time = sorted(set(step(5e-6)[0] + step(30e-6)[0]))
+    early = [0.0 if t <= 5e-6 else 1e-6 for t in time]
+    late = [0.0 if t <= 30e-6 else 1e-6 for t in time]
+    runs = [("a", table(time, early, early, late, early)), ("b", table(time, late))]
     figures, reasons, details = measure.settle_figures(runs, operating_point(1e-6), 2e-6)
     assert reasons == []
-    assert figures[:2] == [pytest.approx(3.0009, rel=1e-6)] * 2
-    assert figures[4:] == [pytest.approx(28.0009, rel=1e-6)] * 4
-    assert len(details) == 8
+
+    # 0.9 uA is reached 0.9 ns after each step, counted from 2 us
+    assert figures == [pytest.approx(value, rel=1e-6) for value in [3.0009, 3.0009, 28.0009, 3.0009] + [28.0009] * 4]
+    assert [line.split(":")[0] for line in details] == [f"{run} {output}" for run in "ab" for output in measure.OUTPUTS]
 
 
 # sweeps
@@ -269,6 +272,15 @@ def test_temperature_coefficient_by_hand():
     current = [1e-6 * (1 + 2000e-6 * (temperature - 27)) for temperature in TEMPERATURES]
     assert 27 not in TEMPERATURES
     assert measure.temperature_coefficient(TEMPERATURES, current) == pytest.approx(2000, rel=1e-9)
+
+
+@pytest.mark.parametrize("high, low", [(60, -10), (-10, 60)])
+def test_temperature_coefficient_takes_the_extremes_inside_the_sweep(high, low):
+    # 1 uA at both ends and at 27 C, 1.01 uA at `high` and 0.99 uA at `low`:
+    # 0.02 / 1 / 165 x 1e6 = 121.21 ppm/C, where max less the first point would give half
+    current = [1.01e-6 if t == high else 0.99e-6 if t == low else 1e-6 for t in TEMPERATURES]
+    assert measure.temperature_coefficient(TEMPERATURES, current) == pytest.approx(121.2121, rel=1e-5)
+    assert measure.temperature_coefficient(TEMPERATURES[::-1], current[::-1]) == pytest.approx(121.2121, rel=1e-5)
 
 
 def test_sweep_without_the_nominal_point_fails():
@@ -333,6 +345,17 @@ def test_command_with_a_dead_run_prints_no_figure(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "settle not given: dead.txt IOUT" in out
     assert "settle =" not in out
+
+
+@pytest.mark.parametrize("high, low", [(60, -10), (-10, 60)])
+def test_command_prints_the_drift_of_a_sweep_with_inner_extremes(tmp_path, capsys, high, low):
+    # the same 121.2 ppm/C as by hand above, from a rising and a falling table
+    current = [1.01e-6 if t == high else 0.99e-6 if t == low else 1e-6 for t in TEMPERATURES]
+    rows = [[t] + [value] * 4 for t, value in zip(TEMPERATURES, current)]
+    write_table(tmp_path / "drift_rising.txt", "temp-sweep", rows)
+    write_table(tmp_path / "drift_falling.txt", "temp-sweep", rows[::-1])
+    assert measure.main(["drift", "drift_rising.txt", "drift_falling.txt", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["tc = 121.2"] * 4
 
 
 # against ngspice
