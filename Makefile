@@ -188,9 +188,16 @@ clean:
 
 # Drawing time of our devices against the kit's PCells, BENCH_COUNT of each in
 # one klayout process. It gates nothing. The kit's library writes its
-# preprocessed modules to TMPDIR, so the run gets its own folder.
+# preprocessed modules to TMPDIR, so the run gets its own folder. The klayout
+# application reads KLAYOUT_PYTHONPATH and not PYTHONPATH.
 BENCH_COUNT ?= 200
-.PHONY: bench-primitives
+BENCH_SIDE ?= both
+.PHONY: bench-primitives xor
 bench-primitives:
 	@mkdir -p build/bench
-	TMPDIR=$(CURDIR)/build/bench KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r floorbias/speed.py -rd count=$(BENCH_COUNT)
+	TMPDIR=$(CURDIR)/build/bench KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) \
+		klayout -zz -r floorbias/speed.py -rd count=$(BENCH_COUNT) -rd side=$(BENCH_SIDE)
+
+# every layer and label of two layouts, make xor A=old.gds B=new.gds [TOP=cell]
+xor:
+	$(PYTHON) -m floorbias.gdsxor $(A) $(B) $(if $(TOP),--top $(TOP))

@@ -253,7 +253,8 @@ or LU.b misses among them.
 tests/test_pcell_xor.py draws 41 points (14 sg13_hv_nmos, 14 sg13_hv_pmos
 and 13 rppd) with our code and with IHP's SG13_dev PCells at the same W, L
 and finger count, in one `klayout -zz -r floorbias/pcells.py` process with
-KLAYOUT_PATH on the kit's klayout folder. The points hold the kit minimum,
+KLAYOUT_PATH on the kit's klayout folder and KLAYOUT_PYTHONPATH on the
+checkout (KLayout's Python does not read PYTHONPATH). The points hold the kit minimum,
 the reference's sizes (20/10 um in 2 fingers, 10/10, 4/1, 0.3/10, rppd 0.5 x
 18.93 um), the test cells' sizes, and 1, 2 and 4 fingers. Our drawing is
 aligned on the lower left corner of its Activ (MOS) or PolyRes (rppd), and
@@ -264,9 +265,13 @@ routing and are not compared.
 Our MOS units carry their gate contacts on a poly bus above the active, which
 the PCell does not have. The comparison masks that bus, and the oxide,
 implant and well around it, as a named region whose area the report gives
-for each point (5.14 um2 of GatPoly for the 20/10 um unit). Only shapes that
-we have and the PCell lacks are masked. Every point is equal outside the
-mask. A copy of one point moved by one 5 nm grid step is reported as a
+for each point. For the 20/10 um unit the GatPoly mask is 7.34 um2, and
+5.14 um2 of it is poly that the PCell does not have (the rest is the PCell's
+own gate end caps), which tests/test_pcell_xor.py holds for both devices.
+Only shapes that we have and the PCell lacks are masked, and only those
+joined to the device's shapes below the bus edge, so a stray shape lying
+wholly above the edge still shows as a difference. Every point is equal
+outside the mask. A copy of one point moved by one 5 nm grid step is reported as a
 difference (0.04 um2 of Activ), which the test holds.
 
 The first run of this test found every rppd point different, on GatPoly by
@@ -302,10 +307,45 @@ so, rather than a match.
 ## Drawing speed
 
 `make bench-primitives` draws 200 sizes of each device with our code and with
-the kit's PCells in one klayout process. It gates nothing. On this machine
-(one run, one core) the kit took 5.8 times as long for sg13_hv_nmos, 3.4 times
-for sg13_hv_pmos and 8.1 times for rppd, 4.8 times overall (0.26 s against
-1.27 s for the 600 devices).
+the kit's PCells in one klayout process, and prints for each device the time
+of the drawing calls on both sides and their ratio. It gates nothing.
+tests/test_speed.py holds that the report adds up and that a bad count or a
+missing kit library fails. We ran it ten times on the work tree of c26a72d,
+each run pinned to one core with `taskset -c 6 make bench-primitives`:
+
+| Device | Least kit/ours | Median | Greatest |
+|---|---|---|---|
+| sg13_hv_nmos | 2.4 | 4.4 | 10.7 |
+| sg13_hv_pmos | 1.3 | 4.7 | 5.8 |
+| rppd | 6.2 | 7.3 | 20.4 |
+| all 600 devices | 3.4 | 5.0 | 10.1 |
+
+Our 600 devices took 153 to 341 ms (median 183 ms) and the kit's 792 to
+1886 ms (median 994 ms). The machine was shared with other work, and one slow
+stretch inside a single loop moves a ratio a long way (our PMOS took 232 ms in
+one run, against a median of 78 ms), so the medians are the figures to quote.
+
+As a second timing method, perf stat took the CPU time of whole klayout
+processes that draw one side only (`-rd side=ours` or `-rd side=kit`, 200
+sizes), less that of a process drawing one size of ours, which holds the
+start-up and the loading of the kit's library. One run was
+
+    TMPDIR=build/bench KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. taskset -c 6 \
+        perf stat -x, -e task-clock klayout -zz -r floorbias/speed.py -rd count=200 -rd side=kit
+
+and we ran forty rounds of the three, interleaved, on the same work tree:
+
+| 600 devices | Whole process, less start-up | speed.py's timer in the same runs |
+|---|---|---|
+| ours | 122 ms (standard error 33 ms) | 124 ms |
+| kit | 841 ms (standard error 72 ms) | 545 ms |
+| kit/ours | 6.9 | 4.4 |
+
+The two methods agree on our side. The kit's processes spend about 0.3 s more
+than its timed calls. After a run the kit's library still holds every variant
+it made in its own layout (600 cells), and we take the extra time to be their
+clean-up at the end of the process. Counted that way, the kit is 5 to 10 times
+slower than our code within one standard error.
 
 ## The reference on the library
 
@@ -314,8 +354,21 @@ row is a `CentroidArray` of M2:4, IOUT, M1 and IBN1 in centroid placement
 (M2 M2 IOUT M1 IBN1 M2 M2), its PMOS row an interdigitated `CentroidArray` of
 IBP0, M4, M3 and IBP1, Rs a `ResArray` and the two rings `GuardRing`s. These
 rows are drawn with `route=False`, because the block runs its own channel of
-tracks between the two rows. Built on these classes, the reference's GDS
-was XORed layer by layer, labels included, against the GDS of the commit
-before: it was equal. After the rppd mend above, the same XOR differs only on
-GatPoly (94.65 um2, the ten Rs bodies of 0.5 x 18.93 um) and EXTBlock
-(0.49 um2, their head corners).
+tracks between the two rows.
+
+`python3 -m floorbias.gdsxor A.gds B.gds [--top CELL]` (or `make xor A=...
+B=...`) XORs every layer and datatype of two top cells and compares their
+labels by layer, text and place. It prints each difference and exits with 1
+on any, and with 2 on a file or cell it cannot read. We built the reference
+with `make iref` in clones of three commits and compared them with the tool of
+the work tree of c26a72d:
+
+| A | B | Result |
+|---|---|---|
+| 0131281, before the library | a449b3f, the reference first drawn on these classes | differs only on GatPoly (94.650 um2, the ten Rs bodies of 0.5 x 18.93 um) and EXTBlock (0.488 um2, their head corners), which is the rppd mend above |
+| a449b3f | c26a72d | equal, 16 layers and 11 labels |
+
+Every other layer and label of the first pair is equal. The five test cells
+of `make primitives` are also equal between a449b3f and c26a72d, and all 28
+GDS that `make primitives` writes at 35dc758 (test cells, parameter points
+and the README's two examples) equal those of c26a72d.

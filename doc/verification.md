@@ -6,8 +6,14 @@ rules of our own: a guard ring is only a wire to R/C extraction, the kit's
 LU.b passes a long N+ strip as soon as one end is near a tie, the kit's
 wide-metal spacing leaves out some pairs that its rule text covers, and LVS
 drops shorted dummies. `make check-rules` runs the rules on
-build/gds/iref.gds and on the five primitive test cells, and `make test`
-(CI) runs it before pytest.
+build/gds/iref.gds and on the five primitive test cells, LU.b and the
+wide-metal rules on the parameter points as well, and `make test` (CI) runs
+it before pytest.
+
+A layout without the layers a rule reads fails as a check that could not
+run, with exit code 2 and the reason. LU.b needs Activ, the wide-metal rules
+need at least one of Metal1 to Metal5 or TopMetal2, and the dummy rule needs
+Activ or PolyRes. The ring rule reports such a layout as "ring open".
 
 ## Guard rings
 
@@ -128,10 +134,15 @@ each start-up device of the reference, is no row.
 | resarray_8 | rppd, 8 live segments, two dummies at each end |
 | ring | no row |
 
-Deleting the right-end dummy of iref's NMOS row, PMOS row or Rs array, one
-at a time in a scratch copy, made the check fail with "right end 0 of 1
-dummies". Rows that run along y are not looked for, and such a row fails as
-a declaration that matches nothing.
+We deleted the right-end dummy of iref's NMOS row, PMOS row and Rs array,
+one at a time, from the build/gds/iref.gds of c26a72d (the rightmost
+instance in the row's cell, removed with klayout.db into a scratch folder),
+and ran `python -m floorbias.rules.dummies GDS --row nmos:1 --row pmos:1
+--row rppd:1` of c26a72d on each copy. Each copy failed with exit code 1 on
+its own row ("dummies 1 left and 0 right, declared 1: FAIL (right end 0 of 1
+dummies, ...") and passed the other two, and the unchanged GDS passed. Rows
+that run along y are not looked for, and such a row fails as a declaration
+that matches nothing.
 
 ## Planted faults
 
@@ -145,18 +156,34 @@ patch.
 | rs_half_shorted | a Metal1 bar along the heads joins PLUS to T4, so segments 1 to 4 of Rs are shorted | spec:iout_typ |
 | startup_open_hold | the injector's drain is left off NG | spec:startup_hold |
 | startup_open_ramp | the same patch | spec:startup_ramp |
-| ratio_k1 | only one of the four M2 units reaches PG, so the ratio device works as K = 1 | spec:iout_typ |
+| ratio_k1 | the drains of three of the four M2 units are left off PG, so the ratio device works as one unit (K = 1) | spec:iout_typ |
 | mirror_double_width | the IOUT device drawn as two units in parallel | spec:iout_typ |
 | ring_broken | a 0.2 um slot across one side of every GuardRing, in Activ and Metal1 | `make check-rings`, which must print "ring open" |
 | resarray_drop_segment | one segment deleted from every ResArray drawing, the netlist unchanged | lvs of signoff/primitives.toml |
 
-With Rs half shorted, `signoff sim signoff/iref.toml op --corner tt` gives
-2.90 uA at tt, 2.9 times the clean design's 1.00 uA. The square law would give
-four times and weak inversion twice. Our core runs in moderate inversion, so
-it lands in between, nearer the weak-inversion end. With K = 1 the same run
-gives 0.10 uA at tt, and with IOUT doubled 2.01 uA. With the injector
-open, the startup testbench at tt, 27 C, 3.6 V and both ramps, and the hold
-testbench there, print no settle, and the outputs stay near 0.1 pA.
+The figures below come from the faults check of the `.ci/run` of c26a72d,
+which runs each patched copy through `signoff run signoff/iref.toml --only
+=spec --items=ROW` (build/signoff/iref/faults/NAME/run.log). With Rs half
+shorted, iout_typ at tt, 27 C, 3.3 V reads 2.88 to 2.90 uA on the four
+outputs, 2.9 times the clean design's 0.996 to 1.005 uA. The square law would
+give four times and weak inversion twice. Our core runs in moderate
+inversion, so it lands in between, nearer the weak-inversion end. With IOUT
+doubled the IOUT sink reads 2.01 uA and the other outputs stay at 0.996 to
+1.005 uA.
+
+With K = 1 the outputs read 0.10232 uA on the two sources and 0.12679 uA on
+the two sinks, so iout_typ fails. The core no longer sets 1 uA, and the
+start-up holds it at this current. SN sits at 2.76 V, so the injector stays
+partly on and feeds 0.023 uA into NG. We reran the fault's deck
+(faults/ratio_k1/run/spec/op/tt_temp_27_vdd_3.3, with the kit's .spiceinit)
+in a scratch folder, once with a 0 V source in the injector's source lead and
+once with the injector's gate tied to VDD as well. The first gives the same
+outputs and these two figures, and with the injector off the outputs fall to
+0.0048 to 0.0049 uA.
+
+With the injector open, none of the 90 hold runs and 180 startup runs prints
+a settle. At tt, 27 C, 3.6 V the outputs end within 6 pA of zero in the hold
+testbench and after both ramps.
 
 A dead run used to make floorbias.measure exit with 1. signoff counts a post
 script that fails as a run it could not make, and a fault caught only by such
