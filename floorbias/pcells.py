@@ -9,13 +9,11 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import klayout.db as db
+
+from floorbias import devices, tech
+
 ROOT = Path(__file__).resolve().parents[1]
-if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT))
-
-import klayout.db as db  # noqa: E402
-
-from floorbias import devices, tech  # noqa: E402
 
 LIBRARY = "SG13_dev"
 KIT_MACROS = Path("ihp-sg13g2") / "libs.tech" / "klayout"
@@ -218,7 +216,11 @@ def run(points, workdir, kit=None, timeout=900):
     # to avoid two klayout processes racing on the same file.
     scratch = workdir / "tmp"
     scratch.mkdir(exist_ok=True)
-    env = {**os.environ, "KLAYOUT_PATH": str(kit), "TMPDIR": str(scratch)}
+
+    # KLayout's own Python takes its path from KLAYOUT_PYTHONPATH and drops PYTHONPATH, so this checkout
+    # goes there for the script to import floorbias.
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("KLAYOUT_PYTHONPATH")]))
+    env = {**os.environ, "KLAYOUT_PATH": str(kit), "KLAYOUT_PYTHONPATH": python_path, "TMPDIR": str(scratch)}
     command = [program, "-zz", "-r", str(Path(__file__).resolve()), "-rd", f"points={sweep}", "-rd", f"report={report}"]
     try:
         result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=timeout)
@@ -316,7 +318,10 @@ def compare(ours, kit, point):
         if edge is not None and layer in MASKED_LAYERS and not mine.is_empty():
             frame = mine.bbox()
             if frame.top > edge + move.y:
-                mask = mine & db.Region(db.Box(frame.left, edge + move.y, frame.right, frame.top))
+                # Mask only shapes that reach down past the bus edge, because a stray shape wholly above it
+                # is a difference of its own.
+                attached = db.Region([polygon for polygon in mine.each_merged() if polygon.bbox().bottom < edge + move.y])
+                mask = attached & db.Region(db.Box(frame.left, edge + move.y, frame.right, frame.top))
         hidden, shown = xor & mask, xor - mask
         rows.append(Row(point.name, point.device, point.w, point.l, point.ng, layer,
                         _um2(shown.area()), _um2(hidden.area()), _um2(mask.area()),
@@ -353,7 +358,7 @@ def read_points(path):
 if __name__ == "__main__":
     arguments = globals()
     if "points" not in arguments or "report" not in arguments:
-        sys.exit("pcells.py runs inside klayout: klayout -zz -r floorbias/pcells.py -rd points=FILE -rd report=FILE")
+        sys.exit("pcells.py runs inside klayout: KLAYOUT_PYTHONPATH=. klayout -zz -r floorbias/pcells.py -rd points=FILE -rd report=FILE")
     try:
         compare_all(read_points(arguments["points"]), arguments["report"], os.environ.get("KLAYOUT_PATH"))
     except ComparisonError as error:

@@ -2,9 +2,10 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from floorbias import pcells
+from floorbias import pcells, tech
 from floorbias.pcells import Point
 
 CASES = Path(__file__).parent / "cases"
@@ -139,6 +140,140 @@ def test_mask_is_on_the_mos_bus_layers_only(report):
         assert rows[point.name, "GatPoly"].masked_um2 > 0
         assert rows[point.name, "Activ"].mask_um2 == 0
         assert rows[point.name, "nSD"].mask_um2 == 0
+
+
+# the gate-bus mask
+#
+# The 20/10 um unit in 2 fingers has its active from 0 to 10 um high and its
+# gate bus 70 nm (Gat.d) above it, 360 nm high, from x = 0.34 to 20.72 um. So
+# the GatPoly mask is 20.38 x 0.36 = 7.3368 um2. The PCell's gates end 180 nm
+# (Gat.c) above the active, so 2 x 10 x 0.11 = 2.2 um2 of the mask is the
+# PCell's poly too, and the XOR under the mask is 5.1368 um2.
+
+UNIT = "w20_l10_ng2"
+
+
+# A cell does not keep its layout alive, so the layouts are held here for the session
+LAYOUTS = []
+
+
+def drawn(point):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    LAYOUTS.append(layout)
+    return pcells.our_cell(layout, point)
+
+
+def altered(point, layer, change):
+    """Our drawing of point with one layer replaced by change(region of that layer), in nm."""
+    cell = drawn(point)
+    shapes = cell.shapes(cell.layout().layer(*tech.LAYERS[layer]))
+    region = change(pcells.region(cell, layer))
+    shapes.clear()
+    shapes.insert(region)
+    return cell
+
+
+def rows_by_layer(ours, kit, point):
+    return {row.layer: row for row in pcells.compare(ours, kit, point)}
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_mask_area_of_the_documented_unit(device):
+    point = Point(f"unit_{UNIT}", device, 20, 10, 2)
+    rows = rows_by_layer(drawn(point), drawn(point), point)
+    assert rows["GatPoly"].mask_um2 == pytest.approx(7.3368, abs=1e-9)
+    assert all(row.verdict == "same" and row.masked_um2 == 0 for row in rows.values())
+    assert rows["Activ"].mask_um2 == rows["nSD"].mask_um2 == 0
+
+
+@pytest.mark.parametrize("short", ["nmos", "pmos"])
+def test_mask_area_of_the_documented_unit_against_the_kit(report, short):
+    rows = {row.layer: row for row in report if row.point == f"{short}_{UNIT}"}
+    assert rows["GatPoly"].mask_um2 == pytest.approx(7.3368, abs=1e-6)
+    assert rows["GatPoly"].masked_um2 == pytest.approx(5.1368, abs=1e-6)
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_gate_narrower_in_the_kit_is_a_difference(device):
+    # the kit's left gate 10 nm shorter along its whole height: of the 10 nm strip only
+    # the 0.36 um through the bus is masked, and the 10.25 um below the bus edge is not
+    point = Point(f"unit_{UNIT}", device, 20, 10, 2)
+    kit = altered(point, "GatPoly", lambda poly: poly - db.Region(db.Box(340, -180, 350, 10430)))
+    rows = rows_by_layer(drawn(point), kit, point)
+    assert rows["GatPoly"].verdict == "differs"
+    assert rows["GatPoly"].xor_um2 == pytest.approx(0.1025, abs=1e-9)
+    assert rows["GatPoly"].masked_um2 == pytest.approx(0.0036, abs=1e-9)
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_gate_narrower_in_our_drawing_is_never_masked(device):
+    # the same strip the other way round, 0.1025 + 0.0036 um2, is the PCell's alone
+    point = Point(f"unit_{UNIT}", device, 20, 10, 2)
+    ours = altered(point, "GatPoly", lambda poly: poly - db.Region(db.Box(340, -180, 350, 10430)))
+    rows = rows_by_layer(ours, drawn(point), point)
+    assert rows["GatPoly"].xor_um2 == pytest.approx(0.1061, abs=1e-9)
+    assert rows["GatPoly"].masked_um2 == 0
+
+
+def test_wider_well_is_a_difference_below_the_bus():
+    # our NWell 100 nm further left over its 11.39 um height, 0.7 um of that above the bus edge
+    point = Point(f"unit_{UNIT}", PMOS, 20, 10, 2)
+    ours = altered(point, "NWell", lambda well: well + db.Region(db.Box(-720, -620, -620, 10770)))
+    rows = rows_by_layer(ours, drawn(point), point)
+    assert rows["NWell"].verdict == "differs"
+    assert rows["NWell"].xor_um2 == pytest.approx(1.069, abs=1e-9)
+    assert rows["NWell"].masked_um2 == pytest.approx(0.07, abs=1e-9)
+
+
+def test_oxide_longer_at_the_bottom_is_a_difference():
+    point = Point(f"unit_{UNIT}", NMOS, 20, 10, 2)
+    ours = altered(point, "ThickGateOx", lambda oxide: oxide.sized(db.Vector(0, 100)))
+    rows = rows_by_layer(ours, drawn(point), point)
+
+    # 100 nm more at either end of the 21.6 um wide oxide, and only the top strip is masked
+    assert rows["ThickGateOx"].verdict == "differs"
+    assert rows["ThickGateOx"].xor_um2 == pytest.approx(2.16, abs=1e-9)
+    assert rows["ThickGateOx"].masked_um2 == pytest.approx(2.16, abs=1e-9)
+
+
+# a 300 nm square of our own in the middle of the bus, which lies in the mask's frame
+SQUARE = db.Box(5000, 10100, 5300, 10400)
+
+
+def test_a_layer_the_mask_does_not_hide_differs_inside_the_bus():
+    point = Point(f"unit_{UNIT}", NMOS, 20, 10, 2)
+    ours = altered(point, "nSD", lambda region: region + db.Region(SQUARE))
+    rows = rows_by_layer(ours, drawn(point), point)
+    assert rows["nSD"].verdict == "differs"
+    assert rows["nSD"].xor_um2 == pytest.approx(0.09, abs=1e-9)
+    assert rows["nSD"].mask_um2 == 0
+
+
+@pytest.mark.parametrize("layer", ["NWell", "pSD"])
+def test_stray_well_or_implant_over_an_nmos_bus_is_a_difference(layer):
+    # our nmos draws neither layer
+    point = Point(f"unit_{UNIT}", NMOS, 20, 10, 2)
+    ours = altered(point, layer, lambda region: region + db.Region(SQUARE))
+    row = rows_by_layer(ours, drawn(point), point)[layer]
+    assert (row.verdict, row.xor_um2) == ("differs", pytest.approx(0.09, abs=1e-9))
+
+
+@pytest.mark.parametrize("layer", ["GatPoly", "NWell", "pSD"])
+def test_stray_shape_above_a_pmos_unit_is_a_difference(layer):
+    # a 300 nm square at 12 um, above the drain rail and apart from every other shape of the layer
+    point = Point(f"unit_{UNIT}", PMOS, 20, 10, 2)
+    ours = altered(point, layer, lambda region: region + db.Region(db.Box(5000, 12000, 5300, 12300)))
+    row = rows_by_layer(ours, drawn(point), point)[layer]
+    assert (row.verdict, row.xor_um2) == ("differs", pytest.approx(0.09, abs=1e-9))
+
+
+def test_active_inside_the_bus_stops_the_comparison():
+    # the active's top then lies above the bus edge, and a mask from there would hide the device
+    point = Point(f"unit_{UNIT}", NMOS, 20, 10, 2)
+    ours = altered(point, "Activ", lambda region: region + db.Region(SQUARE))
+    with pytest.raises(pcells.ComparisonError, match="gate bus reaches below the top of the active at 10400 nm"):
+        pcells.compare(ours, drawn(point), point)
 
 
 def test_klayout_missing_fails(tmp_path, monkeypatch):
