@@ -2,15 +2,12 @@
 
 import itertools
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "designs" / "iref" / "study"))
-
-import crossings  # noqa: E402
-from candidates import RunError  # noqa: E402
+import crossings
+from floorbias.sim import RunError
 
 CASES = Path(__file__).parent / "cases"
 BENCH = (CASES / "crossings_bench.spice").read_text()

@@ -1,19 +1,13 @@
 """The drift study: the study deck, the drift arithmetic and the split by the corrected Eq. 2.18, without ngspice."""
 
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "designs" / "iref" / "study"))
-sys.path.insert(0, str(ROOT / "designs" / "iref"))
-
-import drift  # noqa: E402
-import sizing  # noqa: E402
-from floorbias import measure  # noqa: E402
+import drift
+import sizing
+from floorbias import measure
 
 CASES = Path(__file__).parent / "cases"
 SEGMENTS = [f"XR{k}" for k in range(1, 9)]

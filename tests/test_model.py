@@ -2,18 +2,15 @@
 
 import math
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "designs" / "iref" / "model"))
+import compare_model
+import fit_model
+from floorbias import measure
 
-import compare_model  # noqa: E402
-import fit_model  # noqa: E402
-from floorbias import measure  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = Path(__file__).parent / "cases"
 SOURCE = ROOT / "designs" / "iref" / "model" / "iref.va"
@@ -31,9 +28,65 @@ def point(output, error, where="3.3 V, 27 C"):
 
 # compilation
 
-def test_model_compiles(tmp_path):
+def test_model_compiles_to_an_osdi_library(tmp_path):
+    import ctypes
+
     target = compare_model.compile_model(SOURCE, tmp_path / "iref.osdi")
-    assert target.stat().st_size > 0
+
+    # ELF, 64 bit, shared object (e_type 3)
+    head = target.read_bytes()[:18]
+    assert head[:5] == b"\x7fELF\x02" and int.from_bytes(head[16:18], "little") == 3
+
+    # OSDI 0.4 with the one module iref; each descriptor begins with the module name
+    library = ctypes.CDLL(str(target))
+    assert (ctypes.c_uint32.in_dll(library, "OSDI_VERSION_MAJOR").value,
+            ctypes.c_uint32.in_dll(library, "OSDI_VERSION_MINOR").value) == (0, 4)
+    assert ctypes.c_uint32.in_dll(library, "OSDI_NUM_DESCRIPTORS").value == 1
+    descriptors = ctypes.addressof(ctypes.c_char.in_dll(library, "OSDI_DESCRIPTORS"))
+    assert ctypes.c_char_p.from_address(descriptors).value == b"iref"
+
+
+MODEL_DECK = """* iref model alone, on the op testbench's pin voltages
+VDD VDD 0 3.3
+Vsnk SNK 0 2.3
+Vsrc SRC 0 1.0
+Viout SNK IOUT 0
+Vibn1 SNK IBN1 0
+Vibp0 IBP0 SRC 0
+Vibp1 IBP1 SRC 0
+N1 VDD 0 IOUT IBN1 IBP0 IBP1 iref_model
+.model iref_model iref
+.control
+op
+print i(viout) i(vibn1) i(vibp0) i(vibp1) i(vdd)
+.endc
+.end
+"""
+
+
+@pytest.mark.slow
+def test_ngspice_loads_the_model_and_it_gives_the_hand_currents(tmp_path):
+    import os
+    import re
+    import subprocess
+
+    # At 3.3 V and 27 C, s = 1/3 and t = -15.5 / 82.5 = -0.1879, and the pins sit where
+    # the slope terms vanish and tanh is 1. The polynomials then give
+    # iout = ibn1 = 1.03784 - 0.1879 x 0.19320 + ... = 1.00474 uA, ibp0 = ibp1 = 0.99578 uA
+    # and idd = 4.0834 uA, which VDD delivers, so i(vdd) is negative.
+    osdi = compare_model.compile_model(SOURCE, tmp_path / "iref.osdi")
+    (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
+    (tmp_path / "model.sp").write_text(MODEL_DECK)
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "HOME": str(tmp_path)}, timeout=60)
+    printed = dict(re.findall(r"^(i\(\w+\)) = (\S+)$", result.stdout, re.M))
+    assert sorted(printed) == ["i(vdd)", "i(vibn1)", "i(vibp0)", "i(vibp1)", "i(viout)"], result.stdout + result.stderr
+    currents = {name: float(value) for name, value in printed.items()}
+    assert currents["i(viout)"] == pytest.approx(1.00474e-6, rel=1e-5)
+    assert currents["i(vibn1)"] == pytest.approx(1.00474e-6, rel=1e-5)
+    assert currents["i(vibp0)"] == pytest.approx(0.995778e-6, rel=1e-5)
+    assert currents["i(vibp1)"] == pytest.approx(0.995778e-6, rel=1e-5)
+    assert currents["i(vdd)"] == pytest.approx(-4.08345e-6, rel=1e-5)
 
 
 def test_model_that_does_not_compile_fails(tmp_path):
@@ -162,6 +215,30 @@ def test_the_miss_is_found_in_both_orders(errors):
         point(output, 0.1) for output in compare_model.OUTPUTS[:-1]]
     assert [(miss.output, miss.where) for miss in compare_model.misses(compare_model.worst(points))] == [
         ("IDD", "2.01 %")]
+
+
+@pytest.mark.parametrize("errors", [(-2.01, -1.99), (-1.99, -2.01)])
+def test_a_miss_below_minus_two_percent_is_found_in_both_orders(errors):
+    points = [point("IBP0", error, f"{error} %") for error in errors] + [
+        point(output, 0.1) for output in compare_model.OUTPUTS if output != "IBP0"]
+    assert [(miss.output, miss.where) for miss in compare_model.misses(compare_model.worst(points))] == [
+        ("IBP0", "-2.01 %")]
+
+
+def test_a_point_just_below_minus_two_percent_fails(tmp_path, capsys):
+    # IBP0 of the model 0.9799 uA against 1 uA at 125 C, the last row
+    folder = tables(tmp_path)
+    path = folder / "temperature.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[-1].split()
+    assert (fields[0], fields[3], fields[8]) == ("1.2500000e+02", "1.0000000e-06", "9.8500000e-07")
+    fields[8] = "9.7990000e-07"
+    lines[-1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    found, _ = compare_model.compare(folder)
+    assert [(point.output, point.where) for point in compare_model.misses(found)] == [("IBP0", "125 C, 3.3 V")]
+    assert compare_model.main(["--tables", "--out", str(folder)]) == 1
+    assert "MODEL FAIL IBP0 -2.010 % at 125 C, 3.3 V (limit 2 %)" in capsys.readouterr().out
 
 
 def test_an_output_without_points_fails():

@@ -3,14 +3,11 @@
 import math
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "designs" / "iref" / "study"))
-
-import reorder  # noqa: E402
+import reorder
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = (CASES / "reorder" / "cells.spice").read_text()

@@ -3,17 +3,14 @@
 import dataclasses
 import math
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "designs" / "iref" / "study"))
-sys.path.insert(0, str(ROOT / "designs" / "iref"))
+import sizing
+from floorbias.sim import kit_spiceinit
 
-import candidates  # noqa: E402
-import sizing  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = Path(__file__).parent / "cases"
 
@@ -257,7 +254,7 @@ def test_tt_run_writes_and_reads_its_op_points(tmp_path):
     deck = ROOT / "build" / "benches" / "op.spice"
     assert deck.exists(), "needs make netlist"
     assert shutil.which("ngspice"), "needs ngspice"
-    path, length = sizing.run(deck.read_text(), sizing.NOMINAL, 1.0, tmp_path, candidates.kit_spiceinit())
+    path, length = sizing.run(deck.read_text(), sizing.NOMINAL, 1.0, tmp_path, kit_spiceinit())
     assert length == pytest.approx(18.93)
     key, value, inside = sizing.check_point(sizing.loop(sizing.read_op_points(path)))
     assert inside, f"{value:+.2f} % against {key}"

@@ -1,76 +1,27 @@
 """Measurement code of the unit-choice study and the R2 and R6 runs, without ngspice."""
 
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "designs" / "iref" / "study"))
-
-import branches  # noqa: E402
-import candidates  # noqa: E402
-import segments  # noqa: E402
+import branches
+import candidates
+import segments
+from floorbias.sim import check_log, device_lines
 
 CASES = Path(__file__).parent / "cases"
 COLUMNS = candidates.SWEEP_COLUMNS
 
 
-# figure parser
-
-def test_op_log_gives_every_figure():
-    figures = candidates.read_figures((CASES / "study_op.log").read_text(), candidates.OP_FIGURES)
-    assert figures["iout"] == [1.00456, 1.00456, 0.995669, 0.995669]
-    assert figures["iout_sink"] == [1.00456]
-    assert figures["iout_source"] == [0.995669]
-    assert figures["idd"] == [4.08309]
-
-
-def test_op_log_without_idd_raises():
-    with pytest.raises(ValueError, match="idd"):
-        candidates.read_figures((CASES / "study_op_no_idd.log").read_text(), candidates.OP_FIGURES)
-
-
-def test_garbled_number_raises():
-    with pytest.raises(ValueError, match="garbled"):
-        candidates.read_figures((CASES / "study_op_garbled.log").read_text(), candidates.OP_FIGURES)
-
-
-def test_empty_value_raises():
-    with pytest.raises(ValueError, match="garbled"):
-        candidates.read_figures("idd = \n", {"idd": 1})
-
-
-def test_extra_figure_raises():
-    text = (CASES / "study_op.log").read_text() + "iout = 1.0\n"
-    with pytest.raises(ValueError, match="iout: expected 4"):
-        candidates.read_figures(text, candidates.OP_FIGURES)
-
-
-def test_clean_log_and_source_stepping_pass():
-    candidates.check_log((CASES / "study_op.log").read_text())
-    candidates.check_log((CASES / "study_op_source_stepping.log").read_text())
-
+# run logs
 
 def test_transient_op_passes_and_is_counted(tmp_path):
-    candidates.check_log((CASES / "study_op_transient.log").read_text())
+    check_log((CASES / "study_op_transient.log").read_text())
     for run, case in (("line_op_tt_-40C", "study_op_transient.log"), ("op_tt", "study_op.log")):
         (tmp_path / run).mkdir()
         (tmp_path / run / "run.log").write_text((CASES / case).read_text())
     assert candidates.transient_op_runs(tmp_path) == ["line_op_tt_-40C"]
-
-
-def test_ngspice_error_fails_the_run():
-    with pytest.raises(ValueError, match="no such vector"):
-        candidates.check_log("Error: no such vector i(viout)\n")
-
-
-def test_spice_numbers():
-    assert candidates.spice_number("18.93e-6") == pytest.approx(18.93e-6)
-    assert candidates.spice_number("0.3u") == pytest.approx(0.3e-6)
-    assert candidates.spice_number("10U") == pytest.approx(10e-6)
-    with pytest.raises(ValueError):
-        candidates.spice_number("10uu")
 
 
 # line sensitivity
@@ -252,7 +203,7 @@ XMPD2 MPD_MID1 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 
 
 def test_startup_is_everything_outside_the_core():
-    lines = candidates.device_lines(SCHEMATIC)
+    lines = device_lines(SCHEMATIC)
     names = [line.split()[0] for line in candidates.startup_lines(lines)]
     assert names == ["XMS1", "XMS2", "XMPD1", "XMPD2"]
     groups = candidates.startup_groups(candidates.startup_lines(lines))
@@ -261,14 +212,9 @@ def test_startup_is_everything_outside_the_core():
     assert candidates.segment_length(lines) == pytest.approx(18.93)
 
 
-def test_netlist_without_subckt_raises():
-    with pytest.raises(ValueError, match="subckt"):
-        candidates.device_lines("XM1 NG NG VSS VSS sg13_hv_nmos w=1u l=1u\n")
-
-
 def test_unequal_segments_raise():
-    lines = candidates.device_lines(SCHEMATIC.replace("R_MID1 VSS VSS rppd w=0.5e-6 l=18.93e-6",
-                                                      "R_MID1 VSS VSS rppd w=0.5e-6 l=18.94e-6"))
+    lines = device_lines(SCHEMATIC.replace("R_MID1 VSS VSS rppd w=0.5e-6 l=18.93e-6",
+                                           "R_MID1 VSS VSS rppd w=0.5e-6 l=18.94e-6"))
     with pytest.raises(ValueError, match="equal"):
         candidates.segment_length(lines)
 
@@ -277,6 +223,135 @@ def test_spice_equal_reads_numbers():
     assert candidates.spice_equal("XR1 RS A VSS rppd w=0.5e-6 l=18.93e-6", "XR1 RS A VSS rppd w=0.5u l=18.93u")
     assert not candidates.spice_equal("XR1 RS A VSS rppd w=0.5e-6", "XR1 RS B VSS rppd w=0.5e-6")
     assert not candidates.spice_equal("XR1 RS A VSS rppd w=0.5e-6", "XR1 RS A VSS rppd w=0.6e-6")
+
+
+# netlisted by xschem from iref.sch and pulldown.sch, the pull-down chain cut to three devices
+XSCHEM = """** sch_path: iref.sch
+.subckt iref VDD VSS IOUT IBN1 IBP0 IBP1
+*.PININFO VDD:B VSS:B IOUT:O IBN1:O IBP0:O IBP1:O
+XPD SN VDD VSS pulldown
+XMC1 VSS SN VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
+XMC2 VSS SN VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
+XMS2 NG SN VDD VDD sg13_hv_pmos w=4u l=1u ng=1 m=1
+XMS1 SN PG VDD VDD sg13_hv_pmos w=10u l=10u ng=1 m=1
+XM3A net1 PG VDD VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM3B NG PG net1 VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM4A net2 PG VDD VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM4B PG PG net2 VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM1A NG NG net3 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM1B net3 NG VSS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_1A PG NG net4 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_1B net4 NG RS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_2A PG NG net5 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_2B net5 NG RS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_3A PG NG net6 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_3B net6 NG RS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_4A PG NG net7 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM2_4B net7 NG RS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XR1 RS net8 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR2 net8 net9 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR3 net9 net10 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR4 net10 net11 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR5 net11 net12 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR6 net12 net13 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR7 net13 net14 VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XR8 net14 VSS VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0
+XM5A IOUT NG net15 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM5B net15 NG VSS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM6A IBN1 NG net16 VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM6B net16 NG VSS VSS sg13_hv_nmos w=20u l=10u ng=2 m=1
+XM8A net17 PG VDD VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM8B IBP1 PG net17 VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM7A net18 PG VDD VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+XM7B IBP0 PG net18 VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
+.ends
+
+* expanding   symbol:  designs/iref/pulldown.sym # of pins=3
+.subckt pulldown SN G VSS
+*.PININFO SN:B G:I VSS:B
+XMPD1 SN G net1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XMPD2 net1 G net2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XMPD3 net2 G VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+.ends
+"""
+UNIT_C = candidates.CANDIDATES["C"]
+
+
+def xschem_core_differences(netlist=XSCHEM, unit=UNIT_C):
+    return candidates.core_differences(netlist, device_lines(netlist), candidates.core_lines(unit, 18.93))
+
+
+def test_candidate_deck_holds_the_pulldown():
+    startup = candidates.startup_lines(device_lines(XSCHEM))
+    inner = candidates.definitions(XSCHEM, startup)
+    block = candidates.subckt(UNIT_C, 18.93, startup, inner)
+    assert "XPD SN VDD VSS pulldown" in block.splitlines()
+    assert candidates.subckt_ports(block, "pulldown") == ["SN", "G", "VSS"]
+    assert device_lines(block, "pulldown") == device_lines(XSCHEM, "pulldown")
+    assert block.splitlines()[-1] == ".ends"
+
+
+def test_pulldown_without_definition_raises():
+    without = XSCHEM.split("* expanding")[0]
+    with pytest.raises(ValueError, match="no definition of subckt pulldown"):
+        candidates.definitions(without, candidates.startup_lines(device_lines(without)))
+    with pytest.raises(ValueError, match="no .ends"):
+        candidates.subckt_definition(XSCHEM.removesuffix(".ends\n"), "pulldown")
+
+
+def test_pulldown_is_drawn_as_one_stack():
+    startup = candidates.flatten(XSCHEM, candidates.startup_lines(device_lines(XSCHEM)))
+    assert startup[:2] == ["XPD.XMPD1 SN VDD XPD.net1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1",
+                           "XPD.XMPD2 XPD.net1 VDD XPD.net2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1"]
+    groups = candidates.startup_groups(startup)
+    assert [(group["name"], group["stack"]) for group in groups] == [
+        ("XPD.XMPD1..XPD.XMPD3", 3), ("XMC1", 1), ("XMC2", 1), ("XMS2", 1), ("XMS1", 1)]
+
+
+def test_template_matches_the_xschem_core():
+    assert xschem_core_differences() == []
+
+
+def test_template_matches_whatever_xschem_calls_the_inner_nets():
+    renamed = XSCHEM.replace("net1 ", "inner_a ").replace("net8 ", "inner_b ")
+    assert xschem_core_differences(renamed) == []
+
+
+@pytest.mark.parametrize("old, new, device", [
+    ("XM5B net15 NG VSS VSS sg13_hv_nmos w=20u", "XM5B net15 NG VSS VSS sg13_hv_nmos w=10u", "XM5B"),
+    ("XM2_1B net4 NG RS", "XM2_1B net5 NG RS", "XM2_1B"),
+    ("XM7A net18 PG VDD", "XM7A net18 NG VDD", "XM7A"),
+    ("XR3 net9 net10 VSS rppd w=0.5e-6 l=18.93e-6", "XR3 net9 net10 VSS rppd w=0.5e-6 l=18.94e-6", "XR3"),
+    ("XM8B IBP1 PG net17 VDD sg13_hv_pmos w=20u l=10u ng=2 m=1\n", "", "XM8B"),
+])
+def test_changed_core_device_fails_the_template(old, new, device):
+    assert XSCHEM.count(old) == 1
+    differences = xschem_core_differences(XSCHEM.replace(old, new))
+    assert differences and all(device in difference for difference in differences)
+
+
+def test_other_unit_fails_the_template_both_ways():
+    assert xschem_core_differences(unit=candidates.CANDIDATES["B"])
+    flat = "\n".join([".subckt iref VDD VSS IOUT IBN1 IBP0 IBP1"]
+                     + candidates.core_lines(candidates.CANDIDATES["B"], 18.93)
+                     + ["XMS1 SN PG VDD VDD sg13_hv_pmos w=10u l=10u ng=1 m=1", ".ends"])
+    assert candidates.core_differences(flat, device_lines(flat), candidates.core_lines(UNIT_C, 18.93))
+    assert candidates.core_differences(flat, device_lines(flat),
+                                       candidates.core_lines(candidates.CANDIDATES["B"], 18.93)) == []
+
+
+def test_reordered_ports_fail_the_template():
+    differences = xschem_core_differences(XSCHEM.replace("IOUT IBN1 IBP0 IBP1", "IBN1 IOUT IBP0 IBP1", 1))
+    assert differences == ["ports VDD VSS IBN1 IOUT IBP0 IBP1, not VDD VSS IOUT IBN1 IBP0 IBP1"]
+
+
+def test_study_stops_on_a_changed_core(tmp_path, capsys):
+    netlist = tmp_path / "iref.spice"
+    netlist.write_text(XSCHEM.replace("XM1B net3 NG VSS VSS sg13_hv_nmos w=20u",
+                                      "XM1B net3 NG VSS VSS sg13_hv_nmos w=30u"))
+    assert candidates.main(["--netlist", str(netlist), "--out", str(tmp_path / "study")]) == 1
+    assert "candidate C template differs" in capsys.readouterr().err
+    assert list((tmp_path / "study").iterdir()) == []
 
 
 # R2
@@ -310,7 +385,7 @@ def test_r2_with_missing_current_raises(idd, branch_sum, idd_open):
 
 
 def test_r2_branches_are_the_devices_on_vdd():
-    found = branches.supply_branches(candidates.device_lines(SCHEMATIC))
+    found = branches.supply_branches(device_lines(SCHEMATIC))
     # XMPD1 has only its gate on VDD and draws no branch current
     assert [device["name"] for device in found] == ["XM4A", "XMS1", "XMS2"]
 
@@ -337,7 +412,7 @@ XM4A M4_MID PG VDD VDD sg13_hv_pmos w=20u l=10u ng=2 m=1
 
 
 def test_r2_deck_without_iout_load():
-    found = branches.supply_branches(candidates.device_lines(BENCH))
+    found = branches.supply_branches(device_lines(BENCH))
     deck = branches.make_deck(BENCH, found, iout_load=False)
     assert "Viout" not in deck and "i(viout)" not in deck and "$&sink" not in deck
     assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 125" in deck and ".param vdd=3.6" in deck
@@ -393,7 +468,7 @@ def test_change_of_outputs():
 # R7
 
 def schematic_branches():
-    return branches.supply_branches(candidates.device_lines((CASES / "branches_iref.spice").read_text()))
+    return branches.supply_branches(device_lines((CASES / "branches_iref.spice").read_text()))
 
 
 def case_row(corner):

@@ -10,12 +10,8 @@ import re
 import statistics
 import sys
 
-# the study helpers are plain scripts in the folder below, not a package
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'study'))
-
-from candidates import (RunError, corner_name, device_lines, kit_spiceinit, ngspice, parse_device,  # noqa: E402
-                        spice_number)
-from corners import make_deck  # noqa: E402
+from floorbias.sim import (RunError, corner_deck, corner_name, device_lines, kit_spiceinit, ngspice, parse_device,
+                           spice_number)
 
 K = 4
 RS_SEGMENTS = 8
@@ -329,7 +325,7 @@ def parse_case(text):
 
 def run(template, case, factor, out, spiceinit):
     """One op run with the probes; returns the op-point file and the Rs segment length in um."""
-    deck = make_deck(template, *case)
+    deck = corner_deck(template, *case)
     if factor != 1.0:
         deck = lengthen_rs(deck, factor)
     deck, count = re.subn(r'^op$', lambda _: '\n'.join(['op'] + probe_lines(deck)), deck, flags=re.MULTILINE)

@@ -9,11 +9,7 @@ import shutil
 import subprocess
 import sys
 
-from floorbias import measure
-
-# the study helpers are plain scripts in a folder beside this one, not a package
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'study'))
-import candidates  # noqa: E402
+from floorbias import measure, sim
 
 OUTPUTS = ['IOUT', 'IBN1', 'IBP0', 'IBP1', 'IDD']
 TRANSISTOR = ['i(viout)', 'i(vibn1)', 'i(vibp0)', 'i(vibp1)', 'i(vidd)']
@@ -98,7 +94,7 @@ def strip_colour(text):
 # ngspice
 
 def kit_spiceinit(osdi=None):
-    text = candidates.kit_spiceinit()
+    text = sim.kit_spiceinit()
     if osdi is not None:
         text += f"osdi '{pathlib.Path(osdi).resolve()}'\n"
     return text
@@ -139,8 +135,8 @@ def comparison_deck(bench):
 def ngspice(folder, deck, spiceinit):
     """Run one deck in a fresh folder; returns the log and raises ModelError on any failure."""
     try:
-        return candidates.ngspice(pathlib.Path(folder), deck, spiceinit)
-    except candidates.RunError as error:
+        return sim.ngspice(pathlib.Path(folder), deck, spiceinit)
+    except sim.RunError as error:
         raise ModelError(str(error)) from None
 
 

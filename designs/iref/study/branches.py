@@ -8,8 +8,10 @@ import pathlib
 import re
 import sys
 
-from candidates import (PASSIVES, PROCESSES, RunError, corner_name, device_lines, kit_spiceinit, ngspice,
-                        parse_device, read_figures, substitute, transient_op_runs, worst)
+from candidates import transient_op_runs, worst
+
+from floorbias.sim import (PASSIVES, PROCESSES, RunError, corner_name, device_lines, kit_spiceinit, ngspice,
+                           parse_device, read_figures, substitute)
 
 CORNER = {'mos': 'mos_ss', 'res': 'res_bcs', 'cap': 'cap_bcs'}
 TEMPERATURE = 125

@@ -6,16 +6,14 @@ import collections
 import concurrent.futures
 import dataclasses
 import itertools
-import os
 import pathlib
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 
-PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
-PASSIVES = ['typ', 'bcs', 'wcs']
+from floorbias.sim import (PASSIVES, PROCESSES, RunError, corner_name, device_lines, kit_spiceinit, ngspice,
+                           parse_device, run_op, spice_number)
+
 TEMPERATURES = [-40, 27, 125]
 SWEEP = (2.7, 3.6, 0.05)
 NOMINAL_SUPPLY = 3.3
@@ -26,12 +24,9 @@ TARGET_TOLERANCE = 0.5
 LINE_LIMIT = 3.0
 JOBS = 3
 
-FIGURE_LINE = re.compile(r'^\s*(\w+)\s*=\s*(\S*)\s*$')
-FAILURE = re.compile(r'error|aborted|timestep too small|no convergence', re.IGNORECASE)
 TRANSIENT_OP = 'transient op started'
 SWEEP_AGREEMENT = 0.1
 CORE_DEVICE = re.compile(r'^XM[1-8](_\d+)?[A-Z]?$|^XR\d+$', re.IGNORECASE)
-SUFFIXES = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,38 +55,11 @@ PMOS_UNITS = [('M4', 'PG', 'PG', 'VDD'), ('M3', 'NG', 'PG', 'VDD'),
 RS_SEGMENTS = 8
 RS_WIDTH = 0.5
 RS_DUMMIES = 1
-
-
-class RunError(RuntimeError):
-    pass
+PORTS = ['VDD', 'VSS', 'IOUT', 'IBN1', 'IBP0', 'IBP1']
+KIT_DEVICES = {'sg13_hv_nmos', 'sg13_hv_pmos', 'rppd'}
 
 
 # parsing
-
-def spice_number(text):
-    match = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?', text.strip().lower())
-    if not match:
-        raise ValueError(f'not a SPICE number: {text!r}')
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def read_figures(text, expected):
-    """Figures printed as `name = number`; expected maps each name to how many times it must appear."""
-    figures = collections.defaultdict(list)
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in expected:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name].append(float(value))
-        except ValueError:
-            raise ValueError(f'{name}: garbled value {value!r}') from None
-    for name, count in expected.items():
-        if len(figures[name]) != count:
-            raise ValueError(f'{name}: expected {count} value(s), found {len(figures[name])}')
-    return dict(figures)
-
 
 def read_sweep(text, columns):
     """A wrdata table with one scale column and the named columns, as a list of rows of floats."""
@@ -165,35 +133,117 @@ def centred(mean, target=TARGET, tolerance=TARGET_TOLERANCE):
 
 # netlists
 
-def device_lines(netlist_text):
-    """Instance lines of the iref schematic netlist (its own or inside a bench deck)."""
-    lines, inside = [], False
-    for line in netlist_text.splitlines():
-        stripped = line.strip()
-        if re.match(r'^\*{0,2}\.subckt\s+iref\b', stripped, re.IGNORECASE):
-            inside = True
-        elif re.match(r'^\*{0,2}\.ends\b', stripped, re.IGNORECASE):
-            inside = False
-        elif inside and stripped[:1].upper() == 'X':
-            lines.append(' '.join(stripped.split()))
-    if not lines:
-        raise ValueError('netlist: no device lines inside .subckt iref')
-    return lines
-
-
-def parse_device(line):
-    fields = line.split()
-    parameters = dict(field.split('=', 1) for field in fields if '=' in field)
-    nodes = [field for field in fields[1:] if '=' not in field]
-    return {'name': fields[0], 'nodes': nodes[:-1], 'model': nodes[-1].lower(),
-            'parameters': {key.lower(): value for key, value in parameters.items()}}
-
-
 def startup_lines(lines):
     found = [line for line in lines if not CORE_DEVICE.match(line.split()[0])]
     if not found:
         raise ValueError('netlist: no start-up devices found')
     return found
+
+
+def subckt_ports(netlist_text, cell):
+    """Port names of a subcircuit of a schematic netlist, from its .subckt line."""
+    for line in netlist_text.splitlines():
+        match = re.match(rf'^\*{{0,2}}\.subckt\s+{re.escape(cell)}\b(.*)$', line.strip(), re.IGNORECASE)
+        if match:
+            return [field for field in match.group(1).split() if '=' not in field]
+    raise ValueError(f'netlist: no .subckt {cell}')
+
+
+def subckt_definition(netlist_text, cell):
+    """The .subckt cell ... .ends lines of a netlist as written, for use in another deck."""
+    lines, inside = [], False
+    for line in netlist_text.splitlines():
+        stripped = line.strip()
+        if not inside and re.match(rf'^\.subckt\s+{re.escape(cell)}\b', stripped, re.IGNORECASE):
+            inside = True
+        if inside:
+            lines.append(stripped)
+            if re.match(r'^\.ends\b', stripped, re.IGNORECASE):
+                return '\n'.join(lines)
+    raise ValueError(f'netlist: no definition of subckt {cell}' if not lines else
+                     f'netlist: subckt {cell} has no .ends')
+
+
+def instance_nets(line):
+    """Instance name, nets and the rest (model and parameters) of a device line."""
+    fields = line.split()
+    count = len(parse_device(line)['nodes'])
+    return fields[0], fields[1:1 + count], fields[1 + count:]
+
+
+def definitions(netlist_text, lines, seen=None):
+    """Definitions of the subcircuits that lines instantiate, nested ones included, each once."""
+    seen = set() if seen is None else seen
+    found = []
+    for line in lines:
+        model = parse_device(line)['model']
+        if model in KIT_DEVICES or model in seen:
+            continue
+        seen.add(model)
+        found.append(subckt_definition(netlist_text, model))
+        found += definitions(netlist_text, device_lines(netlist_text, model), seen)
+    return found
+
+
+def flatten(netlist_text, lines):
+    """Device lines with every subcircuit instance replaced by its devices, named instance.device.
+
+    Nets inside an instance are named instance.net, so a series stack inside one reads as joined.
+    """
+    flat = []
+    for line in lines:
+        name, nets, rest = instance_nets(line)
+        model = parse_device(line)['model']
+        if model in KIT_DEVICES:
+            flat.append(line)
+            continue
+        ports = subckt_ports(netlist_text, model)
+        if len(ports) != len(nets):
+            raise ValueError(f'netlist: {name} has {len(nets)} nets, subckt {model} has {len(ports)} ports')
+        outside = dict(zip(ports, nets))
+        for inner in flatten(netlist_text, device_lines(netlist_text, model)):
+            inner_name, inner_nets, inner_rest = instance_nets(inner)
+            renamed = [outside.get(net, f'{name}.{net}') for net in inner_nets]
+            flat.append(' '.join([f'{name}.{inner_name}'] + renamed + inner_rest))
+    return flat
+
+
+def by_connection(lines, named):
+    """Device lines in upper case, sorted, with every net outside named replaced by the terminals it joins."""
+    devices = [instance_nets(line.upper()) for line in lines]
+    terminals = collections.defaultdict(list)
+    for name, nets, _ in devices:
+        for pin, net in enumerate(nets):
+            terminals[net].append(f'{name}.{pin}')
+    return sorted(' '.join([name] + [net if net in named else '{' + ','.join(sorted(terminals[net])) + '}'
+                                     for net in nets] + rest)
+                  for name, nets, rest in devices)
+
+
+def core_differences(netlist_text, lines, typed_core):
+    """How the typed core differs from the schematic's core, as a list of messages (empty when equal).
+
+    xschem names unlabelled nets net1, net2 ... in whatever order it meets them, so only the ports and the
+    nets the start-up shares with the core are compared by name, every other net by the terminals it joins.
+    """
+    differences = []
+    ports = [port.upper() for port in subckt_ports(netlist_text, 'iref')]
+    if ports != PORTS:
+        differences.append(f'ports {" ".join(ports)}, not {" ".join(PORTS)}')
+    named = set(PORTS)
+    for line in startup_lines(lines):
+        named.update(net.upper() for net in instance_nets(line)[1])
+    schematic = {line.split()[0]: line for line in
+                 by_connection([line for line in lines if CORE_DEVICE.match(line.split()[0])], named)}
+    typed = {line.split()[0]: line for line in by_connection(typed_core, named)}
+    for name in sorted(schematic.keys() | typed.keys()):
+        if name not in typed:
+            differences.append(f'{name} only in the schematic')
+        elif name not in schematic:
+            differences.append(f'{name} only in the template')
+        elif not spice_equal(schematic[name], typed[name]):
+            differences.append(f'schematic {schematic[name]}, template {typed[name]}')
+    return differences
 
 
 def segment_length(lines):
@@ -236,16 +286,12 @@ def core_lines(unit, rs_length):
     return lines + rs_lines(rs_length)
 
 
-def subckt(unit, rs_length, startup):
+def subckt(unit, rs_length, startup, inner=()):
     body = core_lines(unit, rs_length) + list(startup)
-    return '\n'.join(['.subckt iref VDD VSS IOUT IBN1 IBP0 IBP1'] + body + ['.ends iref'])
+    return '\n'.join([f'.subckt iref {" ".join(PORTS)}'] + body + ['.ends iref'] + list(inner))
 
 
 # benches
-
-def corner_name(process, passive):
-    return process if passive == 'typ' else f'{process}_res_{passive}'
-
 
 def libraries(process, passive, mismatch=False):
     suffix = '_mismatch' if mismatch else ''
@@ -309,7 +355,6 @@ echo iout = $&source_bp1
 echo iout_sink = $&sink
 echo iout_source = $&source
 echo idd = $&supply'''
-OP_FIGURES = {'iout': 4, 'iout_sink': 1, 'iout_source': 1, 'idd': 1}
 
 SWEEP_COLUMNS = ['i(viout)', 'i(vibn1)', 'i(vibp0)', 'i(vibp1)']
 LINE_CONTROL = f'''set wr_singlescale
@@ -319,59 +364,6 @@ dc VSUP {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
 wrdata up.txt {' '.join(SWEEP_COLUMNS)}
 dc VSUP {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
 wrdata down.txt {' '.join(SWEEP_COLUMNS)}'''
-
-
-def substitute(deck, pattern, replacement):
-    deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
-    if count != 1:
-        raise ValueError(f'deck: expected one line matching {pattern!r}, found {count}')
-    return deck
-
-
-def kit_spiceinit():
-    pdk_root = os.environ.get('PDK_ROOT', '/opt/pdk')
-    return pathlib.Path(pdk_root, 'ihp-sg13g2/libs.tech/ngspice/.spiceinit').read_text() + '\nset num_threads=1\n'
-
-
-def ngspice_environment():
-    """The environment in which the kit's .spiceinit finds its models: one thread, PDK and PDK_ROOT set."""
-    environment = dict(os.environ, OMP_NUM_THREADS='1', PDK='ihp-sg13g2')
-    environment.setdefault('PDK_ROOT', '/opt/pdk')
-    return environment
-
-
-def ngspice(folder, deck, spiceinit):
-    """Run one deck in its own folder; returns the log, raises RunError on any failure."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / 'bench.spice').write_text(deck)
-    (folder / '.spiceinit').write_text(spiceinit)
-    result = subprocess.run(['ngspice', '-b', 'bench.spice'], cwd=folder, env=ngspice_environment(),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / 'run.log').write_text(log)
-    if result.returncode != 0:
-        raise RunError(f'{folder}: ngspice exited with {result.returncode}, see run.log')
-    try:
-        check_log(log)
-    except ValueError as error:
-        raise RunError(f'{folder}: {error}') from None
-    return log
-
-
-def check_log(log):
-    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise ValueError(failures[0])
-
-
-def run_op(folder, deck, spiceinit):
-    log = ngspice(folder, deck, spiceinit)
-    try:
-        return read_figures(log, OP_FIGURES)
-    except ValueError as error:
-        raise RunError(f'{folder}: {error}') from None
 
 
 def on_grid(rows, points):
@@ -432,12 +424,12 @@ def transient_op_runs(folder):
 
 # Rs tuning
 
-def tune(name, unit, startup, start_length, folder, spiceinit, log):
+def tune(name, unit, startup, inner, start_length, folder, spiceinit, log):
     """Segment length that centres the mean of the four outputs at tt, 27 C, 3.3 V."""
     history = []
     length = start_length
     for step in range(10):
-        block = subckt(unit, length, startup)
+        block = subckt(unit, length, startup, inner)
         deck = bench(f'iref unit study {name}, Rs tuning', block, 'tt', 'typ', 27, NOMINAL_SUPPLY, 'op', OP_CONTROL)
         figures = run_op(folder / f'tune_{step}', deck, spiceinit)
         mean = statistics.mean(figures['iout'])
@@ -466,7 +458,8 @@ def tune(name, unit, startup, start_length, folder, spiceinit, log):
 # area
 
 def startup_groups(lines):
-    """Start-up devices as drawn: devices joined through *_MID* nets form one series stack."""
+    """Start-up devices as drawn: devices joined through *_MID* nets or through nets inside one instance
+    form one series stack."""
     devices = [parse_device(line) for line in lines]
     parent = list(range(len(devices)))
 
@@ -478,7 +471,7 @@ def startup_groups(lines):
 
     for a, b in itertools.combinations(range(len(devices)), 2):
         shared = set(devices[a]['nodes'][::2]) & set(devices[b]['nodes'][::2])
-        if any('_MID' in net for net in shared):
+        if any('_MID' in net or '.' in net for net in shared):
             parent[root(a)] = root(b)
     groups = collections.defaultdict(list)
     for index, device in enumerate(devices):
@@ -530,19 +523,23 @@ def area(unit, rs_length, startup):
 
 def study(netlist, out, log=print):
     spiceinit = kit_spiceinit()
-    lines = device_lines(pathlib.Path(netlist).read_text())
+    text = pathlib.Path(netlist).read_text()
+    lines = device_lines(text)
     startup = startup_lines(lines)
+    inner = definitions(text, startup)
+    drawn_startup = flatten(text, startup)
     start_length = segment_length(lines)
 
     # the stacked candidate at the schematic's Rs must be the schematic itself
-    schematic_core = sorted(line.upper() for line in lines if CORE_DEVICE.match(line.split()[0]))
-    typed_core = sorted(' '.join(line.split()).upper() for line in core_lines(CANDIDATES['C'], start_length))
-    same = [spice_equal(a, b) for a, b in zip(schematic_core, typed_core)]
-    matches = len(schematic_core) == len(typed_core) and all(same)
-    log(f'candidate C template {"matches" if matches else "DIFFERS FROM"} the schematic core in {netlist}')
+    differences = core_differences(text, lines, core_lines(CANDIDATES['C'], start_length))
+    if differences:
+        more = f' and {len(differences) - 3} more' if len(differences) > 3 else ''
+        raise ValueError(f'candidate C template differs from the schematic core in {netlist}: '
+                         + '; '.join(differences[:3]) + more)
+    log(f'candidate C template matches the schematic core in {netlist}')
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        tuned = {name: pool.submit(tune, name, unit, startup, start_length, out / name, spiceinit, log)
+        tuned = {name: pool.submit(tune, name, unit, startup, inner, start_length, out / name, spiceinit, log)
                  for name, unit in CANDIDATES.items()}
         tuned = {name: job.result() for name, job in tuned.items()}
 
@@ -552,7 +549,7 @@ def study(netlist, out, log=print):
         try:
             for name, unit in CANDIDATES.items():
                 length = tuned[name][0]
-                block = subckt(unit, length, startup)
+                block = subckt(unit, length, startup, inner)
                 (out / name).mkdir(parents=True, exist_ok=True)
                 (out / name / 'iref.spice').write_text(block + '\n')
                 title = f'iref unit study {name}'
@@ -579,7 +576,7 @@ def study(netlist, out, log=print):
     summary = {}
     for name, unit in CANDIDATES.items():
         length, mean = tuned[name]
-        summary[name] = summarise(name, unit, length, mean, results, corners, startup, out / name)
+        summary[name] = summarise(name, unit, length, mean, results, corners, drawn_startup, out / name)
     return summary
 
 

@@ -8,23 +8,12 @@ import pathlib
 import statistics
 import sys
 
-from candidates import corner_name, kit_spiceinit, run_op, substitute
+from floorbias.sim import corner_deck, corner_name, kit_spiceinit, run_op
 
 PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
 PASSIVES = ['typ', 'bcs', 'wcs']
 TEMPERATURES = [-40, 27, 125]
 SUPPLIES = [2.7, 3.3, 3.6]
-
-
-def make_deck(template, process, passive, temperature, supply, seed=None):
-    deck = template
-    suffix = '_mismatch' if seed is not None else ''
-    deck = substitute(deck, r'^\.lib cornerMOShv\.lib mos_tt$', f'.lib cornerMOShv.lib mos_{process}{suffix}')
-    deck = substitute(deck, r'^\.lib cornerRES\.lib res_typ$', f'.lib cornerRES.lib res_{passive}{suffix}')
-    deck = substitute(deck, r'^\.lib cornerCAP\.lib cap_typ$', f'.lib cornerCAP.lib cap_{passive}')
-    deck = substitute(deck, r'^\.param vdd=\S+$', f'.param vdd={supply}')
-    extra = f'.temp {temperature}\n' + (f'.option seed={seed}\n' if seed is not None else '')
-    return substitute(deck, r'^\.control$', extra + '.control')
 
 
 def main():
@@ -46,7 +35,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         for process, passive, temperature, supply in cases:
             name = f'{corner_name(process, passive)}_{temperature}C_{supply}V'
-            deck = make_deck(template, process, passive, temperature, supply)
+            deck = corner_deck(template, process, passive, temperature, supply)
             jobs[name] = pool.submit(run_op, out / name, deck, spiceinit)
         results = {name: job.result() for name, job in jobs.items()}
 
@@ -71,7 +60,7 @@ def main():
     if arguments.mismatch:
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             samples = [pool.submit(run_op, out / f'mismatch_{seed}',
-                                   make_deck(template, 'tt', 'typ', 27, 3.3, seed), spiceinit)
+                                   corner_deck(template, 'tt', 'typ', 27, 3.3, seed), spiceinit)
                        for seed in range(1, arguments.mismatch + 1)]
             samples = [job.result() for job in samples]
         for figure in ['iout_sink', 'iout_source']:

@@ -11,7 +11,8 @@ import pathlib
 import re
 import sys
 
-from candidates import OP_FIGURES, RunError, check_log, corner_name, kit_spiceinit, ngspice, read_figures, substitute
+from floorbias.sim import (OP_FIGURES, RunError, check_log, corner_name, kit_spiceinit, ngspice, read_figures,
+                           substitute)
 
 PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
 PASSIVES = ['typ', 'bcs', 'wcs']

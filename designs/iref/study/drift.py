@@ -4,20 +4,21 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import importlib.util
 import math
 import pathlib
 import re
 import sys
 
-# sizing.py sits one folder up and puts this folder on the path itself
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from segments import nominal
 
-import sizing  # noqa: E402
-from candidates import RunError, device_lines, kit_spiceinit, ngspice, parse_device, substitute  # noqa: E402
-from corners import make_deck  # noqa: E402
-from segments import nominal  # noqa: E402
+from floorbias import measure
+from floorbias.sim import RunError, corner_deck, device_lines, kit_spiceinit, ngspice, parse_device, substitute
 
-from floorbias import measure  # noqa: E402
+# Eq. 2.18 comes from the sizing script one folder up, loaded by its path
+SPEC = importlib.util.spec_from_file_location('sizing', pathlib.Path(__file__).resolve().parents[1] / 'sizing.py')
+sizing = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sizing)
 
 COLD, NOMINAL, HOT = -40.0, 27.0, 125.0
 SUPPLY = 3.3
@@ -113,7 +114,7 @@ def sweep_deck(deck):
 
 def op_deck(template, temperature, nodes):
     """The op testbench at tt and this temperature, printing sizing's op points and the Rs chain voltages."""
-    deck = make_deck(template, 'tt', 'typ', temperature, SUPPLY)
+    deck = corner_deck(template, 'tt', 'typ', temperature, SUPPLY)
     lets = [f'let chain_{node} = v(x1.{node})' for node in nodes]
     prints = [f'print chain_{node} >> {sizing.OP_FILE}' for node in nodes]
     probes = sizing.probe_lines(deck) + lets + prints

@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 
-from candidates import kit_spiceinit, ngspice_environment
+from floorbias.sim import kit_spiceinit, ngspice_environment
 
 CELL = 'iref'
 STOPPED = re.compile(r'timestep too small|aborted|singular matrix|gmin stepping failed'

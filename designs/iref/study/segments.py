@@ -6,8 +6,9 @@ import pathlib
 import re
 import sys
 
-from candidates import (RunError, device_lines, kit_spiceinit, parse_device, run_op, spice_number,
-                        transient_op_runs)
+from candidates import transient_op_runs
+
+from floorbias.sim import RunError, device_lines, kit_spiceinit, parse_device, run_op, spice_number
 
 OUTPUTS = ['IOUT', 'IBN1', 'IBP0', 'IBP1']
 

@@ -29,8 +29,8 @@ against ngspice is run as `PYTHONPATH=. python3 designs/iref/sizing.py`. The
 design of the reference, its measured figures and the runs behind them are in
 doc/iref.md, and the findings of the design review in doc/design_review.rst.
 
-`make check-rules` runs our own guard ring, LU.b and wide-metal rules on the
-reference and the primitive test cells (doc/verification.md, which also lists
+`make check-rules` runs our own guard ring, LU.b, wide-metal and dummy rules
+on the reference and the primitive test cells (doc/verification.md, which also lists
 the planted faults). `make lef` writes the LEF abstract, `make check-model`
 compiles the Verilog-A model with OpenVAF and holds it against the transistor
 netlist, and `make kpex-compare` builds klayout-pex in a Python 3.12
@@ -107,9 +107,9 @@ for use outside this checkout.
 
 | Path | Contents |
 |---|---|
-| floorbias/ | the library (technology table, devices, placement, primitives, parameter netlists, the floorbias.cell command) and floorbias.measure, which turns the testbenches' tables into figures |
+| floorbias/ | the library (technology table, devices, placement, primitives, parameter netlists, the floorbias.cell command), floorbias.measure, which turns the testbenches' tables into figures, and floorbias.sim, which runs ngspice on the kit's models for the design scripts |
 | designs/primitives/ | the primitive test cells (cells.py) and their testbenches |
 | designs/iref/ | schematic, symbol, layout script, testbenches and sizing script of the reference; the pull-down chain's sheet is typed out by schematic.py; study/ holds the scripts behind the design note |
 | signoff/ | sign-off configuration, locked limits and the open list |
 | doc/ | design note, design-review table, and the pictures that `make pictures` writes |
-| tests/ | pytest cases; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere, tests/faults the planted faults |
+| tests/ | pytest cases; tests/cases holds the inputs we wrote and tests/faults the planted faults (files taken from elsewhere would go in tests/fixtures, which is absent while there are none) |
