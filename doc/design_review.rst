@@ -5,9 +5,8 @@ R1 to R10 are the findings of the design review of the plan of the current
 reference, which worked concrete cases by reading, hand calculation and short
 schematic runs on the kit's models. A second reading of the plan added three
 cases (S1 to S3). Each row gives the failing case, how bad it is, what was
-changed, and the test or run that covers it or the part of the project that
-will carry it. Rows whose test belongs to a later part name the open item in
-signoff/pending that holds them.
+changed, and the test or run that covers it. Every one of these tests and
+runs is built, and the runs are described in the design note (doc/iref.md).
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +26,22 @@ signoff/pending that holds them.
      - Loads are clipped to the rails, max(V(supply) - 1.0 V, 0) for sinks
        and min(1.0 V, V(supply)) for sources. The op bench already uses the
        clipped loads.
-     - The startup testbench on a scratch netlist with the injector's drain
-       off NG, tt, 27 C, 3.6 V, 1 us and 1 ms ramps (``--schematic``): no
-       settle, every output near 0.26 pA; the clean netlist settles at 0
-       (design note, R1). In the layout, tests/faults/startup_open.patch
-       leaves the injector's drain off NG, and the faults
-       startup_open_ramp and startup_open_hold of signoff/iref.toml must
-       fail the startup_ramp and startup_hold rows (doc/verification.md).
+     - tests/faults/startup_open.patch leaves the injector's drain off NG
+       in the layout, and the faults startup_open_ramp and
+       startup_open_hold of signoff/iref.toml must fail the startup_ramp
+       and startup_hold rows (doc/verification.md). In the ``.ci/run`` of
+       c26a72d all 180 startup and 90 hold runs of the fault printed no
+       settle, every output ending within 6 pA of zero at tt, 27 C, 3.6 V,
+       while the clean run settles at 0 there (design note, R1).
    * - R2
      - Op at ss_res_bcs, 125 C, 3.6 V with the sink return hung from the
        supply node counts 2.9 uA of sink current in the supply current.
      - high
      - The block's VDD pin has its own 0 V source and ``idd`` is read there.
        The loads hang from the bench supply ahead of it.
-     - designs/iref/study/branches.py at ss_res_bcs, 125 C, 3.6 V: ``idd``
-       6.0023 uA against a branch sum of 6.0018 uA, unchanged without the
-       IOUT load (design note, R2 table).
+     - designs/iref/study/branches.py of c26a72d at ss_res_bcs, 125 C,
+       3.6 V: ``idd`` 6.0023 uA against a branch sum of 6.0018 uA,
+       unchanged without the IOUT load (design note, R2 table).
    * - R3
      - 20 um channels and a 900 um pull-down lie outside the hv models'
        range (L and W per finger at most 10 um).
@@ -51,13 +50,14 @@ signoff/pending that holds them.
        channels are series stacks. The core unit is two series 20/10 um
        devices in 2 fingers.
      - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``).
-       designs/iref/study/candidates.py: line sweeps at 15 corners and three
-       temperatures, core alone and loaded, and two 40-seed sets for each
-       candidate unit (design note, unit choice). On the extracted netlist
-       at all 15 corners and three temperatures: 1.32 %/V core alone
-       (``line --at held=1``) and 2.01 %/V loaded (line_sensitivity row);
-       40-sample mismatch with the sign-off seeds and with ``--seed 101``
-       (design note, R3).
+       designs/iref/study/candidates.py of dbb32cf: line sweeps at 15
+       corners and three temperatures, core alone and loaded, and two
+       40-seed sets for each candidate unit (design note, unit choice). On
+       the extracted netlist of c26a72d at all 15 corners and three
+       temperatures: 1.32 %/V core alone (``line --at held=1``) and
+       2.01 %/V loaded (line_sensitivity row of its ``.ci/run``); 40-sample
+       mismatch with the sign-off seeds and with ``--seed 101`` (design
+       note, R3).
    * - R4
      - 1 us ramp to 2.7 V at ss_res_wcs, 125 C. The ramp lifts the sense node
        through the pull-down's gate capacitance and the injector never fires
@@ -67,11 +67,11 @@ signoff/pending that holds them.
        VDD, so it stays low through a fast ramp.
      - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
        temp=125 --at vdd=2.7 --at ramp=1u``: SN at 0.676 V at the ramp end
-       and settle 0.249 us after extraction, 0.508 V and 0.147 us on the
-       schematic (design note, R4). The startup_ramp row is held by CI at
-       every corner. Single 1 ms ramps at -40 C that stopped in the solver
-       on some extractions converge since the decks got rshunt (design
-       note, testbenches).
+       and settle 0.249 us after extraction in the ``.ci/run`` of c26a72d,
+       0.507 V and 0.147 us on the schematic (design note, R4). The
+       startup_ramp row is held by CI at every corner. Single 1 ms ramps at
+       -40 C that stopped in the solver on some extractions converge since
+       the decks got rshunt (design note, simulator settings).
    * - R5
      - Hold bench at ss_res_wcs, -40 C, 2.7 V with trapezoidal integration
        rings point to point by 7 %, so a 2 % final-value test rejects a good
@@ -80,11 +80,11 @@ signoff/pending that holds them.
      - ``method=gear`` in ``[spice] options`` of signoff/iref.toml. The final
        value is the mean of the last 10 us.
      - The hold testbench at ss_res_wcs, -40 C, 2.7 V prints the operating
-       point, the 10 us mean and the last point of every output, equal to
-       six digits in both starts (design note, R5). The second start at
-       this point stopped in the solver in the ``.ci/run`` of commit
-       d3e4f86, and the hold testbench runs at reltol=1e-4 since (design
-       note, testbenches).
+       point, the 10 us mean and the last point of every output, within one
+       in the sixth digit in both starts in the ``.ci/run`` of c26a72d
+       (design note, R5). The second start at this point stopped in the
+       solver in the ``.ci/run`` of commit d3e4f86, and the hold testbench
+       runs at reltol=1e-4 since (design note, simulator settings).
    * - R6
      - Eight rppd segments are 1.2 % more resistance than one long device
        because of their contact heads, and the plain Eq. 2.18 misses by -19
@@ -94,22 +94,24 @@ signoff/pending that holds them.
        is centred in ngspice. The sizing script uses each device's own
        threshold and overdrive.
      - designs/iref/study/segments.py and ``signoff sim signoff/iref.toml
-       op --corner tt``: one long device reads 1.9 % high, extraction moves
-       the outputs by under 0.04 % (design note, R6 table).
-       ``PYTHONPATH=. python3 designs/iref/sizing.py``: the corrected form
-       lies within 1.04 % of ngspice at tt and at ff_res_wcs, -40 C, and
-       predicts -23.14 % against -23.09 % for 20 % longer segments; the
-       plain form misses by -17 and +40 % (design note, sizing).
+       op --corner tt`` of c26a72d: one long device reads 1.9 % high,
+       extraction moves the outputs by under 0.04 % (design note, R6
+       table). ``PYTHONPATH=. python3 designs/iref/sizing.py`` of c26a72d:
+       the corrected form lies within 1.04 % of ngspice at tt and at
+       ff_res_wcs, -40 C, and predicts -23.16 % against -23.12 % for 20 %
+       longer segments; the plain form misses by -17 and +40 % (design
+       note, sizing).
    * - R7
      - One cascode bias branch per polarity at the unit current takes the
        supply current to 9.0 uA against 8 uA.
      - medium
      - The core has no cascodes and no bias branch of its own.
      - The supply_current row of signoff/iref.toml on the extracted netlist
-       at all 15 corners (6.0 uA at worst, ss_res_bcs), and
-       ``designs/iref/study/branches.py --corners all`` on the schematic at
-       125 C, 3.6 V: ``idd`` within 0.02 % of the branch sum and unchanged
-       without the IOUT load at every corner (design note, R7).
+       at all 15 corners (6.0 uA at worst, ss_res_bcs, in the ``.ci/run`` of
+       c26a72d), and ``designs/iref/study/branches.py --corners all`` of
+       c26a72d on the schematic at 125 C, 3.6 V: ``idd`` within 0.021 % of
+       the branch sum and unchanged without the IOUT load at every corner
+       (design note, R7).
    * - R8
      - A ResArray that draws six of eight segments and writes its netlist
        from the drawing matches in LVS.
@@ -137,10 +139,10 @@ signoff/pending that holds them.
      - low
      - The area of each candidate is counted with its start-up, and compared
        with the drawn area.
-     - designs/iref/study/candidates.py sums the drawn device areas of each
-       candidate (8575 um2 for the chosen unit). The drawn block is
-       22031 um2 (iref.area_um2), listed in signoff/pending as a stretch
-       miss.
+     - designs/iref/study/candidates.py of dbb32cf sums the drawn device
+       areas of each candidate (8575 um2 for the chosen unit). The drawn
+       block is 22031 um2 (iref.area_um2 of the ``.ci/run`` of c26a72d),
+       listed in signoff/pending as a stretch miss.
    * - S1
      - ``settle`` is printed once for each output under one name. Two dead
        source outputs print nothing, the two live sinks print 15 us, and the
@@ -158,16 +160,19 @@ signoff/pending that holds them.
      - high
      - The pull-down conducts from VDD at zero core current (its gates are
        on VDD). No part of the start-up is biased from the core.
-     - The hold testbench's second start holds SN at VDD as well; the
+     - The hold testbench's second start holds SN at VDD as well. The
        startup_hold row was met at every corner in the ``.ci/run`` of
-       f9397d8, at worst 24.7 us (ss_res_bcs, 125 C, 2.7 V) after
-       extraction; one extraction of f736118 lost a run of it in the solver
-       (signoff/pending).
+       c26a72d, at worst 24.593 us (ss_res_bcs, 125 C, 2.7 V) after
+       extraction (design note, start-up).
    * - S3
      - No check sees a missing dummy. The PCell XOR compares single devices,
        netgen drops shorted dummies, and extraction ignores them.
      - medium
      - A layout rule that finds the requested number of dummies at each row
        end with the unit's size and pitch, run on iref and the primitives.
-     - Not built yet (floorbias:rule-dummies), with a case that removes one
-       dummy.
+     - ``make check-dummies``, part of ``make check-rules`` in CI, holds
+       the NMOS row, the PMOS row and the Rs array of iref and the rows of
+       the primitive cells to their tied dummies; it passes on c26a72d.
+       tests/test_rule_dummies.py fails a row with one dummy missing at
+       either end, untied, of another size or one grid step off the pitch
+       (doc/verification.md, dummies).

@@ -143,9 +143,12 @@ Fast and hot: ff, 125 C, 2.7 V.
 | Supply current, 125 C, 3.6 V | at most 8 uA | 5.999 uA (ss_res_bcs) | the same |
 | Output current, typical | 0.95 to 1.05 uA | 0.9954 to 1.0045 uA (tt, 27 C, 3.3 V) | held at tt only |
 
-The locked corners give the range that signoff recorded in doc/iref.md. No
-crossing widens it. Each of the 30 crossings with the resistor and the
-capacitor corner apart prints exactly the figures of the locked corner with
+In this run the locked corners give the same output range and supply
+current as the `.ci/run` of c26a72d (doc/iref.md, measured figures). Its
+typical current lies 0.0003 uA under that run's 0.9957 to 1.0048 uA, which
+comes from a later layout and its own extraction. No crossing widens the
+range. Each of the 30 crossings with the resistor and the capacitor corner
+apart prints exactly the figures of the locked corner with
 the same MOS and resistor corner, at all nine points and in all seven
 figures, so the script's worst crossing differs from its nearest locked
 corner by 0 %.

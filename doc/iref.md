@@ -116,9 +116,11 @@ the two rings, and the ports are labelled on those tracks (VDD and VSS on the
 rings).
 
 LVS drops shorted dummies and extraction ignores them, so neither would
-notice a missing one. A layout rule that counts the dummies at each row end,
-with the unit's size and pitch, is planned and stands in signoff/pending
-until it exists.
+notice a missing one. Our dummy rule covers them instead. `make
+check-dummies` (part of `make check-rules`) finds the NMOS row, the PMOS row
+and the Rs array in build/gds/iref.gds and holds each to one tied dummy at
+each end, of the live units' size and on their pitch (doc/verification.md,
+section Dummies).
 
 ## Testbenches
 
@@ -150,145 +152,87 @@ the deck prints no `settle` at all, so a dead output fails the row instead of
 dropping out of it. The line and drift figures are given only when the rising
 and the falling sweep agree within 0.1 % at every point and no point is
 under 0.4 uA, which catches a sweep that starts in the wrong state. I(27 C)
-is read linearly between the 25 C and 30 C points.
+is read linearly between the 25 C and 30 C points. A startup or hold run
+whose first point already lies in the band is refused as well, because it
+did not start from the zero state.
 
 The hold testbench starts twice. The second start has SN at VDD as well,
 which is the zero state that leakage can leave behind on a slow supply, and
 it is the slower one. The line testbench has a parameter `held`, which holds
 every output at 1.5 V from its rail to measure the core alone.
 
-A few simulator settings are needed on the extracted netlist:
+### Simulator settings
 
-- The sweeps use reltol=1e-5. At the default 1e-3 the rising and the falling
-  drift sweeps differed by 0.08 % at 125 C, which is the solver's tolerance
-  and not the circuit.
-- The startup and hold decks lower pivtol to 1e-18. At the unpowered start
-  Sparse meets near-zero pivots and reorders the matrix into one with three
-  times the fill-in, which made a 1 ms ramp five times slower.
-- With that setting, the core's turn-on at -40 C near VDD = 0.9 V stopped
-  with "timestep too small" in 4 of 270 runs, and with the default pivtol in
-  6 of 270. reltol=5e-4 and a 1 us step limit passed every one of ten such
-  runs in a scratch set and then all 270 runs of both testbenches, but the
-  `.ci/run` of commit f9397d8, on a fresh extraction whose nets Magic named in
-  another order, still lost 2 of its 180 startup runs (1 ms ramp, -40 C,
-  3.6 V, at tt and tt_res_wcs). reltol=2e-4 with the 1 us step limit passed
-  all twelve failing runs collected so far, and the decks used it from
-  commit f736118 on. Later extractions still lost one 1 ms ramp at -40 C in
-  most `.ci/run`s (a449b3f, 9099786). A scratch study ran the -40 C points of
-  the startup, hold and line testbenches (105 runs) on nine extractions of
-  commit 0131281, which differ only in the names and order of the net
-  pieces. It lost 14 of the 945 runs, all startup, and collected 19 lost
-  runs with those of other trees and CI. `rshunt=1e12` (1 TOhm from every
-  node to ground) passed all 19 and lost nothing over the 945, `trtol=1`
-  passed 18 (not the line sweep), and `gmin=1e-13`, `gmin=1e-11` and
-  `pivtol=1e-13` passed none. The startup and hold decks now use rshunt. At
-  tt it moves IOUT by +0.015 % at 27 C and +0.019 % at -40 C, and the worst
-  line sensitivity from 2.014 to 2.027 %/V. It was run at -40 C only in that
-  study, and at every temperature in CI since.
-  We record this because a run that stops is a missed row, never a pass.
-- The same study found the hold testbench void at many points. In 162 of
-  the 540 hold tables at -40 C (12 to 24 of 60 for each extraction) the operating
-  point with the `.ic` failed gmin and source stepping and fell back to
-  ngspice's transient from power-up, which ignores the `.ic`. Those starts
-  began with the core already running (0.861 uA at t = 0 on one of them)
-  and printed settle 0, which the hold row took as a pass, and the hold
-  figure of one corner moved by up to 11.5 us between extractions. With
-  rshunt the held operating point converges by gmin stepping, none of the
-  540 starts is void, and every figure agrees across the nine extractions
-  within 0.001 us. The second start at tt, -40 C, 3.6 V, for example, takes
-  6.3 us on the sinks and 7.7 us on the sources.
-  floorbias.measure now refuses a run whose first point already lies in the
-  band, so a lost hold can no longer pass.
-- The hold testbench runs at reltol=1e-4, half the startup testbench's.
-  In the `.ci/run` of commit d3e4f86 one of the 90 hold runs stopped with
-  "timestep too small" (ss_res_wcs, -40 C, 2.7 V, second start, at
-  14.318 us, on the rising edge of the sinks), so the row missed.
-  `designs/iref/study/reorder.py` reruns signoff's run folders on copies of
-  the extracted netlist whose element lines are shuffled with fixed seeds,
-  which changes the order the solver sees as a fresh extraction does. We
-  ran it on the 90 folders of `signoff sim signoff/iref.toml hold` with
-  `--stop 60u` (every start settles before 25 us). At the failing point
-  with `--set reltol=2e-4` it lost 3 of 1000 orders, each at the same
-  14.318 us. With reltol=1e-4 it lost none of 1500 orders there and none
-  of 540 over all 90 points (six orders each). A scratch copy of the same
-  shuffle, which also edited the corner lines, had lost 2 of 1000 orders at
-  that point with reltol=2e-4 and none of 1400 hold runs at -40, 27 and
-  125 C with reltol=1e-4. In that copy `trtol=1` also lost none of 800,
-  while `itl4=40` and `itl4=100` did not rescue the two lost orders, so the
-  Newton iteration diverges there rather than running out of steps.
-  reltol=1e-4 makes the hold runs about 1.2 times slower. The startup
-  testbench keeps its settings, because with them reorder.py lost none of
-  300 runs on the 60 folders at -40 C of `signoff sim signoff/iref.toml
-  startup` (five orders each, both ramps). `signoff sim signoff/iref.toml hold` with reltol=1e-4
-  met the row at all 90 points, worst 24.593 us at ss_res_bcs, 125 C,
-  2.7 V.
-- The op, line and drift decks seed NG, PG and SN near the working state
-  with `.nodeset` (0.9 V, VDD - 1.2 V and VDD). The `.ci/run` of commit
-  0131281 lost one line run at tt_res_bcs, -40 C, because the rising sweep's
-  first point converged to a state with 64 uA in the sinks and nothing in
-  the sources, which no supply can hold, and the sweep followed it to 3.6 V.
-  The same deck on the same extracted netlist with the nodeset gives the
-  working state at every point (1.74 %/V on IOUT). The start-up itself is
-  tested from the zero state by the startup and hold testbenches, which have
-  no nodeset.
+The decks need a few simulator settings on the extracted netlist. Magic names
+and orders the pieces of a net anew on every extraction, so a run that
+converges on one extraction can stop in the solver on the next. A run that
+stops is a missed row, never a pass, so each setting below was chosen after a
+run that stopped or found a wrong state.
+
+| Setting | Value | Reason | Run |
+|---|---|---|---|
+| method, every deck | gear (`[spice] options` of signoff/iref.toml) | with trapezoidal integration the hold testbench rang by 7 % from point to point, so the 2 % final-value test rejected a good circuit | design review R5, ss_res_wcs, -40 C, 2.7 V |
+| first operating point, every deck | `optran` of 200 us with gear | Newton iteration and gmin and source stepping fail at -40 C on the 104-device pull-down chain, and ngspice's default transient op (10 us, trap) returns an unsettled state | `PYTHONPATH=. python3 designs/iref/study/corners.py` of c26a72d (op on the schematic): 3 of 135 points (ff, -40 C, 2.7 V) fall back to it, and all 135 reach the running state |
+| nodeset, op, line and drift | NG 0.9 V, PG VDD - 1.2 V, SN VDD | from a cold start the rising line sweep at tt_res_bcs, -40 C once began in a state with 64 uA in the sinks and nothing in the sources, which no supply can hold | `.ci/run` of 0131281; the same deck and netlist with the nodeset gave 1.74 %/V on IOUT |
+| reltol, line and drift | 1e-5 | at the default 1e-3 the rising and falling drift sweeps differ at 125 C by more than the 0.1 % agreement test, which is the solver's tolerance and not the circuit | `signoff sim signoff/iref.toml drift --corner tt` on a copy of c26a72d with reltol taken out of the deck: 0.13 % at 125 C, so no `tc` is printed |
+| pivtol, startup and hold | 1e-18 | near-zero pivots of the unpowered block make Sparse reorder the matrix, which slows a 1 ms ramp about four times | the deck of `signoff sim signoff/iref.toml startup --corner tt --at temp=27 --at vdd=3.3 --at ramp=1m` of c26a72d run again by ngspice without rshunt: 17 s without pivtol, 4 s with it (with rshunt both take 4 s) |
+| reltol and step limit, startup | 2e-4 and 1 us | with pivtol lowered, the core's turn-on at -40 C near VDD = 0.9 V stopped with "timestep too small"; reltol=5e-4 still lost 2 of 180 runs (1 ms ramp, -40 C, 3.6 V) | `.ci/run` of f9397d8; 2e-4 passed the twelve lost runs collected by f736118, and reorder.py of f8e43c4 lost none of 300 reordered runs at -40 C |
+| rshunt, startup and hold | 1e12 (1 TOhm from every node to ground) | without it single 1 ms ramps at -40 C stopped in the solver on some extractions, and at -40 C the held operating point often fell back to a transient from power-up that ignores the `.ic` (162 of 540 hold tables) | scratch study of nine extractions of 0131281 at -40 C: 14 of 945 runs lost without it, none with it, and all 19 lost runs collected so far converged; IOUT moves by +0.015 % at tt, 27 C |
+| reltol, hold | 1e-4 | with 2e-4 the second start at ss_res_wcs, -40 C, 2.7 V stopped at 14.318 us, so the row missed | `.ci/run` of d3e4f86; reorder.py of f8e43c4 at that point lost 3 of 1000 orders with 2e-4 and none of 1500 with 1e-4, and none of 540 over all 90 points |
+
+The other settings of that study did not help: `trtol=1` passed 18 of the 19
+lost runs, and `gmin=1e-13`, `gmin=1e-11` and `pivtol=1e-13` passed none.
+`designs/iref/study/reorder.py` reruns signoff's run folders on copies of the
+extracted netlist whose element lines are shuffled with fixed seeds, which
+changes the order the solver sees as a fresh extraction does. It was run with
+`--stop 60u` (every start settles before 25 us) on the 90 folders of `signoff
+sim signoff/iref.toml hold` and on the 60 folders at -40 C of `signoff sim
+signoff/iref.toml startup`. reltol=1e-4 makes the hold runs about 1.2 times
+slower. The settings lower the rate of lost runs but do not show it to be
+zero, so a lost run still misses its row and CI fails on it.
 
 ## Measured figures
 
-doc/datasheet.md carries the figures of the latest run it was made from (the
-`.ci/run` of commit 5f868a3, where every binding row was met at every point
-and the iref sign-off ended in SIGNOFF PASS). The history below explains how
-the rows got there.
-
-The rows below come from the `.ci/run` of commit f9397d8 on a clean clone,
-on two cores (`taskset -c 0,1`, 19 min), which runs `signoff run
-signoff/iref.toml` on the netlist that Magic extracted from
-build/gds/iref.gds with wiring capacitance and resistance. Every corner of
-the specification was run: the five MOS corners crossed with the three
-passive corners, at the temperatures, supplies and ramps each row asks for.
-In that run 2 of the 180 startup runs stopped in the solver (see
-Testbenches), so its startup figure covers the other 178. The decks were
-changed after it. The `.ci/run` of commit f736118 met every row at every
-point (SIGNOFF PASS, 19 min on two cores). A `make signoff` of the same
-commit on another clone did not: Magic names and orders the pieces of a net
-anew on every extraction, and on that extraction one 1 ms ramp at -40 C
-stopped in the solver, one hold run found an operating point of 304.8 uA on
-IBP1 (which no output can carry) and one falling line sweep at -40 C started
-in another state. Our testbenches refuse all three runs, as they must, so the
-rows missed there. The op, line and drift decks then got a nodeset and the
-startup and hold decks rshunt (see Testbenches), and the three rows are held
-by CI again.
+The rows below come from the `.ci/run` of c26a72d on a clean clone on two
+cores, which ran `signoff run signoff/iref.toml` on the netlist that Magic
+extracted from build/gds/iref.gds with wiring capacitance and resistance, and
+ended in SIGNOFF PASS (build/signoff/iref/spec/table.md and report.json of
+that run). Every corner of the specification was run: the five MOS corners
+crossed with the three passive corners, at the temperatures, supplies and
+ramps each row asks for. Every one of the 180 startup and 90 hold runs gave
+its figures. doc/datasheet.md is generated by `make datasheet` from the
+`.ci/run` of the commit it names.
 
 | Row | Limit | Worst value | Where |
 |---|---|---|---|
-| Output current, typical | 0.95 to 1.05 uA | 0.9954 to 1.0045 uA | tt, 27 C, 3.3 V |
-| Output current, all corners | 0.4 to 2.5 uA | 0.7304 to 1.4930 uA | low at ff_res_wcs, -40 C, 2.7 V |
+| Output current, typical | 0.95 to 1.05 uA | 0.9957 to 1.0048 uA | tt, 27 C, 3.3 V |
+| Output current, all corners | 0.4 to 2.5 uA | 0.7304 to 1.4930 uA | low at ff_res_wcs, -40 C, 2.7 V, high at ss_res_bcs, 125 C, 3.6 V |
 | Line sensitivity | at most 3 %/V | 2.014 %/V | ff_res_wcs, -40 C, IOUT |
-| Start-up after a 1 us or 1 ms ramp | at most 50 us | 0.29 us | ss_res_wcs, -40 C, 2.7 V, 1 us (178 of 180 runs) |
-| Start-up from the held zero state | at most 50 us | 24.7 us | ss_res_bcs, 125 C, 2.7 V, SN at VDD |
+| Start-up after a 1 us or 1 ms ramp | at most 50 us | 0.29 us | ss_res_wcs, -40 C, 2.7 V, 1 us |
+| Start-up from the held zero state | at most 50 us | 24.593 us | ss_res_bcs, 125 C, 2.7 V, SN at VDD |
 | Supply current | at most 8 uA | 5.999 uA | ss_res_bcs, 125 C, 3.6 V |
 | Mismatch, IOUT | sigma/mean at most 3 % | 1.22 % | tt, 27 C, 3.3 V, 40 seeds |
 | Mismatch, IBP0 | sigma/mean at most 3 % | 0.85 % | tt, 27 C, 3.3 V, 40 seeds |
 | Drift (stretch) | at most 2000 ppm/C | 2292.4 ppm/C | tt, IBP0 and IBP1 |
 | Area (stretch) | at most 10000 um2 | 22031 um2 | bounding box |
 
-At tt the sinks give 1.0045 and 1.0042 uA and the sources 0.9954 uA, so the
+At tt the sinks give 1.0048 and 1.0045 uA and the sources 0.9957 uA, so the
 four outputs spread by 0.9 %. Both stretch rows are missed and stand in
 signoff/pending. They gate nothing.
-
-The op testbench finds its operating point with a 200 us gear transient from
-power-up (`optran`), because Newton iteration and gmin and source stepping
-fail at -40 C on the 104-device pull-down chain. signoff notes this on every
-run. In the schematic runs of the corner study, all 135 points then landed on
-the running state of the core.
 
 ## Unit choice
 
 We compared three units, each with K = 4, the same start-up and the same
 8-segment Rs, whose segment length was retuned for a 1.00 uA mean at tt,
-27 C, 3.3 V. The table was written by `PYTHONPATH=. python3 designs/iref/study/candidates.py`
-on the schematic (ngspice 45, kit models). Line sensitivity is the worst
-output over the 15 corners at -40, 27 and 125 C, once with the outputs held
-at fixed voltages (core alone) and once with the op testbench loads. Mismatch
+27 C, 3.3 V. The table was written by `PYTHONPATH=. python3
+designs/iref/study/candidates.py` on the schematic of commit dbb32cf (ngspice
+45, kit models), and a rerun on a clone of dbb32cf gives it again to the
+digits shown (6 min on two cores). On later commits the script stops at its
+first run, because the pull-down chain became a subcircuit of its own
+(2f6ee2e) and the candidate decks carry its instance without it. Line
+sensitivity is the worst output over the 15 corners at -40, 27 and 125 C,
+once with the outputs held at fixed voltages (core alone) and once with the
+op testbench loads. Mismatch
 is sigma/mean over 40 fixed seeds at tt, 27 C, 3.3 V, for two seed sets. The
 area is the sum of the bounding boxes of the devices as our library draws
 them (core, outputs and start-up, no dummies, rings or routing).
@@ -311,37 +255,54 @@ mismatch of A, at 1.9 times its device area, so we chose C.
 
 ## Start-up
 
-The startup and hold rows were met at every corner, temperature and supply
-on the extracted netlist in the `.ci/run` of f736118, and the figures in the
-table above come from that of f9397d8. On some other extractions single runs
-at -40 C are lost in the solver (see Measured figures). A 1 ms ramp always ends
-with every output already in its band (settle 0), because the core follows
-the supply up. After a 1 us ramp the slowest output enters its band 0.29 us
-after the ramp ends. The hold runs are set by the second start, with SN at
-VDD. The pull-down then has to discharge the sense capacitor before the
-injector fires, which takes up to 24.7 us at ss_res_bcs, 125 C, 2.7 V. With
-SN at 0 V every output is in its band within 0.5 us of the release. During
-start-up the injector kicks the core far past its final current. In the
-`.ci/run` of commit a449b3f every 1 us ramp run peaks between 68 and 241 uA on
-IOUT (the highest at ff_res_wcs, -40 C, 3.6 V), and every output is back
-within 10 % of its final value 8.2 to 10.7 us after the ramp starts. settle
-measures only the entry into the band above 90 % of the final value, as the
-specification's row is written, so it reads 0 for these runs and does not see
-the overshoot. No row of the specification limits it, but a block biased from
-IOUT will see it, and the datasheet says so.
+The figures below come from the `.ci/run` of c26a72d, where the startup and
+hold rows were met at every corner, temperature and supply on the extracted
+netlist. A 1 ms ramp always ends with every output already in its band
+(settle 0), because the core follows the supply up. After a 1 us ramp the
+slowest output enters its band 0.29 us after the ramp ends. The hold runs are
+set by the second start, with SN at VDD. The pull-down then has to discharge
+the sense capacitor before the injector fires, which takes up to 24.593 us at
+ss_res_bcs, 125 C, 2.7 V. With SN at 0 V every output is in its band within
+0.5 us of the release (0.481 us at worst, ss_res_wcs, 125 C, 2.7 V).
+
+During start-up the injector kicks the core far past its final current. In
+the `.ci/run` of commit a449b3f every 1 us ramp run peaks between 68 and
+241 uA on IOUT (the highest at ff_res_wcs, -40 C, 3.6 V), and every output is
+back within 10 % of its final value 8.2 to 10.7 us after the ramp starts.
+settle measures only the entry into the band above 90 % of the final value,
+as the specification's row is written, so it reads 0 for these runs and does
+not see the overshoot. No row of the specification limits it, but a block
+biased from IOUT will see it, and the datasheet says so.
 
 Start-up figures at the corners that set them:
 
-| Figure | Budget | Value |
-|---|---|---|
-| Pull-down current, ff, -40 C, 3.6 V | at most 0.2 uA | 0.181 uA |
-| Injector leakage after start-up, ff, 125 C, 3.6 V | under 0.5 % of the core | 0.16 nA (0.013 %) |
-| SN peak after a 1 us ramp to 3.6 V, injector disconnected | low enough to fire the injector | 1.23 V |
+| Figure | Budget | Value | Run |
+|---|---|---|---|
+| Pull-down current, ff, -40 C, 3.6 V | at most 0.2 uA | 0.181 uA | branches.py at ff, -40 C, schematic of c26a72d |
+| Injector leakage after start-up, ff, 125 C, 3.6 V | under 0.5 % of the core | 0.100 nA (0.008 % of the 1.223 uA in M3) | `branches.py --corners all` of c26a72d (R7) |
+| SN peak after a 1 us ramp to 3.6 V, injector disconnected | low enough to fire the injector | 0.970 V (ss, -40 C) | startup_open_ramp fault of the `.ci/run` of c26a72d |
+
+In the running state the start-up copy (XMS1) feeds SN and only the pull-down
+drains it, so the copy's channel current is the pull-down current. That
+figure comes from the R2 run of branches.py moved to ff, -40 C:
+
+    PYTHONPATH=.:designs/iref/study python3 -c "import branches; branches.TEMPERATURE = -40; branches.CORNER = {'mos': 'mos_ff', 'res': 'res_typ', 'cap': 'cap_typ'}; raise SystemExit(branches.main([]))"
+
+which prints 0.1812 uA for XMS1. The injector (XMS2) carries 0.100 nA at ff,
+125 C, 3.6 V in the R7 run below, and at most 0.102 nA (ff_res_wcs) over the
+15 corners. The startup_open fault leaves the injector's drain off NG, so the
+core never starts and SN shows only what the ramp couples onto it. Over the
+45 runs of that fault with a 1 us ramp to 3.6 V, SN ends the ramp between
+0.853 V (ff, 125 C) and 0.970 V (ss, -40 C), which leaves the injector's gate
+at least 2.6 V below its source.
 
 ## Design-review runs
 
-R2, supply current: `python3 designs/iref/study/branches.py`, op at
-ss_res_bcs, 125 C, 3.6 V on the schematic with the op testbench loads.
+The runs below back the rows of the design review. The schematic runs were
+made on a clone of c26a72d with `make netlist`, on two cores.
+
+R2, supply current: `PYTHONPATH=. python3 designs/iref/study/branches.py`, op
+at ss_res_bcs, 125 C, 3.6 V on the schematic with the op testbench loads.
 
 | Branch from VDD | Current (uA) |
 |---|---|
@@ -356,80 +317,88 @@ ss_res_bcs, 125 C, 3.6 V on the schematic with the op testbench loads.
 | `idd` with the IOUT load removed | 6.0023 (0.00 %) |
 
 R6, Rs segments: op at tt, 27 C, 3.3 V. The schematic columns come from
-`python3 designs/iref/study/segments.py`, and the extracted column from
-`signoff sim signoff/iref.toml op --corner tt` with wire resistance
-extracted.
+`PYTHONPATH=. python3 designs/iref/study/segments.py` of c26a72d, and the
+extracted column from the op testbench at that point in the `.ci/run` of
+c26a72d (`signoff sim signoff/iref.toml op --corner tt` runs the same), with
+wire resistance extracted.
 
 | Output | 8 segments, schematic (uA) | one 151.44 um device, schematic (uA) | 8 segments, extracted (uA) |
 |---|---|---|---|
-| IOUT | 1.00456 | 1.02346 | 1.00451 |
-| IBN1 | 1.00456 | 1.02346 | 1.00418 |
-| IBP0 | 0.99567 | 1.01444 | 0.99540 |
-| IBP1 | 0.99567 | 1.01444 | 0.99540 |
+| IOUT | 1.00487 | 1.02374 | 1.00481 |
+| IBN1 | 1.00487 | 1.02374 | 1.00448 |
+| IBP0 | 0.99598 | 1.01472 | 0.99570 |
+| IBP1 | 0.99598 | 1.01472 | 0.99570 |
 
 One long device would read 1.9 % high, which is the contact-head resistance
 that the 8-segment schematic carries. Extraction moves the outputs by less
 than 0.04 %.
 
-R1, start-up without its injector: `signoff sim signoff/iref.toml startup
---schematic --corner tt --at temp=27 --at vdd=3.6 --at ramp=1u,1m` on a
-scratch copy whose netlist has the injector's drain (MS2) moved off NG. Both
-ramps print no `settle`, because every output ends near 0.26 pA (IBP1
-0.27 pA after the 1 us ramp, 0.26 pA after the 1 ms ramp), far under 0.4 uA.
-The same command on the clean netlist gives settle 0 for both ramps. The
-planted fault of the layout (startup_open.patch) is still to come.
+R1, start-up without its injector: the startup_open fault
+(tests/faults/startup_open.patch) leaves the injector's drain off NG in the
+layout. signoff applies it to a copy of the project in every sign-off and
+runs it as the startup_open_ramp and startup_open_hold entries of
+signoff/iref.toml, which must fail the startup_ramp and startup_hold rows. In
+the `.ci/run` of c26a72d all 180 startup runs and all 90 hold runs of the
+fault printed no `settle`, so both faults were caught. At tt, 27 C, 3.6 V
+every output ends within 6 pA of zero after either ramp (IOUT 5.3 pA, IBP0
+-2.4 pA), far under 0.4 uA, where the clean run settles at 0 after both
+ramps.
 
 R3, line sensitivity and seed sets, on the extracted netlist at all 15
 corners and -40, 27 and 125 C:
 
 | Run | Worst | Where |
 |---|---|---|
-| `signoff sim signoff/iref.toml line --at held=1` (core alone) | 1.317 %/V | ff_res_wcs, -40 C |
-| line row of the sign-off run (op testbench loads) | 2.014 %/V | ff_res_wcs, -40 C, IOUT |
-| mismatch rows, seeds of the sign-off run | IOUT 1.22 %, IBP0 0.85 % | tt, 40 samples |
-| `signoff sim signoff/iref.toml op --samples 40 --seed 101 --corner tt` | IOUT 1.12 %, IBP0 0.77 % | tt, 40 samples |
+| `signoff sim signoff/iref.toml line --at held=1` of c26a72d (core alone) | 1.317 %/V | ff_res_wcs, -40 C |
+| line row of the `.ci/run` of c26a72d (op testbench loads) | 2.014 %/V | ff_res_wcs, -40 C, IOUT |
+| mismatch rows of the `.ci/run` of c26a72d, its own seeds | IOUT 1.22 %, IBP0 0.85 % | tt, 40 samples |
+| `signoff sim signoff/iref.toml op --samples 40 --seed 101 --corner tt` of c26a72d | IOUT 1.12 %, IBP0 0.77 % | tt, 40 samples |
 
-R4, slowest start-up: `signoff sim signoff/iref.toml startup --corner
-ss_res_wcs --at temp=125 --at vdd=2.7 --at ramp=1u`, which also prints the
-sense node. SN is at 0.676 V when the 1 us ramp ends after extraction (0.508 V
-on the schematic, with `--schematic`), low enough that the injector fires,
-and the slowest output settles in 0.249 us (0.147 us on the schematic). Over
-all 90 runs of the 1 us ramp SN peaks between 0.65 and 1.15 V.
+R4, slowest start-up: the startup testbench at ss_res_wcs, 125 C, 2.7 V with
+the 1 us ramp (`signoff sim signoff/iref.toml startup --corner ss_res_wcs
+--at temp=125 --at vdd=2.7 --at ramp=1u`), which also prints the sense node.
+In the `.ci/run` of c26a72d SN is at 0.676 V when the ramp ends, low enough
+that the injector fires, and the slowest output settles in 0.249 us. The
+same command with `--schematic` on c26a72d gives 0.507 V and 0.147 us. Over
+all 90 runs of the 1 us ramp in that CI run SN peaks between 0.65 and
+1.15 V.
 
-R5, final value: `signoff sim signoff/iref.toml hold --corner ss_res_wcs
---at temp=-40 --at vdd=2.7` prints, for each output and each start, the
-operating point, the mean of the last 10 us and the last point. All three
-agree to the six digits printed in both starts (IOUT 0.765817 uA, IBN1
-0.765591 uA, IBP0 and IBP1 0.760555 uA), well within 0.1 %.
+R5, final value: the hold testbench at ss_res_wcs, -40 C, 2.7 V (`signoff sim
+signoff/iref.toml hold --corner ss_res_wcs --at temp=-40 --at vdd=2.7`)
+prints, for each output and each start, the operating point, the mean of the
+last 10 us and the last point. In the `.ci/run` of c26a72d all three agree
+within one in the sixth digit in both starts (IOUT 0.765882 uA, IBN1
+0.765656 uA, IBP0 and IBP1 0.760665 uA), well within 0.1 %, and the command
+on a clone of c26a72d gives the same.
 
 R7, supply current at every corner: `PYTHONPATH=. python3
-designs/iref/study/branches.py --corners all`, op at 125 C, 3.6 V on the
+designs/iref/study/branches.py --corners all` of c26a72d, op at 125 C, 3.6 V on the
 schematic with the op testbench loads. Each branch is the channel current of
 the device on VDD at the top of its stack, and the difference is `idd`
 against the sum of the six branches.
 
 | Corner | M4 (uA) | M3 (uA) | IBP0 (uA) | IBP1 (uA) | start-up copy (uA) | injector (pA) | sum (uA) | `idd` (uA) | difference (%) | within 1 % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2430 | 1.2447 | 1.2446 | 1.2446 | 0.0881 | 43.8 | 5.0649 | 5.0656 | +0.012 | yes |
-| tt_res_bcs | 1.4502 | 1.4522 | 1.4520 | 1.4520 | 0.0881 | 43.2 | 5.8945 | 5.8952 | +0.011 | yes |
-| tt_res_wcs | 1.0831 | 1.0846 | 1.0845 | 1.0845 | 0.0881 | 44.4 | 4.4247 | 4.4253 | +0.014 | yes |
-| ss | 1.2663 | 1.2680 | 1.2678 | 1.2678 | 0.0798 | 19.7 | 5.1497 | 5.1502 | +0.010 | yes |
+| tt | 1.2434 | 1.2451 | 1.2449 | 1.2449 | 0.0880 | 43.8 | 5.0664 | 5.0666 | +0.003 | yes |
+| tt_res_bcs | 1.4504 | 1.4524 | 1.4522 | 1.4522 | 0.0880 | 43.2 | 5.8952 | 5.8956 | +0.007 | yes |
+| tt_res_wcs | 1.0838 | 1.0853 | 1.0852 | 1.0852 | 0.0880 | 44.4 | 4.4275 | 4.4272 | -0.005 | yes |
+| ss | 1.2664 | 1.2680 | 1.2679 | 1.2679 | 0.0798 | 19.7 | 5.1499 | 5.1504 | +0.010 | yes |
 | ss_res_bcs | 1.4792 | 1.4810 | 1.4809 | 1.4809 | 0.0798 | 19.4 | 6.0018 | 6.0023 | +0.009 | yes |
-| ss_res_wcs | 1.1022 | 1.1037 | 1.1036 | 1.1036 | 0.0798 | 19.9 | 4.4929 | 4.4934 | +0.012 | yes |
-| ff | 1.2195 | 1.2213 | 1.2211 | 1.2211 | 0.0985 | 100.3 | 4.9817 | 4.9825 | +0.016 | yes |
-| ff_res_bcs | 1.4210 | 1.4231 | 1.4229 | 1.4229 | 0.0985 | 98.8 | 5.7885 | 5.7893 | +0.013 | yes |
+| ss_res_wcs | 1.1024 | 1.1038 | 1.1037 | 1.1037 | 0.0798 | 19.9 | 4.4934 | 4.4938 | +0.009 | yes |
+| ff | 1.2210 | 1.2229 | 1.2227 | 1.2227 | 0.0984 | 100.3 | 4.9877 | 4.9867 | -0.021 | yes |
+| ff_res_bcs | 1.4218 | 1.4239 | 1.4237 | 1.4237 | 0.0985 | 98.7 | 5.7917 | 5.7915 | -0.003 | yes |
 | ff_res_wcs | 1.0638 | 1.0654 | 1.0652 | 1.0652 | 0.0985 | 101.9 | 4.3583 | 4.3591 | +0.018 | yes |
-| sf | 1.2561 | 1.2579 | 1.2578 | 1.2578 | 0.0838 | 64.9 | 5.1134 | 5.1141 | +0.013 | yes |
-| sf_res_bcs | 1.4663 | 1.4683 | 1.4681 | 1.4681 | 0.0838 | 64.0 | 5.9547 | 5.9553 | +0.011 | yes |
-| sf_res_wcs | 1.0940 | 1.0956 | 1.0955 | 1.0955 | 0.0838 | 65.7 | 4.4645 | 4.4652 | +0.015 | yes |
-| fs | 1.2295 | 1.2312 | 1.2310 | 1.2310 | 0.0931 | 29.9 | 5.0160 | 5.0166 | +0.012 | yes |
-| fs_res_bcs | 1.4338 | 1.4357 | 1.4355 | 1.4355 | 0.0931 | 29.4 | 5.8336 | 5.8342 | +0.011 | yes |
-| fs_res_wcs | 1.0718 | 1.0733 | 1.0732 | 1.0732 | 0.0931 | 30.3 | 4.3846 | 4.3853 | +0.015 | yes |
+| sf | 1.2563 | 1.2581 | 1.2579 | 1.2579 | 0.0838 | 64.9 | 5.1141 | 5.1145 | +0.008 | yes |
+| sf_res_bcs | 1.4663 | 1.4684 | 1.4682 | 1.4682 | 0.0838 | 64.0 | 5.9549 | 5.9554 | +0.010 | yes |
+| sf_res_wcs | 1.0944 | 1.0960 | 1.0958 | 1.0958 | 0.0838 | 65.7 | 4.4659 | 4.4661 | +0.004 | yes |
+| fs | 1.2303 | 1.2320 | 1.2318 | 1.2318 | 0.0931 | 29.9 | 5.0191 | 5.0188 | -0.005 | yes |
+| fs_res_bcs | 1.4342 | 1.4361 | 1.4359 | 1.4359 | 0.0931 | 29.4 | 5.8351 | 5.8353 | +0.003 | yes |
+| fs_res_wcs | 1.0732 | 1.0747 | 1.0745 | 1.0745 | 0.0930 | 30.3 | 4.3900 | 4.3891 | -0.021 | yes |
 
 `idd` is highest at ss_res_bcs with 6.0023 uA, 2.0 uA under the 8 uA of the
-specification, and at every corner it lies 0.5 to 0.8 nA (under 0.02 %) above
-the branch sum. With the IOUT load removed `idd` moved by at most 0.0002 %,
-so the R2 check holds at every corner as well.
+specification, and at every corner it lies within 1.0 nA (0.021 %) of the
+branch sum. With the IOUT load removed `idd` did not move in the six digits
+printed at any corner, so the R2 check holds at every corner as well.
 
 ## Sizing against Eq. 2.18
 
@@ -453,15 +422,19 @@ Both units run in moderate inversion (gm/ID = 10.9 /V for M1 at tt) and the
 bottom devices sit in the linear region, so a square law drawn through the
 operating point with PSP's own `vth` has a slope that is far too flat for M2.
 That form predicts -43 % for a 20 % longer Rs where ngspice gives -23 %.
+sizing.py keeps it as `Loop.held`, and the figure comes from the op points
+of the run below:
 
-`PYTHONPATH=. python3 designs/iref/sizing.py` on the schematic (the tree
-that was committed as f9397d8), currents in uA, errors against the mean of the four outputs:
+    PYTHONPATH=.:designs/iref python3 -c "import sizing; n, c = (sizing.loop(sizing.read_op_points(f'build/sizing/{case}/op.txt')) for case in ('tt_27C_3.3V', 'tt_27C_3.3V_rs1.2')); print(n.held(c.rs) / n.held() - 1)"
+
+`PYTHONPATH=. python3 designs/iref/sizing.py` of c26a72d on the schematic,
+currents in uA, errors against the mean of the four outputs:
 
 | Case | Rs (kOhm) | ngspice | Eq. 2.18, 2I/Vov^2 | Eq. 2.18, gm^2/2I | Corrected |
 |---|---|---|---|---|---|
-| tt, 27 C, 3.3 V | 78.023 | 1.0001 | 0.8290 (-17.1 %) | 1.3968 (+39.7 %) | 0.9918 (-0.83 %) |
-| ff_res_wcs, -40 C, 3.3 V | 84.973 | 0.7388 | 0.6528 (-11.7 %) | 0.9845 (+33.3 %) | 0.7311 (-1.04 %) |
-| tt, Rs segments x 1.2 | 93.404 | 0.7692 (-23.09 %) | | | 0.7623 (-23.14 %) |
+| tt, 27 C, 3.3 V | 78.008 | 1.0004 | 0.8295 (-17.1 %) | 1.3970 (+39.6 %) | 0.9921 (-0.83 %) |
+| ff_res_wcs, -40 C, 3.3 V | 84.972 | 0.7388 | 0.6528 (-11.6 %) | 0.9845 (+33.3 %) | 0.7311 (-1.04 %) |
+| tt, Rs segments x 1.2 | 93.404 | 0.7692 (-23.12 %) | | | 0.7623 (-23.16 %) |
 
 The corrected form must lie within 10 % of ngspice at tt and at the extreme
 corner, and its predicted change for the longer Rs must have ngspice's sign
@@ -470,47 +443,50 @@ and lie within 3 points of it. Within 3 points a retune of Rs lands inside
 at its own operating point the corrected form is close to a consistency
 check, because I*Rs = VGS1 - VGS2 there by construction, so the change with
 Rs is the real test. The plain forms miss by -17 % and +40 %, as the design
-review found, and sizing itself stays in ngspice. Shorting half of Rs raises
-the current to about 2.9 uA here, close to three times, which the planted
-fault of the next part must take into account.
+review found, and sizing itself stays in ngspice. The rs_half_shorted fault
+shorts half of Rs in the layout, and in the `.ci/run` of c26a72d it raised
+IOUT at tt, 27 C, 3.3 V to 2.90 uA, close to three times, so the typical
+current row catches it.
 
 ## Drift
 
-The output current rises with temperature, from 0.871 uA at -40 C to
-1.248 uA at 125 C at tt. The drift row is a stretch row at tt, and we measure
-2272.6 ppm/C on the sinks and 2292.4 ppm/C on the sources against
-2000 ppm/C, so it is missed. It gates nothing and stands in signoff/pending.
+The output current rises with temperature. In the drift testbench of the
+`.ci/run` of c26a72d (tt, 3.3 V, extracted) IOUT goes from 0.871 uA at -40 C
+to 1.248 uA at 125 C. The drift row is a stretch row at tt, and that run
+measures 2272.6 ppm/C on IOUT, 2272.7 ppm/C on IBN1 and 2292.4 ppm/C on the
+sources against 2000 ppm/C, so it is missed. It gates nothing and stands in
+signoff/pending.
 
 At the 15 corners (`signoff sim signoff/iref.toml drift --corner` with all
-15, extracted netlist, commit 50b5e7f with the drift testbench of f9397d8)
-the worst output gives:
+15 names, extracted netlist, on a clone of c26a72d) the worst output gives:
 
 | MOS corner | typ (ppm/C) | res_bcs (ppm/C) | res_wcs (ppm/C) |
 |---|---|---|---|
 | tt | 2292.4 | 2286.1 | 2302.8 |
-| ss | 2285.4 | 2280.4 | 2294.7 |
+| ss | 2285.4 | 2280.3 | 2294.7 |
 | ff | 2299.2 | 2291.3 | 2310.8 |
 | sf | 2288.4 | 2282.6 | 2298.4 |
-| fs | 2295.7 | 2288.8 | 2306.6 |
+| fs | 2295.7 | 2288.8 | 2306.5 |
 
 The sources are the worst outputs everywhere, about 20 ppm/C above the sinks,
 and the corner moves the figure by under 50 ppm/C, so the drift hardly
 depends on the corner.
 
-`PYTHONPATH=. python3 designs/iref/study/drift.py` splits the drift at tt on
-the schematic. It runs the sweep once more on a study deck whose eight rppd
-segments are plain resistors of their 27 C value with no temperature
-coefficient (that deck is never a netlist of the block), and it recomputes
+`PYTHONPATH=. python3 designs/iref/study/drift.py` of c26a72d splits the
+drift at tt on the schematic. It runs the sweep once more on a study deck
+whose eight rppd segments are plain resistors of their 27 C value with no
+temperature coefficient (that deck is never a netlist of the block), and it
+recomputes
 the M2 branch current at -40 and 125 C with the corrected Eq. 2.18, letting
 only the betas (mobility) or only the thresholds follow temperature.
 
 | Part of the drift, M2 branch | Corrected Eq. 2.18 (ppm/C) | ngspice (ppm/C) |
 |---|---|---|
-| whole | +2292.1 | +2294.2 |
-| transistors, Rs held at 27 C | +2570.9 | +2572.7 |
-| rppd temperature coefficient | -278.8 | -278.5 |
-| mobility (betas follow temperature) | +1374.5 | |
-| threshold (thresholds follow temperature) | +1208.5 | |
+| whole | +2291.9 | +2293.3 |
+| transistors, Rs held at 27 C | +2571.1 | +2572.7 |
+| rppd temperature coefficient | -279.2 | -278.5 |
+| mobility (betas follow temperature) | +1374.4 | |
+| threshold (thresholds follow temperature) | +1208.7 | |
 
 The drift comes from the transistors, with mobility and threshold in about
 equal parts. Rs itself rises by +166 ppm/C (77.36 kOhm at -40 C, 79.50 kOhm
@@ -528,16 +504,18 @@ lowers it in practice.
 ## Long Monte Carlo
 
 `make mc N=300` runs `signoff sim signoff/iref.toml op --corner tt
---samples 300` on the extracted netlist (2 min 52 s on 8 cores, on the
-working tree that was then committed as f9397d8). Over 300 samples at tt, 27 C, 3.3 V the sink output
-gives sigma/mean = 1.253 % and the source output 0.811 %, against 3 % in the
-specification and 1.22 % and 0.85 % over the 40 samples of the sign-off run.
+--samples 300` on the extracted netlist. The same command with `-j 2` on a
+clone of c26a72d took 3 min 29 s on two cores. Over 300 samples at tt, 27 C,
+3.3 V the sink output gives sigma/mean = 1.251 % and the source output
+0.809 %, against 3 % in the specification and 1.22 % and 0.85 % over the 40
+samples of the `.ci/run` of c26a72d.
 
 ## Corner crossings
 
 The op testbench was run once outside CI at every MOS corner crossed with
 every resistor and every capacitor corner, at -40, 27 and 125 C and 2.7, 3.3
-and 3.6 V, on the extracted netlist (405 runs, doc/crossings.md). Every row
+and 3.6 V, on the extracted netlist of commit 50b5e7f (405 runs,
+doc/crossings.md). Every row
 that the op testbench measures holds at every crossing, and no crossing
 widens the range of the 15 locked corners. The capacitor corner changes
 nothing, because it only moves the kit's MIM capacitors, which the block does
@@ -545,23 +523,17 @@ not use. No case was added to signoff/iref.toml.
 
 ## Design closure
 
-Every binding row is met after extraction at every locked corner with the
-design as it was, so the block was not changed for this part. The work went
-into the testbenches instead: the final-value and sweep-agreement tests that
-keep a dead or mis-started run from passing, and the simulator settings above.
-With the nodeset and rshunt of the Testbenches section the 19 lost runs
-collected before converged, none of the 945 -40 C runs of the study was
-lost, and all 270 startup and hold runs of one fresh extraction passed
-(`signoff sim signoff/iref.toml startup hold` of commit 5f868a3). The
-`.ci/run` of commit d3e4f86 then lost one hold run in the solver, which led
-to the hold testbench's reltol=1e-4 (Testbenches). The loss rate is
-therefore lowered by the runs above, not shown to be zero: a lost run still
-misses its row, and CI would fail on it.
+Every binding row is met after extraction at every locked corner (the
+`.ci/run` of c26a72d), and the block was not changed to get there. The work
+went into the testbenches instead: the final-value and sweep-agreement tests
+that keep a dead or mis-started run from passing, and the simulator settings
+of the Testbenches section.
 
 ## Area
 
-The block is 431.5 x 51.1 um (22031 um2), against 10000 um2 in the stretch
-row. The devices of the chosen unit with the start-up take 8575 um2 by the
-study above, so even a dense floorplan would miss the row. The rest of the
+The block is 431.5 x 51.1 um (22031 um2, iref.area_um2 in report.json of the
+`.ci/run` of c26a72d), against 10000 um2 in the stretch row. The devices of
+the chosen unit with the start-up take 8575 um2 by the unit-choice study
+of dbb32cf, so even a dense floorplan would miss the row. The rest of the
 area is the one-row floorplan, the two rings and the routing channel. The
 stretch row gates nothing, and the miss stands in signoff/pending.
