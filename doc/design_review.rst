@@ -50,7 +50,7 @@ runs is built, and the runs are described in the design note (doc/iref.md).
        channels are series stacks. The core unit is two series 20/10 um
        devices in 2 fingers.
      - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``).
-       designs/iref/study/candidates.py of dbb32cf: line sweeps at 15
+       designs/iref/study/candidates.py of 11588e8: line sweeps at 15
        corners and three temperatures, core alone and loaded, and two
        40-seed sets for each candidate unit (design note, unit choice). On
        the extracted netlist of c26a72d at all 15 corners and three
@@ -139,7 +139,7 @@ runs is built, and the runs are described in the design note (doc/iref.md).
      - low
      - The area of each candidate is counted with its start-up, and compared
        with the drawn area.
-     - designs/iref/study/candidates.py of dbb32cf sums the drawn device
+     - designs/iref/study/candidates.py of 11588e8 sums the drawn device
        areas of each candidate (8575 um2 for the chosen unit). The drawn
        block is 22031 um2 (iref.area_um2 of the ``.ci/run`` of c26a72d),
        listed in signoff/pending as a stretch miss.

@@ -225,11 +225,12 @@ signoff/pending. They gate nothing.
 We compared three units, each with K = 4, the same start-up and the same
 8-segment Rs, whose segment length was retuned for a 1.00 uA mean at tt,
 27 C, 3.3 V. The table was written by `PYTHONPATH=. python3
-designs/iref/study/candidates.py` on the schematic of commit dbb32cf (ngspice
-45, kit models), and a rerun on a clone of dbb32cf gives it again to the
-digits shown (6 min on two cores). On later commits the script stops at its
-first run, because the pull-down chain became a subcircuit of its own
-(2f6ee2e) and the candidate decks carry its instance without it. Line
+designs/iref/study/candidates.py` on a clean clone of 11588e8 (ngspice 45,
+kit models, 5 min on two cores), which takes the start-up with its pull-down
+subcircuit from the schematic netlist. It gives the table of the same script
+on dbb32cf, before the pull-down chain became a subcircuit of its own, to the
+digits shown except C's IOUT mismatch for seeds 1 to 40, 1.425013 % there and
+1.424989 % now (three of the 40 samples moved by one in the sixth digit). Line
 sensitivity is the worst output over the 15 corners at -40, 27 and 125 C,
 once with the outputs held at fixed voltages (core alone) and once with the
 op testbench loads. Mismatch
@@ -244,7 +245,7 @@ them (core, outputs and start-up, no dummies, rings or routing).
 | Outputs over 15 corners, 27 C, 3.3 V (uA) | 0.848 to 1.196 | 0.859 to 1.183 | 0.851 to 1.195 |
 | Line, core alone (%/V) | 1.85 | 2.09 | 1.31 |
 | Line, loaded (%/V) | 2.89 | 3.29 | 2.00 |
-| IOUT mismatch, seeds 1 to 40 / 101 to 140 (%) | 2.26 / 2.38 | 2.18 / 1.62 | 1.43 / 1.47 |
+| IOUT mismatch, seeds 1 to 40 / 101 to 140 (%) | 2.26 / 2.38 | 2.18 / 1.62 | 1.42 / 1.47 |
 | IBP0 mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.32 / 1.65 | 1.23 / 0.93 | 1.02 / 0.98 |
 | Device area (um2) | 4587 | 5870 | 8575 |
 
@@ -534,6 +535,6 @@ of the Testbenches section.
 The block is 431.5 x 51.1 um (22031 um2, iref.area_um2 in report.json of the
 `.ci/run` of c26a72d), against 10000 um2 in the stretch row. The devices of
 the chosen unit with the start-up take 8575 um2 by the unit-choice study
-of dbb32cf, so even a dense floorplan would miss the row. The rest of the
+of 11588e8, so even a dense floorplan would miss the row. The rest of the
 area is the one-row floorplan, the two rings and the routing channel. The
 stretch row gates nothing, and the miss stands in signoff/pending.

@@ -310,42 +310,43 @@ so, rather than a match.
 the kit's PCells in one klayout process, and prints for each device the time
 of the drawing calls on both sides and their ratio. It gates nothing.
 tests/test_speed.py holds that the report adds up and that a bad count or a
-missing kit library fails. We ran it ten times on the work tree of c26a72d,
+missing kit library fails. We ran it ten times on a clean clone of 11588e8,
 each run pinned to one core with `taskset -c 6 make bench-primitives`:
 
 | Device | Least kit/ours | Median | Greatest |
 |---|---|---|---|
-| sg13_hv_nmos | 2.4 | 4.4 | 10.7 |
-| sg13_hv_pmos | 1.3 | 4.7 | 5.8 |
-| rppd | 6.2 | 7.3 | 20.4 |
-| all 600 devices | 3.4 | 5.0 | 10.1 |
+| sg13_hv_nmos | 2.8 | 3.6 | 6.2 |
+| sg13_hv_pmos | 3.2 | 3.9 | 6.2 |
+| rppd | 4.9 | 6.3 | 10.1 |
+| all 600 devices | 3.5 | 4.3 | 6.5 |
 
-Our 600 devices took 153 to 341 ms (median 183 ms) and the kit's 792 to
-1886 ms (median 994 ms). The machine was shared with other work, and one slow
-stretch inside a single loop moves a ratio a long way (our PMOS took 232 ms in
-one run, against a median of 78 ms), so the medians are the figures to quote.
+Our 600 devices took 111 to 393 ms (median 190 ms) and the kit's 561 to
+2554 ms (median 831 ms). The machine was shared with other work, and one slow
+stretch inside a single loop moves a ratio a long way, so the medians are the
+figures to quote.
 
 As a second timing method, perf stat took the CPU time of whole klayout
 processes that draw one side only (`-rd side=ours` or `-rd side=kit`, 200
-sizes), less that of a process drawing one size of ours, which holds the
-start-up and the loading of the kit's library. One run was
+sizes), less that of a process drawing one size of ours (2.32 s), which holds
+the start-up and the loading of the kit's library. One run was
 
     TMPDIR=build/bench KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. taskset -c 6 \
         perf stat -x, -e task-clock klayout -zz -r floorbias/speed.py -rd count=200 -rd side=kit
 
-and we ran forty rounds of the three, interleaved, on the same work tree:
+and forty rounds of the three, interleaved, ran on the same clone right after
+the ten runs above:
 
 | 600 devices | Whole process, less start-up | speed.py's timer in the same runs |
 |---|---|---|
-| ours | 122 ms (standard error 33 ms) | 124 ms |
-| kit | 841 ms (standard error 72 ms) | 545 ms |
-| kit/ours | 6.9 | 4.4 |
+| ours | 216 ms (standard error 57 ms) | 160 ms |
+| kit | 1007 ms (standard error 86 ms) | 714 ms |
+| kit/ours | 4.7 | 4.5 |
 
-The two methods agree on our side. The kit's processes spend about 0.3 s more
-than its timed calls. After a run the kit's library still holds every variant
-it made in its own layout (600 cells), and we take the extra time to be their
-clean-up at the end of the process. Counted that way, the kit is 5 to 10 times
-slower than our code within one standard error.
+The two methods agree on the ratio within their spread. Both sides spend more
+CPU time than their timed calls, the kit's about 0.3 s. After a run the kit's
+library still holds every variant it made in its own layout (600 cells), and
+we take the extra time on its side to be their clean-up at the end of the
+process, which is an inference and was not measured on its own.
 
 ## The reference on the library
 
@@ -360,8 +361,8 @@ tracks between the two rows.
 B=...`) XORs every layer and datatype of two top cells and compares their
 labels by layer, text and place. It prints each difference and exits with 1
 on any, and with 2 on a file or cell it cannot read. We built the reference
-with `make iref` in clones of three commits and compared them with the tool of
-the work tree of c26a72d:
+with `make iref` in clones of three commits and compared them with the tool as
+committed in 11588e8:
 
 | A | B | Result |
 |---|---|---|
