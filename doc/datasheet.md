@@ -1,6 +1,6 @@
 # iref datasheet
 
-This file is written by `python3 -m floorbias.datasheet /tmp/ci-final/build/signoff/iref --also /tmp/ci-final/build/datasheet/drift` (`make datasheet`). Change the generator or the run, not this file.
+This file is written by `python3 -m floorbias.datasheet /tmp/ci-x/build/signoff/iref --also /tmp/ci-x-drift/build/datasheet/drift` (`make datasheet`). Change the generator or the run, not this file.
 
 iref is a 1 uA self-biased current reference (a beta multiplier) on the SG13G2 thick-oxide devices. It runs from a 2.7 to 3.6 V supply over -40 to 125 C and has two sink and two source outputs of 1 uA each. Its design is described in [iref.md](iref.md).
 
@@ -27,9 +27,9 @@ The rows are measured on the extracted layout netlist (with wiring resistance an
 | Output current over MOS and resistor corners, -40 to 125 C, 2.7 to 3.6 V | at least 0.4, at most 2.5 | 0.73044 | uA | ff_res_wcs, -40 C, 2.7 V | met |
 | Line sensitivity from 2.7 to 3.6 V | at most 3 | 2.0135 | %/V | ff_res_wcs, -40 C | met |
 | Start-up to 90 % of final current after a 1 us or 1 ms supply ramp | at most 50 | 0.29 | us | ss_res_wcs, ramp=1u, -40 C, 2.7 V | met |
-| Start-up to 90 % of final current from the held zero-current state | at most 50 | 24.588 | us | ss_res_bcs, 125 C, 2.7 V | met |
-| Mismatch of the sink output, sigma/mean over 40 fixed-seed runs | at most 0.03 | 0.012194 |  | tt, 27 C, 3.3 V, sigma/mean of 40 samples | met |
-| Mismatch of the source output, sigma/mean over 40 fixed-seed runs | at most 0.03 | 0.0084813 |  | tt, 27 C, 3.3 V, sigma/mean of 40 samples | met |
+| Start-up to 90 % of final current from the held zero-current state | at most 50 | 24.593 | us | ss_res_bcs, 125 C, 2.7 V | met |
+| Mismatch of the sink output, sigma/mean over 40 fixed-seed runs | at most 0.03 | 0.012193 |  | tt, 27 C, 3.3 V, sigma/mean of 40 samples | met |
+| Mismatch of the source output, sigma/mean over 40 fixed-seed runs | at most 0.03 | 0.0084797 |  | tt, 27 C, 3.3 V, sigma/mean of 40 samples | met |
 | Total supply current at 3.6 V, 125 C, worst corner | at most 8 | 5.9989 | uA | ss_res_bcs, 125 C, 3.6 V | met |
 | Temperature drift at the typical corner, -40 to 125 C | at most 2000 | 2292.4 | ppm/C | tt | missed (stretch) |
 | Area of the reference | at most 10000 | 22031 | um2 | the bounding box of iref | missed (stretch) |
@@ -42,7 +42,7 @@ The curves below are taken from the tables that the testbenches write in the run
 
 ![IOUT against temperature at each MOS corner](pictures/datasheet-drift.png)
 
-IOUT from the rising sweep of the drift testbench at 3.3 V, at each MOS corner (run folders: /tmp/ci-final/build/datasheet/drift, /tmp/ci-final/build/signoff/iref).
+IOUT from the rising sweep of the drift testbench at 3.3 V, at each MOS corner (run folders: /tmp/ci-x-drift/build/datasheet/drift, build/signoff/iref).
 
 ### Output current against supply
 
@@ -60,13 +60,13 @@ IOUT and IBP0 of the startup testbench at tt and 27 C, with the supply ramped fr
 
 ![Mismatch samples](pictures/datasheet-mismatch.png)
 
-The histogram holds the values that the op testbench printed in each of the 40 samples at tt, 27 C, 3.3 V. sigma/mean is 0.012194 (1.22 %) for iout_sink and 0.0084813 (0.85 %) for iout_source. Both were recomputed here from the samples and agree with values.csv.
+The histogram holds the values that the op testbench printed in each of the 40 samples at tt, 27 C, 3.3 V. sigma/mean is 0.012193 (1.22 %) for iout_sink and 0.0084797 (0.85 %) for iout_source. Both were recomputed here from the samples and agree with values.csv.
 
 ## Source of the figures
 
 | Run folder | Used for | Commit | Commit date | values.csv written |
 |---|---|---|---|---|
-| /tmp/ci-final/build/signoff/iref | specification and mismatch; drift at tt; line at -40 C, 27 C, 125 C; start-up at 2.7 V, 3.6 V | 5f868a31d663 | 2026-12-24 16:53:23 +0000 | 2026-12-24 17:12 UTC |
-| /tmp/ci-final/build/datasheet/drift | drift at ss, ff, sf, fs | 5f868a31d663 | 2026-12-24 16:53:23 +0000 | 2026-12-24 17:36 UTC |
+| build/signoff/iref | specification and mismatch; drift at tt; line at -40 C, 27 C, 125 C; start-up at 2.7 V, 3.6 V | 65b1a0e216d2 | 2026-12-25 08:34:08 +0000 | 2026-12-25 08:46 UTC |
+| /tmp/ci-x-drift/build/datasheet/drift | drift at ss, ff, sf, fs | 65b1a0e216d2 | 2026-12-25 08:34:08 +0000 | 2026-12-25 08:35 UTC |
 
 The commit and its state are read from the checkout that holds each run folder when this file is generated, so a checkout that has moved on since the run shows its new commit.
