@@ -99,6 +99,17 @@ def test_missing_run_folder_fails(tmp_path, capsys):
         reorder.main([str(tmp_path / "nothing"), "--out", str(tmp_path / "out")])
 
 
+def test_stop_on_a_deck_without_a_literal_stop_time_fails_before_any_run(tmp_path, capsys):
+    source = tmp_path / "rc"
+    shutil.copytree(CASES / "reorder", source)
+    deck = source / "run.sp"
+    deck.write_text(re.sub(r"(?m)^(\s*\.?tran\s+\S+\s+)\S+", r"\g<1>{stop_at}", deck.read_text()))
+    with pytest.raises(SystemExit):
+        reorder.main([str(source), "--stop", "5n", "--out", str(tmp_path / "out")])
+    assert "no tran line with a literal stop time" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 # one ngspice run: the reordered RC gives the same step as the original and as the hand value
 
 def test_reordered_rc_matches_hand_value(tmp_path, capsys):

@@ -113,6 +113,11 @@ def main(argv=None):
     for run in args.runs:
         if not (run / 'run.sp').is_file() or not (run / 'cells.spice').is_file():
             parser.error(f'{run} holds no run.sp and cells.spice')
+        if args.stop:
+            try:
+                set_stop((run / 'run.sp').read_text(), args.stop)
+            except ValueError as error:
+                parser.error(f'{run}: {error}')
 
     jobs = [(run, args.out / run.name / str(seed), seed, args.settings, args.stop)
             for run in args.runs for seed in seeds]
