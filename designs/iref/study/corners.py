@@ -8,10 +8,8 @@ import pathlib
 import statistics
 import sys
 
-from floorbias.sim import corner_deck, corner_name, kit_spiceinit, run_op
+from floorbias.sim import PASSIVES, PROCESSES, corner_deck, corner_name, kit_spiceinit, run_op
 
-PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
-PASSIVES = ['typ', 'bcs', 'wcs']
 TEMPERATURES = [-40, 27, 125]
 SUPPLIES = [2.7, 3.3, 3.6]
 

@@ -11,11 +11,9 @@ import pathlib
 import re
 import sys
 
-from floorbias.sim import (OP_FIGURES, RunError, check_log, corner_name, kit_spiceinit, ngspice, read_figures,
-                           substitute)
+from floorbias.sim import (OP_FIGURES, PASSIVES, PROCESSES, RunError, check_log, corner_name, kit_spiceinit, ngspice,
+                           read_figures, substitute)
 
-PROCESSES = ['tt', 'ss', 'ff', 'sf', 'fs']
-PASSIVES = ['typ', 'bcs', 'wcs']
 TEMPERATURES = [-40, 27, 125]
 SUPPLIES = [2.7, 3.3, 3.6]
 OUTPUTS = ['IOUT', 'IBN1', 'IBP0', 'IBP1']
