@@ -15,6 +15,7 @@ import sys
 import tomllib
 
 from floorbias.measure import COLUMNS, OUTPUTS, MeasureError, final_value, read_table
+from floorbias.sim import spice_number
 
 TABLE_HEADER = ['Row', 'Limit', 'Worst', 'Unit', 'Where', 'Least', 'Greatest', 'Status']
 VALUES_HEADER = ['row', 'where', 'value', 'unit', 'netlist']
@@ -467,6 +468,54 @@ def plot_startup(plt, runs, path):
     return used, peaks
 
 
+STARTUP_FOLDER = re.compile(r'^(?P<corner>.+)_ramp_(?P<ramp>[^_]+)_temp_(?P<temp>[-\d.]+)_vdd_(?P<vdd>[\d.]+)$')
+PEAK_LINE = re.compile(r'^(peak|overshoot) = (\S+)$')
+
+
+def startup_peaks(spec_folder):
+    """Greatest peak (uA) and overshoot of any output for each ramp and supply, over every startup run.
+
+    Returns {(ramp, supply): {'peak': (value, where), 'overshoot': (value, where)}}, where is
+    (corner, temperature). Every run folder must hold four of each figure in its post.log.
+    """
+    folders = sorted(path for path in (pathlib.Path(spec_folder) / 'startup').glob('*') if path.is_dir())
+    if not folders:
+        raise DatasheetError(f'{spec_folder}: no startup run folders')
+    greatest = {}
+    for folder in folders:
+        name = STARTUP_FOLDER.match(folder.name)
+        if name is None:
+            raise DatasheetError(f'{folder}: the folder name gives no ramp, temperature and supply')
+        log = folder / 'post.log'
+        if not log.is_file():
+            raise DatasheetError(f'{log}: no such file')
+        found = {'peak': [], 'overshoot': []}
+        for number, line in enumerate(log.read_text().splitlines(), start=1):
+            match = PEAK_LINE.match(line.strip())
+            if match:
+                found[match.group(1)].append(number_on_line(match.group(2), log, number))
+        for figure, values in found.items():
+            if len(values) != len(OUTPUTS):
+                raise DatasheetError(f'{log}: {len(values)} {figure} figures, expected {len(OUTPUTS)}')
+            key = (name['ramp'], name['vdd'])
+            where = (name['corner'], name['temp'])
+            best = greatest.setdefault(key, {}).get(figure)
+            if best is None or max(values) > best[0]:
+                greatest[key][figure] = (max(values), where)
+    return greatest
+
+
+def check_overshoot(peaks, rows):
+    """The greatest overshoot of the run folders must be the overshoot row's worst value."""
+    row = next((row for row in rows if row['name'] == 'overshoot'), None)
+    if row is None or row['worst'] is None:
+        return
+    found = max(figures['overshoot'][0] for figures in peaks.values())
+    if abs(found - row['worst']) > 1e-9 * abs(found):
+        raise DatasheetError(f'row overshoot: the startup run folders give {found:.6g}, values.csv gives '
+                             f'{row["worst"]:.6g}')
+
+
 def plot_mismatch(plt, samples, path):
     figure, axes = plt.subplots(figsize=(5.2, 3.0))
     everything = [value for values in samples.values() for value in values]
@@ -588,6 +637,18 @@ def write_datasheet(rows, ports, sources, figures, command, out, pictures):
         + ' and '.join(f'{startup[supply]["within"]:.1f} us ({supply} V)' for supply in STARTUP_SUPPLIES)
         + ' after the start of the ramp. The start-up rows of the specification ask only for 90 % '
         'of the final value, with no upper bound, so their settle figures do not see this overshoot.',
+        '',
+        'The table gives the greatest peak of any output, and the greatest overshoot (peak over final value), '
+        'over every corner and temperature of the startup runs.',
+        '',
+        '| Ramp | Supply | Peak (uA) | Where | Overshoot | Where |',
+        '|---|---|---|---|---|---|',
+    ]
+    for (ramp, supply), found in sorted(figures['greatest'].items(), key=lambda item: (spice_number(item[0][0]), float(item[0][1]))):
+        peak, overshoot = found['peak'], found['overshoot']
+        lines.append(f'| {ramp}s | {supply} V | {peak[0]:.1f} | {peak[1][0]}, {peak[1][1]} C | '
+                     f'{overshoot[0]:.2f} | {overshoot[1][0]}, {overshoot[1][1]} C |')
+    lines += [
         '',
         '### Mismatch',
         '',
@@ -730,6 +791,8 @@ def generate(run, also, config, note, out, pictures, command, root):
     curves['line'] = plot_line(plt, runs, pictures / PICTURES['line'])
     curves['start-up'], peaks = plot_startup(plt, runs, pictures / PICTURES['startup'])
     plot_mismatch(plt, {figure_name(row): samples for row, samples in mismatch}, pictures / PICTURES['mismatch'])
+    greatest = startup_peaks(run / 'spec')
+    check_overshoot(greatest, rows)
 
     uses = {run.resolve(): ['specification and mismatch']}
     for plot, used in curves.items():
@@ -748,6 +811,7 @@ def generate(run, also, config, note, out, pictures, command, root):
         'mismatch': mismatch,
         'drift': curves['drift'],
         'peaks': peaks,
+        'greatest': greatest,
         'root': root,
     }
     write_datasheet(rows, ports, sources, figures, command, out, pictures)

@@ -164,6 +164,19 @@ def settle_figures(runs, operating_point, start):
     return figures, [], details
 
 
+def peak_figures(runs):
+    """Peak of every output over each whole run, in uA, and its ratio to that output's final value."""
+    peaks, overshoots = [], []
+    for _, table in runs:
+        time = table['time']
+        for column in COLUMNS:
+            current = table[column]
+            peak = max(current)
+            peaks.append(peak * 1e6)
+            overshoots.append(peak / final_value(time, current))
+    return peaks, overshoots
+
+
 # sweeps
 
 def sensitivity(supply, current, nominal=NOMINAL_SUPPLY):
@@ -265,7 +278,12 @@ def main(argv=None):
             figures, reasons, details = settle_figures(runs, marks, marks['start'])
             for line in details:
                 print(line)
-            return print_figures('settle', figures, reasons, 3)
+            print_figures('settle', figures, reasons, 3)
+            if not reasons:
+                peaks, overshoots = peak_figures(runs)
+                print_figures('peak', peaks, [], 3)
+                print_figures('overshoot', overshoots, [], 3)
+            return 0
 
         if len(arguments.tables) != 2:
             parser.error(f'{arguments.bench} takes a rising and a falling sweep')

@@ -39,6 +39,7 @@ def make_run(folder, table="datasheet_table.md", values="datasheet_values.csv", 
         place = spec / "startup" / f"tt_ramp_1u_temp_27_vdd_{supply}"
         place.mkdir(parents=True)
         shutil.copy(CASES / "datasheet_startup.txt", place / "startup.txt")
+        shutil.copy(CASES / "datasheet_startup_post.txt", place / "post.log")
     for sample in (1, 2, 3):
         place = spec / "op" / SAMPLE.format(sample)
         place.mkdir(parents=True)
@@ -128,6 +129,72 @@ def test_startup_figures_against_hand_calculation(tmp_path):
     text, _ = generate(tmp_path, make_run(tmp_path / "run"))
     assert "IOUT peaks at 50 uA at 2.7 V and 50 uA at 3.6 V" in text
     assert "from 6.0 us (2.7 V) and 6.0 us (3.6 V) after the start of the ramp" in text
+
+
+def startup_run(run, name, peak, overshoot):
+    place = run / "spec" / "startup" / name
+    place.mkdir(parents=True, exist_ok=True)
+    lines = [f"peak = {value:.3f}" for value in (peak, 1, 1, 1)]
+    lines += [f"overshoot = {value:.3f}" for value in (overshoot, 1, 1, 1)]
+    (place / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_startup_peaks_table_of_the_case_run(tmp_path):
+    text, _ = generate(tmp_path, make_run(tmp_path / "run"))
+    lines = [line for line in text.splitlines() if line.startswith("| 1us |")]
+    assert lines == [f"| 1us | {supply} V | 50.0 | tt, 27 C | 50.00 | tt, 27 C |" for supply in ("2.7", "3.6")]
+
+
+@pytest.mark.parametrize("first, second", [((80, 2.5), (60, 3.5)), ((60, 3.5), (80, 2.5))])
+def test_startup_peaks_take_the_greatest_of_each_figure_in_either_order(tmp_path, first, second):
+    run = make_run(tmp_path / "run")
+    startup_run(run, "ss_ramp_1m_temp_-40_vdd_3.6", *first)
+    startup_run(run, "ff_ramp_1m_temp_125_vdd_3.6", *second)
+    greatest = datasheet.startup_peaks(run / "spec")[("1m", "3.6")]
+    cold, hot = ("ss", "-40"), ("ff", "125")
+    assert greatest["peak"] == (80, cold if first[0] == 80 else hot)
+    assert greatest["overshoot"] == (3.5, cold if first[1] == 3.5 else hot)
+    text, _ = generate(tmp_path, run)
+    lines = [line for line in text.splitlines() if line.startswith("| 1us |") or line.startswith("| 1ms |")]
+    assert [line.split("|")[1].strip() for line in lines] == ["1us", "1us", "1ms"]
+
+
+def test_startup_run_without_post_log_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "startup" / "tt_ramp_1u_temp_27_vdd_3.6" / "post.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="post.log: no such file"):
+        generate(tmp_path, run)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("peak = 49.000", "peak = 4x.000"), "garbled number on line 10"),
+    (lambda text: text.replace("overshoot = 49.000\n", ""), "3 overshoot figures, expected 4"),
+])
+def test_garbled_startup_post_log_fails(tmp_path, change, message):
+    run = make_run(tmp_path / "run")
+    log = run / "spec" / "startup" / "tt_ramp_1u_temp_27_vdd_2.7" / "post.log"
+    log.write_text(change(log.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        generate(tmp_path, run)
+
+
+def test_startup_folder_with_another_name_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    startup_run(run, "tt_temp_27_vdd_3.6", 10, 1.2)
+    with pytest.raises(datasheet.DatasheetError, match="gives no ramp"):
+        generate(tmp_path, run)
+
+
+@pytest.mark.parametrize("worst, given", [(50.0, True), (50.001, False), (49.999, False)])
+def test_overshoot_row_must_be_the_greatest_of_the_run_folders(tmp_path, worst, given):
+    run = make_run(tmp_path / "run")
+    greatest = datasheet.startup_peaks(run / "spec")
+    rows = [{"name": "overshoot", "worst": worst}]
+    if given:
+        datasheet.check_overshoot(greatest, rows)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="row overshoot: the startup run folders give 50"):
+            datasheet.check_overshoot(greatest, rows)
 
 
 def settling(changes):

@@ -241,6 +241,61 @@ def test_settle_figures_in_us_for_each_output_and_run():
     assert [line.split(":")[0] for line in details] == [f"{run} {output}" for run in "ab" for output in measure.OUTPUTS]
 
 
+# peak and overshoot
+
+def at(time, moment):
+    return min(range(len(time)), key=lambda k: abs(time[k] - moment))
+
+
+def test_peak_is_taken_over_the_whole_run_in_either_order():
+    time, current = step(3e-6)
+    early, late = list(current), list(current)
+    early[at(time, 4e-6)] = 2.5e-6
+    late[at(time, 150e-6)] = 1.7e-6
+    for first, second, expected in ((early, late, [2.5, 1.7]), (late, early, [1.7, 2.5])):
+        peaks, overshoots = measure.peak_figures([("run", table(time, first, second, current, current))])
+        assert peaks == [pytest.approx(value) for value in expected + [1.0, 1.0]]
+        assert overshoots == [pytest.approx(value) for value in expected + [1.0, 1.0]]
+
+
+def test_a_peak_during_the_ramp_counts():
+    time, current = step(3e-6)
+    current[at(time, 1e-6)] = 3.1e-6
+    peaks, overshoots = measure.peak_figures([("run", table(time, current))])
+    assert peaks == [pytest.approx(3.1)] * 4
+    assert overshoots == [pytest.approx(3.1)] * 4
+
+
+def test_overshoot_is_the_peak_over_the_final_value():
+    # a 2 uA final value with a 5.8 uA peak, one point either side of the limit of 3 at 6.0 uA
+    time, current = step(3e-6)
+    for peak, above in ((5.98e-6, False), (6.02e-6, True)):
+        run = [2 * value for value in current]
+        run[at(time, 10e-6)] = peak
+        _, overshoots = measure.peak_figures([("run", table(time, run))])
+        assert all((value > 3) is above for value in overshoots)
+
+
+def test_command_prints_peak_and_overshoot_after_settle(tmp_path, capsys):
+    (tmp_path / "op.txt").write_text("start = 2e-06\n" + "".join(f"{o} = 1e-06\n" for o in measure.OUTPUTS))
+    time, current = step(3e-6)
+    current[at(time, 5e-6)] = 4e-6
+    write_table(tmp_path / "startup.txt", "time", [[t] + [value] * 4 for t, value in zip(time, current)])
+    assert measure.main(["settle", "startup.txt", "--dir", str(tmp_path)]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert lines == ["settle = 1.001"] * 4 + ["peak = 4.000"] * 4 + ["overshoot = 4.000"] * 4
+
+
+def test_a_dead_run_prints_no_peak(tmp_path, capsys):
+    (tmp_path / "op.txt").write_text("start = 0\n" + "".join(f"{o} = 1e-06\n" for o in measure.OUTPUTS))
+    time, current = step(3e-6)
+    write_table(tmp_path / "dead.txt", "time", [[t] + [value * 1e-3] * 4 for t, value in zip(time, current)])
+    assert measure.main(["settle", "dead.txt", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "peak =" not in out
+    assert "overshoot =" not in out
+
+
 # sweeps
 
 SUPPLIES = [round(2.7 + 0.05 * k, 2) for k in range(19)]
@@ -390,3 +445,37 @@ wrdata wave.txt i1 i1 i1 i1
     assert final == pytest.approx(1e-6, rel=1e-3)
     settle = measure.settle_time(run["time"], run["i(viout)"], 1.001e-6, final)
     assert settle == pytest.approx(2e-6 * math.log(10), rel=0.01)
+
+
+def test_overshoot_of_an_rlc_step_matches_the_hand_figure(tmp_path):
+    # A series RLC with R = 1 kOhm, L = 1 mH and C = 1 nF has zeta = 0.5, so the capacitor
+    # voltage peaks at 1 + exp(-pi zeta / sqrt(1 - zeta^2)) = 1.1630 times its final value.
+    deck = """* rlc step for the overshoot measurement
+VSTEP a 0 PWL(0 0 1u 0 1.001u 1)
+R1 a b 1k
+L1 b c 1m
+C1 c 0 1n
+G1 0 sink c 0 1u
+VI sink 0 0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10n 200u 0 20n
+let i1 = i(vi)
+wrdata wave.txt i1 i1 i1 i1
+.endc
+.end
+"""
+    (tmp_path / "rlc.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "rlc.sp"], cwd=tmp_path, check=True, capture_output=True,
+                   env={**os.environ, "HOME": str(tmp_path)})
+    text = (tmp_path / "wave.txt").read_text().splitlines()
+    text[0] = HEADER
+    (tmp_path / "wave.txt").write_text("\n".join(text) + "\n")
+    run = measure.read_table(tmp_path / "wave.txt")
+    peaks, overshoots = measure.peak_figures([("rlc", run)])
+    zeta = 0.5
+    expected = 1 + math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert overshoots == [pytest.approx(expected, rel=2e-3)] * 4
+    assert peaks == [pytest.approx(expected, rel=2e-3)] * 4
