@@ -71,7 +71,7 @@ after each file is the one that added it.
 | model_supply_garbled.txt | model_supply.txt with a letter O in a number | edited for the test (68e77b2) |
 | datasheet_config.toml, datasheet_table.md, datasheet_table_garbled.md, datasheet_values.csv, datasheet_values_garbled.csv, datasheet_values_missing_row.csv | a made-up signoff run: configuration, spec table and values | written for the test (0245fdd) |
 | datasheet_drift.txt, datasheet_line.txt, datasheet_startup.txt | wrdata tables of the made-up run | written for the test (0245fdd) |
-| datasheet_startup_post.txt | post.log of a made-up startup run, with the settle, peak and overshoot lines of floorbias.measure | written for the test (this commit) |
+| datasheet_startup_post.txt | post.log of a made-up startup run, with the settle, peak and overshoot lines of floorbias.measure | written for the test (8c0497a) |
 | datasheet_sample_1.txt, datasheet_sample_2.txt, datasheet_sample_3.txt | op logs of the made-up run's mismatch samples, round values | written for the test in the form of an ngspice log (0245fdd) |
 | datasheet_report.json | report.json of the made-up run, its figures equal to the worst values of datasheet_values.csv | written for the test in the form of signoff's report.json (6cf9eaa) |
 | pcell_xor_report.txt | a report in the form floorbias/pcells.py writes, for three points | written for the test in that form (a449b3f) |
