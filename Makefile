@@ -87,7 +87,7 @@ check-rules: check-rings check-latchup check-wide-metal check-dummies
 # every ring closed, contacted and tied to its net, declared for each GDS
 check-rings: iref primitives
 	$(PYTHON) -m floorbias.rules.rings \
-		build/gds/iref.gds --ring psub:VSS --ring nwell:VDD \
+		build/gds/iref.gds --ring psub:VSS --ring psub:VSS --ring psub:VSS --ring nwell:VDD \
 		build/primitives/mirror_1x2.gds --ring psub:VSS \
 		build/primitives/diffpair.gds --ring psub:VSS \
 		build/primitives/centroid_1x4.gds --ring nwell:VDD \

@@ -187,6 +187,17 @@ def test_every_candidate_has_k_of_four_and_eight_segments():
         assert sum(line.startswith("XR") for line in lines) == 8
 
 
+def test_levers_set_the_ratio_and_the_body_of_m2():
+    for unit in candidates.LEVERS.values():
+        lines = candidates.core_lines(unit, 18.93)
+        ratio = [line.split() for line in lines if line.startswith("XM2_")]
+        reference = [line for line in lines if line.startswith("XM1")]
+        assert len(ratio) == unit.k * len(reference) == unit.k * unit.devices
+        assert {fields[4] for fields in ratio} == ({"RS"} if unit.isolated else {"VSS"})
+        others = [line.split() for line in lines if "sg13_hv_nmos" in line and not line.startswith("XM2_")]
+        assert {fields[4] for fields in others} == {"VSS"}
+
+
 SCHEMATIC = """** sch_path: iref.sch
 **.subckt iref VDD VSS IOUT IBN1 IBP0 IBP1
 XM4A M4_MID PG VDD VDD sg13_hv_pmos w=20u l=10u ng=2 m=1

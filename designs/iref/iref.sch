@@ -10,8 +10,8 @@ T {Start-up} -80 300 0 0 0.4 0.4 {}
 T {Core, K = 4} 660 300 0 0 0.4 0.4 {}
 T {Outputs} 1660 300 0 0 0.4 0.4 {}
 T {Rs: 8 rppd segments in series, w = 0.5u, l = 18.93u, 9.87 kOhm each by the kit's formula} 940 205 0 0 0.25 0.25 {}
-T {MS1 copies the core current into SN, and MS2 injects into NG while SN is low.} -80 -630 0 0 0.25 0.25 {}
-T {MC1 and MC2 hold SN low through a fast supply ramp.} -80 -605 0 0 0.25 0.25 {}
+T {MS1 copies the core current into SN, and the stack MS2A to MS2C injects a few uA into NG while SN is low.} -80 -630 0 0 0.25 0.25 {}
+T {MC1 holds SN low through a fast supply ramp.} -80 -605 0 0 0.25 0.25 {}
 N -80 -560 1960 -560 {lab=VDD}
 N -80 260 1960 260 {lab=VSS}
 C {iopin.sym} -80 -560 0 1 {name=p1 lab=VDD sim_pinnumber=1}
@@ -32,43 +32,55 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 40 0 0 {name=MC2
-l=10u
-w=10u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 140 -340 140 40 {lab=SN}
+N 140 -340 140 -80 {lab=SN}
 N 140 -80 160 -80 {lab=SN}
-N 140 40 160 40 {lab=SN}
 N 250 -110 250 260 {lab=VSS}
 N 200 -110 250 -110 {lab=VSS}
 N 200 -80 250 -80 {lab=VSS}
 N 200 -50 250 -50 {lab=VSS}
-N 200 10 250 10 {lab=VSS}
-N 200 40 250 40 {lab=VSS}
-N 200 70 250 70 {lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -440 0 0 {name=MS2
-l=1u
-w=4u
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=MS2A
+l=10u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 320 -470 320 -560 {lab=VDD}
-N 320 -440 350 -440 {lab=VDD}
-N 350 -440 350 -500 {lab=VDD}
-N 350 -500 320 -500 {lab=VDD}
-N 260 -440 280 -440 {lab=SN}
-N 260 -440 260 -340 {lab=SN}
-N 320 -410 320 -40 {lab=NG}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -440 0 1 {name=MS1
+N 340 -280 360 -280 {lab=SN}
+N 400 -280 440 -280 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -200 0 0 {name=MS2B
 l=10u
-w=10u
+w=0.3u
 ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 340 -200 360 -200 {lab=SN}
+N 400 -200 440 -200 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -120 0 0 {name=MS2C
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 340 -120 360 -120 {lab=SN}
+N 400 -120 440 -120 {lab=VDD}
+N 340 -340 340 -120 {lab=SN}
+N 400 -310 440 -310 {lab=VDD}
+N 400 -250 400 -230 {}
+N 400 -170 400 -150 {}
+N 400 -90 400 -40 {lab=NG}
+C {lab_pin.sym} 440 -310 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 -280 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 -200 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 -120 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -440 0 1 {name=MS1
+l=5u
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -80,21 +92,21 @@ N 510 -500 540 -500 {lab=VDD}
 N 540 -410 540 -340 {lab=SN}
 N 40 -340 540 -340 {lab=SN}
 C {lab_wire.sym} 460 -340 0 0 {name=l3 sig_type=std_logic lab=SN}
-N 320 -40 680 -40 {lab=NG}
+N 400 -40 680 -40 {lab=NG}
 C {lab_wire.sym} 500 -40 0 0 {name=l4 sig_type=std_logic lab=NG}
 N 580 -440 680 -440 {lab=PG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -480 0 0 {name=M3A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -400 0 0 {name=M3B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -112,16 +124,16 @@ N 740 -370 740 -110 {lab=NG}
 N 680 -440 880 -440 {lab=PG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -480 0 0 {name=M4A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -400 0 0 {name=M4B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -141,16 +153,16 @@ N 880 -440 1680 -440 {lab=PG}
 C {lab_wire.sym} 1200 -440 0 0 {name=l9 sig_type=std_logic lab=PG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=M1A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M1B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -168,16 +180,16 @@ N 740 30 740 260 {lab=VSS}
 N 680 -40 880 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -80 0 0 {name=M2_1A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 0 0 0 {name=M2_1B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -194,16 +206,16 @@ N 940 30 940 60 {lab=RS}
 N 880 -40 1080 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -80 0 0 {name=M2_2A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=M2_2B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -221,16 +233,16 @@ N 1140 30 1140 60 {lab=RS}
 N 1080 -40 1280 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -80 0 0 {name=M2_3A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 0 0 0 {name=M2_3B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -248,16 +260,16 @@ N 1340 30 1340 60 {lab=RS}
 N 1280 -40 1480 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -80 0 0 {name=M2_4A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=M2_4B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -282,7 +294,7 @@ C {lab_wire.sym} 1240 60 0 0 {name=l20 sig_type=std_logic lab=RS}
 N 940 60 940 180 {lab=RS}
 C {sg13g2_pr/rppd.sym} 970 180 3 0 {name=R1
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -293,7 +305,7 @@ value=9.87k
 N 1000 180 1020 180 {}
 C {sg13g2_pr/rppd.sym} 1050 180 3 0 {name=R2
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -304,7 +316,7 @@ value=9.87k
 N 1080 180 1100 180 {}
 C {sg13g2_pr/rppd.sym} 1130 180 3 0 {name=R3
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -315,7 +327,7 @@ value=9.87k
 N 1160 180 1180 180 {}
 C {sg13g2_pr/rppd.sym} 1210 180 3 0 {name=R4
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -326,7 +338,7 @@ value=9.87k
 N 1240 180 1260 180 {}
 C {sg13g2_pr/rppd.sym} 1290 180 3 0 {name=R5
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -337,7 +349,7 @@ value=9.87k
 N 1320 180 1340 180 {}
 C {sg13g2_pr/rppd.sym} 1370 180 3 0 {name=R6
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -348,7 +360,7 @@ value=9.87k
 N 1400 180 1420 180 {}
 C {sg13g2_pr/rppd.sym} 1450 180 3 0 {name=R7
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -359,7 +371,7 @@ value=9.87k
 N 1480 180 1500 180 {}
 C {sg13g2_pr/rppd.sym} 1530 180 3 0 {name=R8
 w=0.5e-6
-l=18.93e-6
+l=24e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -371,16 +383,16 @@ N 1560 180 1560 260 {lab=VSS}
 N 1480 -40 1680 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -80 0 0 {name=M5A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 0 {name=M5B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -399,16 +411,16 @@ N 1740 -180 2080 -180 {lab=IOUT}
 N 1680 -40 1880 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 -80 0 0 {name=M6A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=M6B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -426,16 +438,16 @@ N 1940 -110 1940 -150 {lab=IBN1}
 N 1940 -150 2080 -150 {lab=IBN1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -480 0 0 {name=M8A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -400 0 0 {name=M8B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -454,16 +466,16 @@ N 1740 -320 2080 -320 {lab=IBP1}
 N 1680 -440 1880 -440 {lab=PG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -480 0 0 {name=M7A
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -400 0 0 {name=M7B
 l=10u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

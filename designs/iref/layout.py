@@ -8,33 +8,52 @@ import sys
 import klayout.db as db
 
 from floorbias import route, tech
-from floorbias.devices import RULE, VIA, mos
-from floorbias.primitives import CentroidArray, GuardRing, ResArray
+from floorbias.devices import INNER_DIFFUSION, M2_BAR, RULE, grid_centre, mos
+from floorbias.primitives import RING_WIDTH, TRACK, TRACK_GAP, TRACK_PITCH, CentroidArray, GuardRing, ResArray
+from floorbias.route import M1_PAD, M2_PAD
+from floorbias.rules.dummies import ROW_BREAK
 
 # Device sizes, um, as in designs/iref/iref.sch
-UNIT = {"w": 20, "l": 10, "fingers": 2, "stack": 2}
+UNIT = {"w": 10, "l": 10, "fingers": 1, "stack": 2}
 NMOS_UNITS = {"M2": 4, "IOUT": 1, "M1": 1, "IBN1": 1}
 PMOS_UNITS = {"IBP0": 1, "M4": 1, "M3": 1, "IBP1": 1}
 DUMMIES = 1
-RS = {"w": 0.5, "l": 18.93, "segments": 8, "dummies": 1}
-PULLDOWN = {"w": 0.3, "l": 10, "fingers": 1, "count": 104, "strips": 3}
-SENSE_CAP = {"w": 20, "l": 10, "fingers": 2}
-COPY = {"w": 10, "l": 10, "fingers": 1}
-INJECTOR = {"w": 4, "l": 1, "fingers": 1}
+RS = {"w": 0.5, "l": 24.0, "segments": 8, "dummies": 1}
+PULLDOWN = {"w": 0.3, "l": 10, "fingers": 1, "count": 16}
+SENSE_CAP = {"w": 10, "l": 10, "fingers": 1}
+COPY = {"w": 20, "l": 5, "fingers": 2}
+INJECTOR = {"w": 0.3, "l": 10, "fingers": 1, "stack": 3}
 
-# Channel tracks on Metal3 between the NMOS and PMOS rows, bottom to top
-TRACKS = ["IOUT", "IBN1", "NG", "PG", "SN", "VDD", "IBP0", "IBP1"]
-PORTS = ["VDD", "VSS", "IOUT", "IBN1", "IBP0", "IBP1"]
+# Channel tracks on Metal3 between the NMOS and PMOS rings, bottom to top
+TRACKS = ["NG", "PG", "SN"]
+SINKS = ["IOUT", "IBN1"]        # pins at the bottom edge
+SOURCES = ["IBP0", "IBP1"]      # pins at the top edge, with VDD on Metal3
 
-# Wiring, database units
-WIRE = 300
-TRACK_WIDTH = 400
-TRACK_PITCH = 1000
-GAP = 1000
+# Floorplan, um
+SPACE = 1.0                 # between parts, and between a wire and the part it leaves
 RING_CLEARANCE = 1.0
+RING_ROOM = 2.0             # channel to the PMOS row, past the ring's clearance
+LINE_INSET = 0.5            # gate lines from the row ends
+RAIL_INSET = 1.0            # first via from a rail end
+RAIL_VIA_PITCH = 8.0        # vias along the RS rails
+FINGER = 0.4                # Metal1 fingers from rails down to a line
+FINGER_INSET = 2.0
+STUB_INSET = 3.0            # drain stubs from the rail end
+RISER = 0.6                 # Metal1 from the cap's drain down to its source
+OVERLAP = 0.01              # Metal1 joins
+COPY_STUB_INSET = 1.0
+INJECTOR_DRAIN_INSET = 0.4
+INJECTOR_GATE_INSET = 0.3
+LABEL = 1.15                # pin box along a track
+LABEL_STEP = 8.0            # labels staggered along the tracks, so no text meets the next
+LABEL_ROOM = 2.0            # track ends to the first stub
+RING_GAP = 1.0              # between neighbouring rings
 
-VIA_PAD = VIA + 2 * 50
-PAD = (VIA_PAD, VIA_PAD)
+PAD = (M2_PAD, M2_PAD)
+
+
+def dbu(value):
+    return tech.to_dbu(value)
 
 
 class Block:
@@ -63,23 +82,24 @@ class Block:
         self.shapes(layer).insert(box)
         return box
 
-    def place(self, child, x, y, mirror=False):
+    def place(self, drawn, x, y, mirror=False):
+        """Place a drawn cell at (x, y), mirrored about the x axis if asked; returns its terminals there."""
         trans = db.Trans(0, mirror, x, y)
-        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
-        return trans
+        self.cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+        return {name: [box.transformed(trans) for box in boxes] for name, boxes in drawn.terminals.items()}
 
-    def vertical(self, layer, x, y0, y1, net, width=WIRE):
+    def vertical(self, layer, x, y0, y1, net, width=M2_BAR):
         box = route.strap(self.cell, layer, db.Point(x, y0), db.Point(x, y1), width)
         self.claim(layer, box, net)
         return box
 
-    def horizontal(self, layer, y, x0, x1, net, width=WIRE):
+    def horizontal(self, layer, y, x0, x1, net, width=M2_BAR):
         box = route.strap(self.cell, layer, db.Point(x0, y), db.Point(x1, y), width)
         self.claim(layer, box, net)
         return box
 
     def via1(self, x, y, net, m1=True):
-        *_, metal2 = route.via(self.cell, "Via1", db.Point(x, y), PAD if m1 else None, PAD)
+        *_, metal2 = route.via(self.cell, "Via1", db.Point(x, y), (M1_PAD, M1_PAD) if m1 else None, PAD)
         self.claim("Metal2", metal2, net)
 
     def via2(self, x, y, net):
@@ -91,230 +111,326 @@ class Block:
         route.label(self.cell, net, box, layer, pin)
 
 
-def moved(terminals, trans):
-    return {name: [box.transformed(trans) for box in boxes] for name, boxes in terminals.items()}
+def row_units(array, trans):
+    units = {name: [{key: [box.transformed(trans) for box in boxes] for key, boxes in unit.items()}
+                    for unit in placed] for name, placed in array.units.items()}
+    dummies = [{key: [box.transformed(trans) for box in boxes] for key, boxes in unit.items()}
+               for unit in array.dummies]
+    return units, dummies
 
 
-def grid(value):
-    return value - value % 5
+def nmos_row(block):
+    array = CentroidArray("sg13_hv_nmos", units=NMOS_UNITS, placement="centroid", dummies=DUMMIES, route=False,
+                          ring=False, layout=block.layout, name="nmos_core", **UNIT)
+    block.cell.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
+    units, dummies = row_units(array, db.Trans())
+    first = units["M1"][0]
+    return {
+        "box": array.bbox, "units": units, "dummies": dummies,
+        "source_y": first["S"][0].center().y, "drain_y": first["D"][0].center().y,
+        "gate_y": grid_centre(first["G"][0]).y,
+    }
+
+
+def nmos_lines(block, row):
+    """NG over the gate pads, RS over the M2 source rails, and every other source down to a VSS line."""
+    box, units = row["box"], row["units"]
+    inset = dbu(LINE_INSET)
+    block.horizontal("Metal2", row["gate_y"], box.left + inset, box.right - inset, "NG")
+    for placed in units.values():
+        for unit in placed:
+            for pad in unit["G"]:
+                block.via1(grid_centre(pad).x, row["gate_y"], "NG", m1=False)
+
+    rails = [unit["S"][0] for unit in units["M2"]]
+    left = min(rail.left for rail in rails) + dbu(RAIL_INSET)
+    right = max(rail.right for rail in rails) - dbu(RAIL_INSET)
+    line = block.horizontal("Metal2", row["source_y"], left, right, "RS")
+    for rail in rails:
+        for x in range(rail.left + dbu(RAIL_INSET), rail.right - dbu(LINE_INSET), dbu(RAIL_VIA_PITCH)):
+            block.via1(x, row["source_y"], "RS", m1=False)
+    half = M2_BAR // 2
+    block.label("RS", db.Box(left - half, line.bottom, left + half, line.top), "Metal2", pin=False)
+
+    vss_y = box.bottom - dbu(SPACE) - TRACK // 2
+    vss_rails = [unit["S"][0] for name in NMOS_UNITS if name != "M2" for unit in units[name]]
+    vss_rails += [dummy["S"][0] for dummy in row["dummies"]]
+    finger, inset = dbu(FINGER) // 2, dbu(FINGER_INSET)
+    for rail in vss_rails:
+        for x in (rail.left + inset, tech.snap(rail.center().x * tech.DBU), rail.right - inset):
+            block.box("Metal1", x - finger, vss_y, x + finger, rail.bottom)
+            block.via1(x, vss_y, "VSS")
+    row.update(vss_y=vss_y, vss_left=min(rail.left for rail in vss_rails), rs_right=right)
+
+
+def pulldown(block, row):
+    """The chain folded into strips under the row; each strip's drain rail is the source rail of the one above."""
+    size = {key: PULLDOWN[key] for key in ("w", "l", "fingers")}
+    count = PULLDOWN["count"]
+    fit = (row["box"].width() - 4 * dbu(SPACE)) // (dbu(PULLDOWN["l"]) + INNER_DIFFUSION)
+    strips = -(-count // fit)
+    lengths = [count // strips + (index < count % strips) for index in range(strips)]
+    placed, above, oxide = [], None, db.Region()
+    oxide_layer = block.layout.layer(*tech.LAYERS["ThickGateOx"])
+    for index, length in enumerate(lengths):
+        strip = mos(block.layout, "sg13_hv_nmos", stack=length, name=f"startup_pulldown_{index}", **size)
+        x = row["box"].left + 2 * dbu(SPACE) - strip.bbox.left
+        if above is None:
+            y = row["vss_y"] - TRACK // 2 - 2 * dbu(SPACE) - strip.bbox.top
+        else:
+            y = above.bottom - strip.terminals["D"][0].bottom
+        terminals = block.place(strip, x, y)
+        placed.append(terminals)
+        oxide += db.Region(strip.cell.bbox(oxide_layer).transformed(db.Trans(x, y)))
+        above = terminals["S"][0]
+    joined = oxide.bbox()
+    block.box("ThickGateOx", joined.left, joined.bottom, joined.right, joined.top)
+    return {"drain": placed[0]["D"][0], "gates": [terminals["G"][0] for terminals in placed],
+            "source": placed[-1]["S"][0], "bottom": y + strip.bbox.bottom, "right": joined.right}
+
+
+def startup_corridor(block, row, chain):
+    """SN and VDD left of the row, from the pull-down up to the channel."""
+    sn_x = row["box"].left - 2 * dbu(SPACE)
+    vdd_x = sn_x - 2 * dbu(SPACE)
+    drain = chain["drain"]
+    start = drain.left + dbu(SPACE)
+    block.via1(start, drain.center().y, "SN", m1=False)
+    block.horizontal("Metal2", drain.center().y, start, sn_x, "SN")
+    for gate in chain["gates"]:
+        centre = grid_centre(gate)
+        block.via1(centre.x, centre.y, "VDD", m1=False)
+        block.horizontal("Metal2", centre.y, vdd_x, centre.x, "VDD")
+    lowest = min(grid_centre(gate).y for gate in chain["gates"])
+    return {"SN": (sn_x, drain.center().y), "VDD": (vdd_x, lowest), "left": vdd_x - 2 * dbu(SPACE)}
+
+
+def psub_ring(block, row, chain, corridor):
+    region = db.Box(corridor["left"], chain["bottom"], max(row["box"].right, chain["right"]), row["box"].top)
+    ring = GuardRing(region, kind="psub", net="VSS", clearance=RING_CLEARANCE, label=False, layout=block.layout,
+                     name="ring_psub")
+    bottom, top, _, right = ring.place(block.cell)["VSS"]
+    overlap = dbu(OVERLAP)
+    block.box("Metal1", chain["source"].left, bottom.top - overlap, chain["source"].right,
+              chain["source"].bottom + overlap)
+    x = grid_centre(right).x
+    block.horizontal("Metal2", row["vss_y"], row["vss_left"], x, "VSS", TRACK)
+    block.via1(x, row["vss_y"], "VSS", m1=False)
+    block.label("VSS", bottom, "Metal1")
+    return ring.outer
+
+
+class Channel:
+    """Metal3 tracks between the rings, reached by Metal2 stubs that end in a Via2 on their net's track."""
+
+    def __init__(self, block, bottom):
+        self.block = block
+        self.y = {net: bottom + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+        self.top = self.y[TRACKS[-1]] + TRACK // 2
+        self.reach = {net: [] for net in TRACKS}
+
+    def stub(self, x, y, net, via=True):
+        if via:
+            self.block.via1(x, y, net, m1=False)
+        self.block.vertical("Metal2", x, y, self.y[net], net)
+        self.block.via2(x, self.y[net], net)
+        self.reach[net].append(x)
+
+
+def nmos_stubs(channel, row, corridor):
+    """PG and NG drains of the row up to the channel; M1's drain joins NG on the way."""
+    inset = dbu(STUB_INSET)
+    for unit in row["units"]["M2"]:
+        channel.stub(unit["D"][0].left + inset, row["drain_y"], "PG")
+    x = row["units"]["M1"][0]["D"][0].left + inset
+    channel.block.via1(x, row["drain_y"], "NG", m1=False)
+    channel.stub(x, row["gate_y"], "NG", via=False)
+    channel.stub(*corridor["SN"], "SN", via=False)
+    return [(net, unit["D"][0].left + inset, row["drain_y"]) for net in SINKS for unit in row["units"][net]]
+
+
+def pmos_row(block, channel, left):
+    """The PMOS row with the start-up copy and injector, turned over so the drain rails face the channel."""
+    array = CentroidArray("sg13_hv_pmos", units=PMOS_UNITS, placement="interdigitated", dummies=DUMMIES,
+                          route=False, ring=False, layout=block.layout, name="pmos_core", **UNIT)
+    copy = mos(block.layout, "sg13_hv_pmos", name="startup_copy", **COPY)
+    injector = mos(block.layout, "sg13_hv_pmos", name="startup_injector", **INJECTOR)
+    box = array.bbox
+    bottom = channel.top + 2 * TRACK_GAP + dbu(RING_CLEARANCE) + dbu(RING_ROOM)
+    y = bottom + box.top
+    x = left + RULE["NW.e"] + dbu(RING_WIDTH) + dbu(RING_CLEARANCE) - box.left
+    trans = db.Trans(0, True, x, y)
+    block.cell.insert(db.CellInstArray(array.cell.cell_index(), trans))
+    units, dummies = row_units(array, trans)
+    source_top = y - box.bottom
+
+    # Injector first, then the copy. A copy drawn like a unit within ROW_BREAK pitches of the
+    # row's end would count as one more unit of the row in the dummy rule.
+    injector_x = x + box.right + 3 * dbu(SPACE) - injector.bbox.left
+    injector_terms = block.place(injector, injector_x, source_top + injector.bbox.bottom, mirror=True)
+    last = x + (len(array.order) + 2 * DUMMIES - 1) * array.pitch
+    copy_x = max(injector_x + injector.bbox.right + 3 * dbu(SPACE) - copy.bbox.left,
+                 last + tech.snap(ROW_BREAK * array.pitch * tech.DBU) + dbu(SPACE))
+    copy_terms = block.place(copy, copy_x, y, mirror=True)
+
+    # PG over the gate pads of the row
+    gate_y = grid_centre(units["M4"][0]["G"][0]).y
+    drain_y = units["M4"][0]["D"][0].center().y
+    pads = [pad for placed in units.values() for unit in placed for pad in unit["G"]]
+    right = max(pad.right for pad in pads) - M2_BAR
+    block.horizontal("Metal2", gate_y, x + box.left + dbu(LINE_INSET), right, "PG")
+    for pad in pads:
+        block.via1(grid_centre(pad).x, gate_y, "PG", m1=False)
+
+    # Drains down to the channel; M4's drain joins PG on the way
+    inset = dbu(STUB_INSET)
+    for unit in units["M3"]:
+        channel.stub(unit["D"][0].right - inset, drain_y, "NG")
+    m4 = units["M4"][0]["D"][0].right - inset
+    block.via1(m4, drain_y, "PG", m1=False)
+    channel.stub(m4, gate_y, "PG", via=False)
+    drain, gate = copy_terms["D"][0], grid_centre(copy_terms["G"][0])
+    channel.stub(drain.right - dbu(COPY_STUB_INSET), drain.center().y, "SN")
+    channel.stub(gate.x, gate.y, "PG")
+    drain, gate = injector_terms["D"][0], injector_terms["G"][0]
+    channel.stub(drain.left + dbu(INJECTOR_DRAIN_INSET), drain.center().y, "NG")
+    channel.stub(gate.right - dbu(INJECTOR_GATE_INSET), grid_centre(gate).y, "SN")
+
+    sources = [unit["S"][0] for placed in units.values() for unit in placed]
+    sources += [dummy["S"][0] for dummy in dummies] + [copy_terms["S"][0], injector_terms["S"][0]]
+    region = db.Box(x + box.left, bottom, copy_x + copy.bbox.right, source_top)
+    exits = [(net, unit["D"][0].right - inset, drain_y) for net in SOURCES for unit in units[net]]
+    return {"region": region, "sources": sources, "exits": exits}
+
+
+def nwell_ring(block, prow, corridor):
+    """The ring around the PMOS row, fed from VDD in the corridor, which crosses the channel on Metal2."""
+    ring = GuardRing(prow["region"], kind="nwell", net="VDD", clearance=RING_CLEARANCE, label=False,
+                     layout=block.layout, name="ring_nwell")
+    bottom, top, _, _ = ring.place(block.cell)["VDD"]
+    overlap = dbu(OVERLAP)
+    for box in prow["sources"]:
+        block.box("Metal1", box.left, box.top - overlap, box.right, top.bottom + overlap)
+    x, y = corridor["VDD"]
+    block.vertical("Metal2", x, y, bottom.center().y, "VDD")
+    block.via1(x, bottom.center().y, "VDD", m1=False)
+    block.label("VDD", top, "Metal1")
+    return ring.outer, ("VDD", x, top.center().y)
+
+
+def cap_ring(block, channel, prow, nwell, psub):
+    """The sense cap in a psub ring of its own right of the PMOS ring, turned over so its gate pads face SN."""
+    margin = dbu(RING_CLEARANCE) + dbu(RING_WIDTH)
+    left = nwell.right + RULE["NW.e"] + 2 * dbu(SPACE) + margin
+    bottom = prow["region"].bottom
+
+    cap = mos(block.layout, "sg13_hv_nmos", name="startup_cap", **SENSE_CAP)
+    cap_terms = block.place(cap, left - cap.bbox.left, bottom + cap.bbox.top, mirror=True)
+    drain, source = cap_terms["D"][0], cap_terms["S"][0]
+    riser = drain.right + dbu(FINGER)
+    overlap = dbu(OVERLAP)
+    block.box("Metal1", riser, min(drain.bottom, source.bottom), riser + dbu(RISER), max(drain.top, source.top))
+    for rail in (drain, source):
+        block.box("Metal1", rail.right - overlap, rail.bottom, riser + overlap, rail.top)
+    gate = grid_centre(cap_terms["G"][-1])
+    channel.stub(gate.x, gate.y, "SN")
+
+    region = db.Box(left, bottom, riser + dbu(RISER), bottom + cap.bbox.height())
+    ring = GuardRing(region, kind="psub", net="VSS", clearance=RING_CLEARANCE, label=False, layout=block.layout,
+                     name="ring_psub_cap")
+    ring_bottom = ring.place(block.cell)["VSS"][0]
+    lower = min(drain, source, key=lambda rail: rail.bottom)
+    block.box("Metal1", lower.left, ring_bottom.top - overlap, lower.right, lower.bottom + overlap)
+
+    # Joined to the NMOS ring on Metal1 across the channel, which holds no Metal1
+    strap = ring.outer.left + dbu(SPACE)
+    block.box("Metal1", strap, psub.top - overlap, strap + dbu(FINGER), ring_bottom.bottom + overlap)
+
+
+def rs_column(block, row, psub):
+    """Rs upright in its own psub ring right of the NMOS ring, PLUS level with the RS line."""
+    margin = dbu(RING_CLEARANCE) + dbu(RING_WIDTH)
+    array = ResArray(RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", labels=False,
+                     ring=False, layout=block.layout, name="rs_array")
+    plus = grid_centre(array.terminals["PLUS"][0])
+    x = psub.right + dbu(RING_GAP) + margin - array.bbox.left
+    y = row["source_y"] - plus.y
+    rs_terms = block.place(array, x, y)
+    plus, minus = rs_terms["PLUS"][0], rs_terms["MINUS"][0]
+    centre = grid_centre(plus)
+    block.via1(centre.x, centre.y, "RS", m1=False)
+    block.horizontal("Metal2", row["source_y"], row["rs_right"], centre.x, "RS")
+    right_dummy = max(rs_terms["VSS"], key=lambda box: box.left)
+    block.box("Metal1", minus.left, minus.bottom, right_dummy.right, minus.top)
+
+    region = array.bbox.transformed(db.Trans(x, y))
+    ring = GuardRing(region, kind="psub", net="VSS", clearance=RING_CLEARANCE, label=False, layout=block.layout,
+                     name="ring_psub_rs")
+    ring_bottom, _, ring_left, _ = ring.place(block.cell)["VSS"]
+    overlap = dbu(OVERLAP)
+    for box in rs_terms["VSS"]:
+        block.box("Metal1", box.left, ring_bottom.top - overlap, box.right, box.bottom + overlap)
+
+    # Joined to the NMOS ring on Metal1 across the gap, below the RS line
+    join = max(ring_bottom.top, psub.bottom) + dbu(SPACE)
+    block.box("Metal1", psub.right - overlap, join, ring_left.left + overlap, join + dbu(FINGER))
+
+
+def port_tracks(block, channel):
+    """Each track from its first stub to its last, labelled near its left end.
+
+    The labels step along the tracks, one LABEL_STEP apart, because the
+    tracks lie closer than the text is tall in the picture.
+    """
+    left = min(x for xs in channel.reach.values() for x in xs) - dbu(LABEL_ROOM)
+    for index, net in enumerate(TRACKS):
+        xs = channel.reach[net]
+        tag_left = left + index * dbu(LABEL_STEP)
+        track = block.horizontal("Metal3", channel.y[net], min(min(xs), tag_left), max(xs + [tag_left + dbu(LABEL)]),
+                                 net, TRACK)
+        tag = db.Box(tag_left, track.bottom, tag_left + dbu(LABEL), track.top)
+        block.label(net, tag, "Metal3", pin=False)
+
+
+def edge_pins(block, exits):
+    """Sinks leave on Metal3 at the bottom edge and sources at the top edge, each with its pin there."""
+    edge = block.cell.bbox()
+    half, label = TRACK // 2, dbu(LABEL)
+    for net, x, y in exits:
+        block.via1(x, y, net, m1=False)
+        block.via2(x, y, net)
+        if net in SINKS:
+            wire = block.box("Metal3", x - half, edge.bottom, x + half, y + half, net)
+            tag = db.Box(wire.left, wire.bottom, wire.right, min(wire.top, wire.bottom + label))
+        else:
+            wire = block.box("Metal3", x - half, y - half, x + half, edge.top, net)
+            tag = db.Box(wire.left, max(wire.bottom, wire.top - label), wire.right, wire.top)
+        block.label(net, tag, "Metal3")
 
 
 def build(path):
     block = Block("iref")
-    layout = block.layout
 
-    # NMOS core row at the origin
-    nrow = CentroidArray("sg13_hv_nmos", units=NMOS_UNITS, placement="centroid", dummies=DUMMIES, route=False,
-                         ring=False, layout=layout, name="nmos_core", **UNIT)
-    block.place(nrow.cell, 0, 0)
-    nunits = nrow.units
-    nbox = nrow.bbox
-    source_y = nunits["M1"][0]["S"][0].center().y
-    drain_y = nunits["M1"][0]["D"][0].center().y
-    gate_y = nunits["M1"][0]["G"][0].center().y
+    row = nmos_row(block)
+    nmos_lines(block, row)
+    chain = pulldown(block, row)
+    corridor = startup_corridor(block, row, chain)
+    psub = psub_ring(block, row, chain, corridor)
 
-    # NMOS gate line over the poly bus, all live units
-    block.horizontal("Metal2", gate_y, nbox.left + 500, nbox.right - 500, "NG")
-    for units in nunits.values():
-        for unit in units:
-            for pad in unit["G"]:
-                block.via1(pad.center().x, gate_y, "NG", m1=False)
-
-    # RS line over the source rails, VSS line under them
-    rs_units = [unit["S"][0] for unit in nunits["M2"]]
-    vss_y = nbox.bottom - GAP - TRACK_WIDTH // 2
-    rs_left = min(box.left for box in rs_units) + 1000
-    rs_right_end = max(box.right for box in rs_units) - 1000
-    rs_line = block.horizontal("Metal2", source_y, rs_left, rs_right_end, "RS")
-    for rail in rs_units:
-        for x in range(rail.left + 1000, rail.right - 500, 8000):
-            block.via1(x, source_y, "RS", m1=False)
-    block.label("RS", db.Box(rs_left - 150, rs_line.bottom, rs_left + 150, rs_line.top), "Metal2", pin=False)
-
-    vss_rails = [unit["S"][0] for name in ("M1", "IOUT", "IBN1") for unit in nunits[name]]
-    vss_rails += [dummy["S"][0] for dummy in nrow.dummies]
-    for rail in vss_rails:
-        for x in (rail.left + 2000, rail.center().x, rail.right - 2000):
-            block.box("Metal1", x - 200, vss_y, x + 200, rail.bottom)
-            block.via1(x, vss_y, "VSS")
-
-    # Pull-down chain folded into strips under the row; each strip's drain rail is the source rail of the one above
-    counts = [PULLDOWN["count"] // PULLDOWN["strips"] + (k < PULLDOWN["count"] % PULLDOWN["strips"])
-              for k in range(PULLDOWN["strips"])]
-    size = {key: PULLDOWN[key] for key in ("w", "l", "fingers")}
-    strips, above, oxide = [], None, db.Region()
-    for index, count in enumerate(counts):
-        strip = mos(layout, "sg13_hv_nmos", stack=count, name=f"startup_pulldown_{index}", **size)
-        strip_box = strip.bbox
-        x = grid(nbox.left + 2 * GAP - strip_box.left)
-        if above is None:
-            y = vss_y - TRACK_WIDTH // 2 - 2 * GAP - strip_box.top
-        else:
-            y = above.bottom - strip.terminals["D"][0].bottom
-        trans = block.place(strip.cell, x, y)
-        strips.append(moved(strip.terminals, trans))
-        oxide += db.Region(strip.cell.bbox(layout.layer(*tech.LAYERS["ThickGateOx"])).transformed(trans))
-        above = strips[-1]["S"][0]
-    bottom = y + strip_box.bottom
-    oxide_box = oxide.bbox()
-    block.box("ThickGateOx", oxide_box.left, oxide_box.bottom, oxide_box.right, oxide_box.top)
-    pd_drain = strips[0]["D"][0]
-    pd_gates = [terms["G"][-1] for terms in strips]
-
-    # Right column: Rs array turned over so both ends of the chain lie at its top, then the sense cap
-    column_bottom = bottom
-    rs = ResArray(RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", labels=False,
-                  ring=False, layout=layout, name="rs_array")
-    rs_box = rs.bbox
-    rs_x = grid(nbox.right + 3 * GAP - rs_box.left)
-    rs_trans = block.place(rs.cell, rs_x, column_bottom + rs_box.top, mirror=True)
-    rs_terms = moved(rs.terminals, rs_trans)
-    column_top = column_bottom + rs_box.height()
-
-    cap = mos(layout, "sg13_hv_nmos", name="startup_cap", **SENSE_CAP)
-    cap_box = cap.bbox
-    cap_x = grid(rs_x + rs_box.right + 3 * GAP - cap_box.left)
-    cap_trans = block.place(cap.cell, cap_x, column_bottom - cap_box.bottom)
-    cap_terms = moved(cap.terminals, cap_trans)
-    cap_drain, cap_source = cap_terms["D"][0], cap_terms["S"][0]
-
-    # Cap drain rail down to its source rail on Metal1, beside the active
-    riser = cap_drain.right + 400
-    block.box("Metal1", riser, cap_source.bottom, riser + 600, cap_drain.top)
-    for rail in (cap_drain, cap_source):
-        block.box("Metal1", rail.right - 10, rail.bottom, riser + 10, rail.top)
-
-    # Corridor beside the cap: SN and VDD up to the channel
-    sn_x = riser + 600 + 2 * GAP
-    vdd_x = sn_x + 2 * GAP
-    block.via1(pd_drain.right - 1000, pd_drain.center().y, "SN", m1=False)
-    block.horizontal("Metal2", pd_drain.center().y, pd_drain.right - 1000, sn_x, "SN")
-    for gate in pd_gates:
-        block.via1(gate.center().x, gate.center().y, "VDD", m1=False)
-        block.horizontal("Metal2", gate.center().y, gate.center().x, vdd_x, "VDD")
-    cap_gate = cap_terms["G"][-1]
-    block.via1(cap_gate.center().x, cap_gate.center().y, "SN", m1=False)
-    block.horizontal("Metal2", cap_gate.center().y, cap_gate.center().x, sn_x, "SN")
-
-    # Rs: PLUS down to the RS line, MINUS onto the next dummy, dummies down to the ring
-    plus, minus = rs_terms["PLUS"][0], rs_terms["MINUS"][0]
-    block.via1(plus.center().x, plus.center().y, "RS", m1=False)
-    block.vertical("Metal2", plus.center().x, plus.center().y, source_y, "RS")
-    block.horizontal("Metal2", source_y, rs_right_end, plus.center().x, "RS")
-    right_dummy = max(rs_terms["VSS"], key=lambda box: box.left)
-    block.box("Metal1", minus.left, minus.bottom, right_dummy.right, minus.top)
-
-    # psub ring around the NMOS region
-    region = db.Box(nbox.left, bottom, vdd_x + 2 * GAP, max(nbox.top, column_top))
-    psub = GuardRing(region, kind="psub", net="VSS", clearance=RING_CLEARANCE, label=False, layout=layout,
-                     name="ring_psub")
-    psub_terms = psub.place(block.cell)
-    ring_bottom, ring_top, ring_left, _ = psub_terms["VSS"]
-
-    for box in [strips[-1]["S"][0], cap_source] + rs_terms["VSS"]:
-        block.box("Metal1", box.left, ring_bottom.top - 10, box.right, box.bottom + 10)
-    block.horizontal("Metal2", vss_y, ring_left.center().x, max(box.right for box in vss_rails), "VSS", TRACK_WIDTH)
-    block.via1(ring_left.center().x, vss_y, "VSS", m1=False)
-    block.label("VSS", ring_bottom, "Metal1")
-
-    # Channel tracks
-    track_y = {}
-    y = ring_top.top + 2 * GAP
-    for net in TRACKS:
-        track_y[net] = y
-        y += TRACK_PITCH
-    channel_top = y - TRACK_PITCH + TRACK_WIDTH // 2
-    reach = {net: [] for net in TRACKS}
-
-    def stub(x, y_from, net, from_m1=True):
-        if from_m1:
-            block.via1(x, y_from, net, m1=False)
-        block.vertical("Metal2", x, y_from, track_y[net], net)
-        block.via2(x, track_y[net], net)
-        reach[net].append(x)
-
-    # NMOS drains up to the channel
-    for name, net in (("M2", "PG"), ("IOUT", "IOUT"), ("IBN1", "IBN1")):
-        for unit in nunits[name]:
-            stub(unit["D"][0].left + 3000, drain_y, net)
-    m1_drain = nunits["M1"][0]["D"][0]
-    block.via1(m1_drain.left + 3000, drain_y, "NG", m1=False)
-    stub(m1_drain.left + 3000, gate_y, "NG", from_m1=False)
-    stub(sn_x, pd_drain.center().y, "SN", from_m1=False)
-    stub(vdd_x, min(gate.center().y for gate in pd_gates), "VDD", from_m1=False)
-
-    # PMOS row, mirrored so the drain rails face the channel
-    prow = CentroidArray("sg13_hv_pmos", units=PMOS_UNITS, placement="interdigitated", dummies=DUMMIES, route=False,
-                         ring=False, layout=layout, name="pmos_core", **UNIT)
-    pbox = prow.bbox
-    copy = mos(layout, "sg13_hv_pmos", name="startup_copy", **COPY)
-    injector = mos(layout, "sg13_hv_pmos", name="startup_injector", **INJECTOR)
-    p_bottom = channel_top + 2 * GAP + int(RING_CLEARANCE / tech.DBU) + 2000
-    p_y = p_bottom + pbox.top
-    p_x = nbox.left + 20000
-    p_trans = block.place(prow.cell, p_x, p_y, mirror=True)
-    punits = {name: [moved(unit, p_trans) for unit in units] for name, units in prow.units.items()}
-    pdummies = [moved(unit, p_trans) for unit in prow.dummies]
-    p_source_top = p_y - pbox.bottom
-
-    copy_x = p_x + pbox.right + 3 * GAP - copy.bbox.left
-    copy_trans = block.place(copy.cell, copy_x, p_y, mirror=True)
-    copy_terms = moved(copy.terminals, copy_trans)
-    injector_x = copy_x + copy.bbox.right + 3 * GAP - injector.bbox.left
-    injector_y = p_source_top + injector.bbox.bottom
-    injector_trans = block.place(injector.cell, injector_x, injector_y, mirror=True)
-    injector_terms = moved(injector.terminals, injector_trans)
-
-    pgate_y = punits["M4"][0]["G"][0].center().y
-    pdrain_y = punits["M4"][0]["D"][0].center().y
-    live_pads = [pad for units in punits.values() for unit in units for pad in unit["G"]] + copy_terms["G"]
-    block.horizontal("Metal2", pgate_y, p_x + pbox.left + 500, max(pad.right for pad in live_pads) - 300, "PG")
-    for pad in live_pads:
-        block.via1(pad.center().x, pgate_y, "PG", m1=False)
-
-    for name, net in (("M3", "NG"), ("IBP0", "IBP0"), ("IBP1", "IBP1")):
-        for unit in punits[name]:
-            stub(unit["D"][0].right - 3000, pdrain_y, net)
-    m4_drain = punits["M4"][0]["D"][0]
-    block.via1(m4_drain.right - 3000, pdrain_y, "PG", m1=False)
-    stub(m4_drain.right - 3000, pgate_y, "PG", from_m1=False)
-    copy_drain = copy_terms["D"][0]
-    stub(copy_drain.right - 1000, copy_drain.center().y, "SN")
-    injector_drain = injector_terms["D"][0]
-    injector_gate = injector_terms["G"][0]
-    stub(injector_drain.left + 400, injector_drain.center().y, "NG")
-    stub(injector_gate.right - 300, injector_gate.center().y, "SN")
-
-    # nwell ring around the PMOS region, sources up to it
-    pregion = db.Box(p_x + pbox.left, p_bottom, injector_x + injector.bbox.right, p_source_top)
-    nwell = GuardRing(pregion, kind="nwell", net="VDD", clearance=RING_CLEARANCE, label=False, layout=layout,
-                      name="ring_nwell")
-    nwell_terms = nwell.place(block.cell)
-    nring_bottom, nring_top, _, _ = nwell_terms["VDD"]
-    sources = [unit["S"][0] for units in punits.values() for unit in units]
-    sources += [dummy["S"][0] for dummy in pdummies] + [copy_terms["S"][0], injector_terms["S"][0]]
-    for box in sources:
-        block.box("Metal1", box.left, box.top - 10, box.right, nring_top.bottom + 10)
-    vdd_tap_x = nring_bottom.left + 2000
-    block.via1(vdd_tap_x, nring_bottom.center().y, "VDD", m1=False)
-    block.vertical("Metal2", vdd_tap_x, nring_bottom.center().y, track_y["VDD"], "VDD")
-    block.via2(vdd_tap_x, track_y["VDD"], "VDD")
-    reach["VDD"].append(vdd_tap_x)
-    block.label("VDD", nring_top, "Metal1")
-
-    # Tracks, port labels at their left ends
-    left_end = min(x for xs in reach.values() for x in xs)
-    for net in TRACKS:
-        xs = reach[net]
-        start = left_end - 2000 if net in PORTS else min(xs)
-        track = block.horizontal("Metal3", track_y[net], start, max(xs), net, TRACK_WIDTH)
-        if net in PORTS or net in ("NG", "PG", "SN"):
-            tag = db.Box(start - 150, track.bottom, start + 1000, track.top)
-            block.label(net, tag, "Metal3", pin=net in PORTS)
+    channel = Channel(block, psub.top + 2 * TRACK_GAP)
+    exits = nmos_stubs(channel, row, corridor)
+    prow = pmos_row(block, channel, psub.left)
+    exits += prow["exits"]
+    nwell, tap = nwell_ring(block, prow, corridor)
+    exits.append(tap)
+    cap_ring(block, channel, prow, nwell, psub)
+    rs_column(block, row, psub)
+    port_tracks(block, channel)
+    edge_pins(block, exits)
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     temporary = path + ".part.gds"
-    layout.write(temporary)
+    block.layout.write(temporary)
     os.replace(temporary, path)
     area = block.cell.bbox().to_dtype(tech.DBU)
     print(f"iref: {area.width():.2f} x {area.height():.2f} um = {area.width() * area.height():.0f} um2")

@@ -21,5 +21,5 @@ T {SN} 5 -57 0 0 0.2 0.2 {}
 T {G} -35 -7 0 0 0.2 0.2 {}
 T {VSS} 5 45 0 0 0.2 0.2 {}
 T {pull-down} -32 -30 0 0 0.22 0.22 {}
-T {104 x 0.3/10} -32 -12 0 0 0.18 0.18 {}
+T {16 x 0.3/10} -32 -12 0 0 0.18 0.18 {}
 T {@name} 45 -75 0 0 0.2 0.2 {}

@@ -5,10 +5,10 @@ import pathlib
 
 NMOS = 'sg13g2_pr/sg13_hv_nmos.sym'
 
-# 104 devices of 0.3/10 um keep the SN pull-down under 0.2 uA at ff, -40 C, 3.6 V
-COUNT = 104
+# 16 devices of 0.3/10 um draw 1.18 uA at ff, -40 C, 3.6 V, which the 40/10 um copy still lifts
+COUNT = 16
 SIZE = dict(w='0.3u', l='10u', ng=1)
-COLUMNS = 8
+COLUMNS = 4
 ROWS = COUNT // COLUMNS
 
 # sheet grid

@@ -18,76 +18,76 @@ module iref(VDD, VSS, IOUT, IBN1, IBP0, IBP1);
     // Currents in A, each a polynomial in s = (V(VDD, VSS) - 3.15 V) / 0.45 V and
     // t = (T - 42.5 C) / 82.5 C, where name_ij multiplies s^i t^j. idd is the
     // whole supply current, the two sourced outputs included.
-    parameter real iout_00 = 1.037840e-06;
-    parameter real iout_01 = 1.932009e-07;
-    parameter real iout_02 = 1.945322e-08;
-    parameter real iout_03 = -4.693839e-09;
-    parameter real iout_10 = 6.717896e-09;
-    parameter real iout_11 = 2.139632e-10;
-    parameter real iout_12 = 1.526987e-10;
-    parameter real iout_13 = -1.326203e-11;
-    parameter real iout_20 = 2.317153e-09;
-    parameter real iout_21 = 3.381937e-10;
-    parameter real iout_22 = 2.014141e-11;
-    parameter real iout_23 = -4.497715e-12;
+    parameter real iout_00 = 1.038288e-06;
+    parameter real iout_01 = 1.938817e-07;
+    parameter real iout_02 = 2.457238e-08;
+    parameter real iout_03 = -4.998672e-09;
+    parameter real iout_10 = 5.393539e-09;
+    parameter real iout_11 = -6.162997e-11;
+    parameter real iout_12 = 6.729202e-11;
+    parameter real iout_13 = -1.807533e-11;
+    parameter real iout_20 = 1.314441e-09;
+    parameter real iout_21 = 8.828064e-12;
+    parameter real iout_22 = -3.806951e-11;
+    parameter real iout_23 = -4.214444e-12;
 
-    parameter real ibn1_00 = 1.037840e-06;
-    parameter real ibn1_01 = 1.932009e-07;
-    parameter real ibn1_02 = 1.945322e-08;
-    parameter real ibn1_03 = -4.693839e-09;
-    parameter real ibn1_10 = 6.717896e-09;
-    parameter real ibn1_11 = 2.139632e-10;
-    parameter real ibn1_12 = 1.526987e-10;
-    parameter real ibn1_13 = -1.326203e-11;
-    parameter real ibn1_20 = 2.317153e-09;
-    parameter real ibn1_21 = 3.381937e-10;
-    parameter real ibn1_22 = 2.014141e-11;
-    parameter real ibn1_23 = -4.497715e-12;
+    parameter real ibn1_00 = 1.038288e-06;
+    parameter real ibn1_01 = 1.938817e-07;
+    parameter real ibn1_02 = 2.457238e-08;
+    parameter real ibn1_03 = -4.998672e-09;
+    parameter real ibn1_10 = 5.393539e-09;
+    parameter real ibn1_11 = -6.162997e-11;
+    parameter real ibn1_12 = 6.729202e-11;
+    parameter real ibn1_13 = -1.807533e-11;
+    parameter real ibn1_20 = 1.314441e-09;
+    parameter real ibn1_21 = 8.828064e-12;
+    parameter real ibn1_22 = -3.806951e-11;
+    parameter real ibn1_23 = -4.214444e-12;
 
-    parameter real ibp0_00 = 1.029768e-06;
-    parameter real ibp0_01 = 1.931495e-07;
-    parameter real ibp0_02 = 1.925342e-08;
-    parameter real ibp0_03 = -4.706448e-09;
-    parameter real ibp0_10 = 4.252255e-09;
-    parameter real ibp0_11 = 2.665836e-10;
-    parameter real ibp0_12 = 1.305734e-10;
-    parameter real ibp0_13 = -5.466371e-12;
-    parameter real ibp0_20 = 1.719081e-09;
-    parameter real ibp0_21 = 2.724128e-10;
-    parameter real ibp0_22 = 2.484859e-11;
-    parameter real ibp0_23 = -2.765539e-12;
+    parameter real ibp0_00 = 1.031559e-06;
+    parameter real ibp0_01 = 1.938168e-07;
+    parameter real ibp0_02 = 2.447518e-08;
+    parameter real ibp0_03 = -4.987358e-09;
+    parameter real ibp0_10 = 3.300202e-09;
+    parameter real ibp0_11 = -3.762059e-12;
+    parameter real ibp0_12 = 6.164074e-11;
+    parameter real ibp0_13 = -1.042746e-11;
+    parameter real ibp0_20 = 8.520081e-10;
+    parameter real ibp0_21 = -1.374900e-11;
+    parameter real ibp0_22 = -2.836568e-11;
+    parameter real ibp0_23 = -1.843594e-12;
 
-    parameter real ibp1_00 = 1.029768e-06;
-    parameter real ibp1_01 = 1.931495e-07;
-    parameter real ibp1_02 = 1.925342e-08;
-    parameter real ibp1_03 = -4.706448e-09;
-    parameter real ibp1_10 = 4.252255e-09;
-    parameter real ibp1_11 = 2.665836e-10;
-    parameter real ibp1_12 = 1.305734e-10;
-    parameter real ibp1_13 = -5.466371e-12;
-    parameter real ibp1_20 = 1.719081e-09;
-    parameter real ibp1_21 = 2.724128e-10;
-    parameter real ibp1_22 = 2.484859e-11;
-    parameter real ibp1_23 = -2.765539e-12;
+    parameter real ibp1_00 = 1.031559e-06;
+    parameter real ibp1_01 = 1.938168e-07;
+    parameter real ibp1_02 = 2.447518e-08;
+    parameter real ibp1_03 = -4.987358e-09;
+    parameter real ibp1_10 = 3.300202e-09;
+    parameter real ibp1_11 = -3.762059e-12;
+    parameter real ibp1_12 = 6.164074e-11;
+    parameter real ibp1_13 = -1.042746e-11;
+    parameter real ibp1_20 = 8.520081e-10;
+    parameter real ibp1_21 = -1.374900e-11;
+    parameter real ibp1_22 = -2.836568e-11;
+    parameter real ibp1_23 = -1.843594e-12;
 
-    parameter real idd_00 = 4.204748e-06;
-    parameter real idd_01 = 7.472562e-07;
-    parameter real idd_02 = 8.342576e-08;
-    parameter real idd_03 = -1.999339e-08;
-    parameter real idd_10 = 4.387016e-08;
-    parameter real idd_11 = -7.478745e-09;
-    parameter real idd_12 = 2.645447e-09;
-    parameter real idd_13 = -4.213780e-10;
-    parameter real idd_20 = 8.229069e-09;
-    parameter real idd_21 = 9.678999e-10;
-    parameter real idd_22 = 1.747724e-11;
-    parameter real idd_23 = 4.935722e-11;
+    parameter real idd_00 = 4.687622e-06;
+    parameter real idd_01 = 6.121838e-07;
+    parameter real idd_02 = 1.393233e-07;
+    parameter real idd_03 = -2.750235e-08;
+    parameter real idd_10 = 1.893849e-07;
+    parameter real idd_11 = -5.514161e-08;
+    parameter real idd_12 = 1.398271e-08;
+    parameter real idd_13 = -2.569395e-09;
+    parameter real idd_20 = 1.095936e-08;
+    parameter real idd_21 = -9.625614e-10;
+    parameter real idd_22 = -6.609243e-10;
+    parameter real idd_23 = 3.769439e-10;
 
     // output stage
-    parameter real lambda_sink = 5.922039e-03 from [0:inf);
-    parameter real lambda_source = 4.882644e-04 from [0:inf);
-    parameter real vsat_sink = 7.629647e-02 from (0:inf);
-    parameter real vsat_source = 1.061119e-01 from (0:inf);
+    parameter real lambda_sink = 5.040402e-03 from [0:inf);
+    parameter real lambda_source = 4.933438e-04 from [0:inf);
+    parameter real vsat_sink = 9.770956e-02 from (0:inf);
+    parameter real vsat_source = 1.445802e-01 from (0:inf);
 
     // Not fitted. It takes the block's own current to zero with the supply, so
     // that a dead supply draws nothing.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Unit-choice study of the current reference: three core units at K = 4 with the same Rs array and start-up."""
+"""Unit-choice study of the current reference: core units and ratios K with the same Rs array and start-up."""
 
 import argparse
 import collections
@@ -11,6 +11,7 @@ import re
 import statistics
 import sys
 
+from floorbias import measure
 from floorbias.sim import (PASSIVES, PROCESSES, RunError, corner_name, device_lines, kit_spiceinit, ngspice,
                            parse_device, run_op, spice_number)
 
@@ -22,7 +23,9 @@ OUTPUTS = ['IOUT', 'IBN1', 'IBP0', 'IBP1']
 TARGET = 1.0
 TARGET_TOLERANCE = 0.5
 LINE_LIMIT = 3.0
-JOBS = 3
+JOBS = 2
+HOT_TEMPERATURE = 125
+HIGH_SUPPLY = 3.6
 
 TRANSIENT_OP = 'transient op started'
 SWEEP_AGREEMENT = 0.1
@@ -35,21 +38,46 @@ class Unit:
     w: float
     l: float
     ng: int
+    k: int = 4
+    isolated: bool = False
 
     def label(self):
         one = f'{self.w:g}/{self.l:g} um, {self.ng} finger{"s" if self.ng > 1 else ""}'
-        return one if self.devices == 1 else f'{self.devices} x {one} in series'
+        label = one if self.devices == 1 else f'{self.devices} x {one} in series'
+        if self.k != 4:
+            label += f', K = {self.k}'
+        if self.isolated:
+            label += ', M2 in an isolated p-well on RS'
+        return label
+
+    def gate_area(self):
+        """Gate area of one unit, um2."""
+        return self.devices * self.w * self.l
 
 
 CANDIDATES = {
     'A': Unit(devices=1, w=10, l=10, ng=1),
     'B': Unit(devices=1, w=20, l=10, ng=2),
     'C': Unit(devices=2, w=20, l=10, ng=2),
+    'D': Unit(devices=2, w=10, l=10, ng=1),
 }
 
+# drift levers on unit D: the ratio K, W/L at D's gate area (1/8 and 2 against D's 1/2) and the body of M2
+LEVERS = {
+    'D_K8': Unit(devices=2, w=10, l=10, ng=1, k=8),
+    'D_K2': Unit(devices=2, w=10, l=10, ng=1, k=2),
+    'E': Unit(devices=4, w=5, l=10, ng=1),
+    'F': Unit(devices=2, w=20, l=5, ng=2),
+    'D_ISO': Unit(devices=2, w=10, l=10, ng=1, isolated=True),
+}
+
+
 # name, drain, gate, source of every unit in the core and the outputs
-NMOS_UNITS = [('M1', 'NG', 'NG', 'VSS')] + [(f'M2_{k}', 'PG', 'NG', 'RS') for k in range(1, 5)] + [
-    ('M5', 'IOUT', 'NG', 'VSS'), ('M6', 'IBN1', 'NG', 'VSS')]
+def nmos_units(k=4):
+    return [('M1', 'NG', 'NG', 'VSS')] + [(f'M2_{index}', 'PG', 'NG', 'RS') for index in range(1, k + 1)] + [
+        ('M5', 'IOUT', 'NG', 'VSS'), ('M6', 'IBN1', 'NG', 'VSS')]
+
+
 PMOS_UNITS = [('M4', 'PG', 'PG', 'VDD'), ('M3', 'NG', 'PG', 'VDD'),
               ('M7', 'IBP0', 'PG', 'VDD'), ('M8', 'IBP1', 'PG', 'VDD')]
 RS_SEGMENTS = 8
@@ -57,6 +85,10 @@ RS_WIDTH = 0.5
 RS_DUMMIES = 1
 PORTS = ['VDD', 'VSS', 'IOUT', 'IBN1', 'IBP0', 'IBP1']
 KIT_DEVICES = {'sg13_hv_nmos', 'sg13_hv_pmos', 'rppd'}
+
+# The isolbox around the M2 row is sized from the drawn units with this margin on every side, which holds the
+# kit's NWell ring (1.05 um) and the nBuLay enclosure of the active area (nmosi.b, 1.24 um).
+ISOLBOX_MARGIN = 3.0
 
 
 # parsing
@@ -253,8 +285,9 @@ def segment_length(lines):
     return spice_number(lengths.pop()) * 1e6
 
 
-def unit_lines(name, polarity, drain, gate, source, unit):
-    model, body = ('sg13_hv_nmos', 'VSS') if polarity == 'n' else ('sg13_hv_pmos', 'VDD')
+def unit_lines(name, polarity, drain, gate, source, unit, body=None):
+    model, rail = ('sg13_hv_nmos', 'VSS') if polarity == 'n' else ('sg13_hv_pmos', 'VDD')
+    body = body or rail
     size = f'w={unit.w:g}u l={unit.l:g}u ng={unit.ng} m=1'
     if unit.devices == 1:
         return [f'X{name} {drain} {gate} {source} {body} {model} {size}']
@@ -281,9 +314,24 @@ def core_lines(unit, rs_length):
     lines = []
     for name, drain, gate, source in PMOS_UNITS:
         lines += unit_lines(name, 'p', drain, gate, source, unit)
-    for name, drain, gate, source in NMOS_UNITS:
-        lines += unit_lines(name, 'n', drain, gate, source, unit)
+    # The isolbox diodes are left out of an isolated core. With the kit's isolbox model in the deck, the op at
+    # tt, 27 C settled with RS near -6.5 V and tens of uA in the outputs, and a line sweep at -40 C jumped into
+    # that state. Started from a nodeset on RS, the diodes moved the outputs at tt, 27 C by 0.01 %.
+    for name, drain, gate, source in nmos_units(unit.k):
+        body = 'RS' if unit.isolated and name.startswith('M2_') else None
+        lines += unit_lines(name, 'n', drain, gate, source, unit, body)
     return lines + rs_lines(rs_length)
+
+
+def isolbox_size(unit):
+    """Length and width in um of one isolbox around the K units of M2 placed in a row."""
+    import klayout.db as db
+    from floorbias import devices, tech
+
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    box = devices.mos(layout, 'sg13_hv_nmos', unit.w, unit.l, unit.ng, unit.devices).bbox.to_dtype(tech.DBU)
+    return unit.k * box.width() + 2 * ISOLBOX_MARGIN, box.height() + 2 * ISOLBOX_MARGIN
 
 
 def subckt(unit, rs_length, startup, inner=()):
@@ -300,7 +348,7 @@ def libraries(process, passive, mismatch=False):
             f'.lib cornerCAP.lib cap_{passive}{suffix}')
 
 
-def bench(title, block, process, passive, temperature, supply, loads, control, seed=None):
+def bench(title, block, process, passive, temperature, supply, loads, control, seed=None, options=()):
     if loads == 'op':
         sink = 'BSNK SNKRET 0 V = max(V(VSUP) - 1.0, 0)'
         source = 'BSRC SRCRET 0 V = min(1.0, V(VSUP))'
@@ -322,6 +370,7 @@ def bench(title, block, process, passive, temperature, supply, loads, control, s
     # default 10 us trapezoidal run leaves the first sweep point microamps off, so we run it for 200 us with
     # gear, as the op bench does.
     lines.append('.option method=gear')
+    lines += list(options)
     lines += [
         'VSUP VSUP 0 {vdd}',
         'Vidd VSUP VDD 0',
@@ -364,6 +413,18 @@ dc VSUP {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
 wrdata up.txt {' '.join(SWEEP_COLUMNS)}
 dc VSUP {SWEEP[1]} {SWEEP[0]} -{SWEEP[2]}
 wrdata down.txt {' '.join(SWEEP_COLUMNS)}'''
+
+# As in the drift bench, reltol=1e-5 keeps the solver's error at 125 C under the 0.1 % agreement test, and the
+# nodeset starts the first point near the running state.
+DRIFT_TOLERANCE = '.option reltol=1e-5'
+NODESET = '.nodeset v(x1.ng)=0.9 v(x1.pg)={vdd-1.2} v(x1.sn)={vdd}'
+DRIFT_CONTROL = f'''set wr_singlescale
+set wr_vecnames
+option numdgt=7
+dc temp -40 125 5
+wrdata drift_rising.txt {' '.join(SWEEP_COLUMNS)}
+dc temp 125 -40 -5
+wrdata drift_falling.txt {' '.join(SWEEP_COLUMNS)}'''
 
 
 def on_grid(rows, points):
@@ -410,10 +471,27 @@ def run_line(folder, deck, spiceinit):
         if difference > SWEEP_AGREEMENT:
             raise ValueError(f'rising and falling sweeps differ by {difference:.3f} % '
                              f'(more than {SWEEP_AGREEMENT} %)')
-        return {output: line_sensitivity(supplies, [row[k + 1] for row in tables['up']])
-                for k, output in enumerate(OUTPUTS)}
+        currents = [current for row in tables['up'] for current in row[1:]]
+        return {'sensitivity': {output: line_sensitivity(supplies, [row[k + 1] for row in tables['up']])
+                                for k, output in enumerate(OUTPUTS)},
+                'range': (min(currents) * 1e6, max(currents) * 1e6)}
     except ValueError as error:
         raise RunError(f'{folder}: {error}') from None
+
+
+def run_drift(folder, deck, spiceinit):
+    """tc of every output in ppm/C, as the drift bench gives it."""
+    ngspice(folder, deck, spiceinit)
+    try:
+        rising = measure.read_table(folder / 'drift_rising.txt')
+        falling = measure.read_table(folder / 'drift_falling.txt')
+        figures, reasons = measure.sweep_figures(rising, falling, measure.temperature_coefficient,
+                                                 measure.NOMINAL_TEMPERATURE)
+    except measure.MeasureError as error:
+        raise RunError(f'{folder}: {error}') from None
+    if reasons:
+        raise RunError(f'{folder}: ' + '; '.join(reasons))
+    return dict(zip(OUTPUTS, figures))
 
 
 def transient_op_runs(folder):
@@ -504,7 +582,7 @@ def area(unit, rs_length, startup):
         return box.width() * box.height()
 
     parts = []
-    for polarity, units in (('sg13_hv_nmos', NMOS_UNITS), ('sg13_hv_pmos', PMOS_UNITS)):
+    for polarity, units in (('sg13_hv_nmos', nmos_units(unit.k)), ('sg13_hv_pmos', PMOS_UNITS)):
         each = [box_area(devices.mos(layout, polarity, unit.w, unit.l, unit.ng, unit.devices, name=name))
                 for name, *_ in units]
         parts.append((f'{polarity} units', len(each), sum(each) / len(each)))
@@ -516,12 +594,17 @@ def area(unit, rs_length, startup):
                       1, box_area(drawn)))
     rs = ResArray(RS_WIDTH, rs_length, RS_SEGMENTS, dummies=RS_DUMMIES, labels=False, ring=False, layout=layout)
     parts.append((f'Rs array {RS_SEGMENTS} + {2 * RS_DUMMIES}', 1, box_area(rs)))
+    if unit.isolated:
+        # the M2 units already count above, so only the ring and margin of the isolbox are added
+        length, width = isolbox_size(unit)
+        m2 = next(each for part, _, each in parts if part == 'sg13_hv_nmos units')
+        parts.append(('isolbox of M2, ring and margin', 1, length * width - unit.k * m2))
     return parts
 
 
 # study
 
-def study(netlist, out, log=print):
+def study(netlist, out, candidates=None, workers=JOBS, log=print):
     spiceinit = kit_spiceinit()
     text = pathlib.Path(netlist).read_text()
     lines = device_lines(text)
@@ -537,17 +620,18 @@ def study(netlist, out, log=print):
         raise ValueError(f'candidate C template differs from the schematic core in {netlist}: '
                          + '; '.join(differences[:3]) + more)
     log(f'candidate C template matches the schematic core in {netlist}')
+    candidates = CANDIDATES if candidates is None else candidates
 
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         tuned = {name: pool.submit(tune, name, unit, startup, inner, start_length, out / name, spiceinit, log)
-                 for name, unit in CANDIDATES.items()}
+                 for name, unit in candidates.items()}
         tuned = {name: job.result() for name, job in tuned.items()}
 
     corners = list(itertools.product(PROCESSES, PASSIVES))
     jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         try:
-            for name, unit in CANDIDATES.items():
+            for name, unit in candidates.items():
                 length = tuned[name][0]
                 block = subckt(unit, length, startup, inner)
                 (out / name).mkdir(parents=True, exist_ok=True)
@@ -557,6 +641,9 @@ def study(netlist, out, log=print):
                     corner = corner_name(process, passive)
                     deck = bench(f'{title}, op', block, process, passive, 27, NOMINAL_SUPPLY, 'op', OP_CONTROL)
                     jobs[name, 'op', corner] = pool.submit(run_op, out / name / f'op_{corner}', deck, spiceinit)
+                    deck = bench(f'{title}, op', block, process, passive, HOT_TEMPERATURE, HIGH_SUPPLY, 'op',
+                                 OP_CONTROL)
+                    jobs[name, 'hot', corner] = pool.submit(run_op, out / name / f'hot_{corner}', deck, spiceinit)
                     for temperature, loads in itertools.product(TEMPERATURES, ('core', 'op')):
                         deck = bench(f'{title}, line', block, process, passive, temperature, NOMINAL_SUPPLY,
                                      loads, LINE_CONTROL)
@@ -568,13 +655,16 @@ def study(netlist, out, log=print):
                                      OP_CONTROL, seed=seed)
                         jobs[name, 'mismatch', number, seed] = pool.submit(
                             run_op, out / name / f'mismatch_{seed}', deck, spiceinit)
+                deck = bench(f'{title}, drift', block, 'tt', 'typ', 27, NOMINAL_SUPPLY, 'op', DRIFT_CONTROL,
+                             options=(DRIFT_TOLERANCE, NODESET))
+                jobs[name, 'drift'] = pool.submit(run_drift, out / name / 'drift', deck, spiceinit)
             results = {key: job.result() for key, job in jobs.items()}
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
 
     summary = {}
-    for name, unit in CANDIDATES.items():
+    for name, unit in candidates.items():
         length, mean = tuned[name]
         summary[name] = summarise(name, unit, length, mean, results, corners, drawn_startup, out / name)
     return summary
@@ -603,15 +693,21 @@ def summarise(name, unit, length, mean, results, corners, startup, folder):
     low = lowest({corner: min(figures['iout']) for corner, figures in ops.items()})
     high = worst({corner: max(figures['iout']) for corner, figures in ops.items()})
     tt = ops['tt']['iout']
+    hot = {corner_name(*c): results[name, 'hot', corner_name(*c)] for c in corners}
+    supply = worst({corner: figures['idd'][0] for corner, figures in hot.items()})
     line = {}
     for loads in ('core', 'op'):
         per_case = {}
         for corner, temperature in itertools.product([corner_name(*c) for c in corners], TEMPERATURES):
-            output, value = worst(results[name, 'line', loads, corner, temperature])
+            output, value = worst(results[name, 'line', loads, corner, temperature]['sensitivity'])
             per_case[f'{corner}, {temperature} C, {output}'] = value
         line[loads] = worst(per_case)
         line[loads, 'over'] = sum(value > LINE_LIMIT for value in per_case.values())
         line[loads, 'count'] = len(per_case)
+    span = {f'{corner}, {temperature} C': results[name, 'line', 'op', corner, temperature]['range']
+            for corner, temperature in itertools.product([corner_name(*c) for c in corners], TEMPERATURES)}
+    span_low = lowest({case: low for case, (low, _) in span.items()})
+    span_high = worst({case: high for case, (_, high) in span.items()})
     mismatch = []
     for number, seeds in enumerate(SEED_SETS):
         samples = [results[name, 'mismatch', number, seed] for seed in seeds]
@@ -627,6 +723,8 @@ def summarise(name, unit, length, mean, results, corners, startup, folder):
         'unit': unit.label(), 'rs_length': length, 'tt_mean': mean,
         'tt_spread': (max(tt) - min(tt)) / statistics.mean(tt) * 100,
         'low': low, 'high': high, 'ops': ops, 'line': line, 'mismatch': mismatch,
+        'span_low': span_low, 'span_high': span_high, 'idd': supply,
+        'drift': worst(results[name, 'drift']), 'gate_area': unit.gate_area(),
         'parts': parts, 'area': sum(count * each for _, count, each in parts),
         'transient': transient,
     }
@@ -649,13 +747,18 @@ def table(name, result):
         f'{result["line"]["core", "over"]} of {result["line"]["core", "count"]} sweeps over {LINE_LIMIT:g} %/V',
         f'  line, loaded            {result["line"]["op"][1]:.2f} %/V at {result["line"]["op"][0]}, '
         f'{result["line"]["op", "over"]} of {result["line"]["op", "count"]} sweeps over {LINE_LIMIT:g} %/V',
+        f'  outputs, loaded sweeps  {result["span_low"][1]:.4f} uA ({result["span_low"][0]}) to '
+        f'{result["span_high"][1]:.4f} uA ({result["span_high"][0]})',
+        f'  idd at {HOT_TEMPERATURE} C, {HIGH_SUPPLY} V     {result["idd"][1]:.3f} uA at {result["idd"][0]}',
+        f'  drift at tt, 3.3 V      {result["drift"][1]:.1f} ppm/C on {result["drift"][0]}',
     ]
     for entry in result['mismatch']:
         lines.append(f'  mismatch, seeds {entry["seeds"]:<8} sigma/mean IOUT {entry["IOUT"]:.2f} %, '
                      f'IBP0 {entry["IBP0"]:.2f} % (IOUT mean {entry["IOUT mean"]:.4f} uA)')
     for part, count, each in result['parts']:
         lines.append(f'  area {part:<44} {count} x {each:8.1f} um2')
-    lines.append(f'  area, summed bounding boxes {result["area"]:.0f} um2')
+    lines.append(f'  area, summed bounding boxes {result["area"]:.0f} um2, gate area of a unit '
+                 f'{result["gate_area"]:g} um2')
     counts = result['transient']
     lines.append(f'  operating points from the transient op: {counts["op"]} op, {counts["line"]} line, '
                  f'{counts["mismatch"]} mismatch, {counts["tune"]} tuning runs')
@@ -675,19 +778,26 @@ def markdown(summary, netlist):
         ('Line, loaded (%/V)', lambda r: f'{r["line"]["op"][1]:.2f} ({r["line"]["op"][0]})'),
         (f'Sweeps over {LINE_LIMIT:g} %/V, core alone and loaded',
          lambda r: f'{r["line"]["core", "over"]} and {r["line"]["op", "over"]} of {r["line"]["op", "count"]}'),
+        ('Outputs over the loaded sweeps, 15 corners, -40 to 125 C, 2.7 to 3.6 V (uA)',
+         lambda r: f'{r["span_low"][1]:.3f} ({r["span_low"][0]}) to {r["span_high"][1]:.3f} ({r["span_high"][0]})'),
+        (f'Supply current at {HOT_TEMPERATURE} C, {HIGH_SUPPLY} V, worst corner (uA)', lambda r: f'{r["idd"][1]:.3f} ({r["idd"][0]})'),
+        ('Drift at tt, 3.3 V, worst output (ppm/C)', lambda r: f'{r["drift"][1]:.1f} ({r["drift"][0]})'),
     ]
     for number, seeds in enumerate(SEED_SETS):
         label = f'seeds {seeds[0]} to {seeds[-1]}'
         rows.append((f'Sigma/mean IOUT, {label} (%)', lambda r, n=number: f'{r["mismatch"][n]["IOUT"]:.2f}'))
         rows.append((f'Sigma/mean IBP0, {label} (%)', lambda r, n=number: f'{r["mismatch"][n]["IBP0"]:.2f}'))
+    rows.append(('Gate area of a unit (um2)', lambda r: f'{r["gate_area"]:g}'))
     rows.append(('Summed device area (um2)', lambda r: f'{r["area"]:.0f}'))
 
     text = ['# Unit-choice study of the current reference', '',
             'Written by designs/iref/study/candidates.py.', '',
-            'Each candidate has K = 4, the eight-segment rppd Rs (w = 0.5 um) with its segment length set for a '
-            'mean output of 1.00 uA at tt, 27 C, 3.3 V, and the start-up of the schematic netlist '
-            f'({netlist}). Op runs cover the 15 corners at 27 C and 3.3 V. Line sweeps run the supply from 2.7 to '
-            '3.6 V at the 15 corners and -40, 27 and 125 C, and the worst output is given. "Core alone" holds the '
+            'Each candidate has K = 4 unless its unit says otherwise, the eight-segment rppd Rs (w = 0.5 um) with '
+            'its segment length set for a mean output of 1.00 uA at tt, 27 C, 3.3 V, and the start-up of the '
+            f'schematic netlist ({netlist}). Op runs cover the 15 corners at 27 C and 3.3 V, and again at 125 C and '
+            '3.6 V for the supply current. Line sweeps run the supply from 2.7 to 3.6 V at the 15 corners and -40, '
+            '27 and 125 C, and the worst output is given. The drift deck sweeps the temperature from -40 to 125 C '
+            'at tt and 3.3 V as the drift bench does. "Core alone" holds the '
             'sinks at 1.5 V and the sources at VDD - 1.5 V, "loaded" uses the op bench loads. Mismatch uses the '
             "kit's mismatch sections at tt, 27 C, 3.3 V, 40 seeds per set. The area is the sum of the bounding "
             'boxes of the drawn devices, without dummies, rings or routing.', '',
@@ -695,7 +805,7 @@ def markdown(summary, netlist):
             'for 200 us with gear integration as in the op bench. Every line deck therefore sweeps the supply up '
             f'and then down, and a run whose two sweeps differ by more than {SWEEP_AGREEMENT} % of the current at '
             '3.3 V is counted as failed. The sensitivity is taken from the rising sweep.', '',
-            'The start-up is the same for all three: ' + ', '.join(
+            'The start-up is the same for every candidate: ' + ', '.join(
                 part.removeprefix('start-up ') for part, _, _ in summary[names[0]]['parts']
                 if part.startswith('start-up')) + '. Each candidate subcircuit is kept as '
             'build/study/NAME/iref.spice.', '',
@@ -710,12 +820,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--netlist', default='build/iref.spice', help='schematic netlist that gives the start-up')
     parser.add_argument('--out', default='build/study')
+    parser.add_argument('--only', nargs='+', metavar='NAME', choices=[*CANDIDATES, *LEVERS],
+                        help='run these candidates only (default: ' + ' '.join(CANDIDATES) + ')')
+    parser.add_argument('--jobs', type=int, default=JOBS, help='ngspice runs at once')
     arguments = parser.parse_args(argv)
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    known = CANDIDATES | LEVERS
+    chosen = {name: known[name] for name in arguments.only} if arguments.only else CANDIDATES
 
     try:
-        summary = study(arguments.netlist, out)
+        summary = study(arguments.netlist, out, chosen, arguments.jobs)
     except (RunError, ValueError, OSError) as error:
         print(f'candidates: {error}', file=sys.stderr)
         return 1

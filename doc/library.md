@@ -353,7 +353,7 @@ process, which is an inference and was not measured on its own.
 designs/iref/layout.py builds the reference from the same code: its NMOS core
 row is a `CentroidArray` of M2:4, IOUT, M1 and IBN1 in centroid placement
 (M2 M2 IOUT M1 IBN1 M2 M2), its PMOS row an interdigitated `CentroidArray` of
-IBP0, M4, M3 and IBP1, Rs a `ResArray` and the two rings `GuardRing`s. These
+IBP0, M4, M3 and IBP1, Rs a `ResArray` and the three rings `GuardRing`s. These
 rows are drawn with `route=False`, because the block runs its own channel of
 tracks between the two rows.
 

@@ -20,10 +20,10 @@ block through it.
 ## LEF
 
 `python3 -m floorbias.lef build/gds/iref.gds build/lef/iref.lef` writes MACRO
-iref as CLASS BLOCK with the size of the cell's bounding box, 431.510 x
-51.055 um, and ORIGIN moving its lower left corner to 0, 0. Each port is a
+iref as CLASS BLOCK with the size of the cell's bounding box, 219.920 x
+44.200 um, and ORIGIN moving its lower left corner to 0, 0. Each port is a
 PIN on the metal of its pin shape in the top cell: VDD and VSS on Metal1 (VDD
-also on its Metal3 track), IOUT, IBN1, IBP0 and IBP1 on Metal3 with USE
+also on Metal3 at the top edge), IOUT, IBN1, IBP0 and IBP1 on Metal3 with USE
 ANALOG. All other Metal1 to Metal3 is OBS, shape for shape. The writer refuses
 a pin shape with no label or two, a label that is not a port, and a port with
 no pin shape. lef/iref.lef is the committed copy, and signoff's rebuilt check
