@@ -106,6 +106,85 @@ def test_gate_share_larger_than_the_net_fails():
         kpex.check(CASES / "kpex_pair.spice", MAGIC, 6000)
 
 
+# resistor bodies
+
+CHAIN, CHAIN_MAGIC = CASES / "kpex_chain.spice", CASES / "kpex_chain_magic.spice"
+
+
+def chain_rows(body_cap, magic_case=CHAIN_MAGIC):
+    result = kpex.check(CHAIN, magic_case, body_cap=body_cap)
+    return {row.net: row for row in result.rows}, result
+
+
+def test_body_share_is_taken_off_bulk_and_other_nets():
+    rows, result = chain_rows((100, 50))
+    assert result.bodies == {"VSS": pytest.approx(3e-15)}
+    assert rows["VSS"].magic == pytest.approx(22e-15)
+    assert rows[kpex.OTHERS].magic == pytest.approx(3e-15)
+    assert rows["A"].magic == pytest.approx(10e-15)
+    assert all(row.passed() for row in rows.values())
+
+
+def test_bodies_fail_without_the_share():
+    rows, result = chain_rows((0, 0))
+    assert result.bodies == {}
+    assert rows[kpex.OTHERS].ratio == pytest.approx(0.5)
+    assert kpex.main([str(CHAIN), str(CHAIN_MAGIC)]) == 1
+
+
+def test_kit_figures_for_a_segment():
+    share = kpex.body_share([("VSS", 0.5 * 24, 2 * 24)], kpex.KIT_GATE_AREA_CAP, kpex.KIT_POLY_PERIMETER_CAP)
+    assert share["VSS"] == pytest.approx(3.18697e-15)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_body_share_in_either_order(order):
+    resistors = [("VSS", 5.0, 20.0), ("sub__t1", 5.0, 20.0), ("VSS", 2.0, 8.0)]
+    share = kpex.body_share([resistors[index] for index in order], 100, 50)
+    assert share == {"VSS": pytest.approx(2.1e-15), "SUB": pytest.approx(1.5e-15)}
+
+
+def perimeter_cap_for(ratio):
+    # kpex holds 3 fF on other nets and Magic 6 fF less the share of two 20 um edges
+    return (6 - 3 / ratio) / 2 / 20 * 1000
+
+
+@pytest.mark.parametrize("ratio, code", [(1.31, 1), (1.29, 0), (0.71, 0), (0.69, 1)])
+def test_other_nets_at_the_limit_with_the_share(ratio, code):
+    perimeter = perimeter_cap_for(ratio)
+    rows, _ = chain_rows((0, perimeter))
+    assert rows[kpex.OTHERS].ratio == pytest.approx(ratio)
+    assert kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--body-cap", "0", str(perimeter)]) == code
+
+
+@pytest.mark.parametrize("body_cap, words", [((0, 160), "body share of the resistors"),
+                                             ((0, 700), "body share of VSS")])
+def test_body_share_larger_than_magic_fails(body_cap, words):
+    with pytest.raises(kpex.ExtractionError, match=words):
+        chain_rows(body_cap)
+
+
+def test_report_names_the_body_share(capsys):
+    assert kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--body-cap", "100", "50"]) == 0
+    output = capsys.readouterr().out
+    assert "100 aF/um2 and 50 aF/um of resistor body: VSS 3.00 fF, (other nets) 3.00 fF" in output
+
+
+@pytest.mark.parametrize("magic_case, words", [("kpex_chain_magic_no_length.spice", "resistor without w and l"),
+                                               ("kpex_chain_magic_no_bulk.spice", "resistor without two ends and a bulk"),
+                                               ("kpex_missing.spice", "no netlist")])
+def test_bad_resistor_input_fails(magic_case, words, capsys):
+    with pytest.raises(kpex.ExtractionError, match=words):
+        chain_rows((100, 50), CASES / magic_case)
+    assert kpex.main([str(CHAIN), str(CASES / magic_case), "--body-cap", "100", "50"]) == 2
+    assert "kpex: ERROR" in capsys.readouterr().out
+
+
+def test_body_cap_takes_two_figures():
+    with pytest.raises(SystemExit):
+        kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--body-cap", "100"])
+
+
 # bad input
 
 @pytest.mark.parametrize("kpex_case, magic_case, words", [

@@ -63,26 +63,45 @@ summed row.
 The kit's Magic rules give gate poly over the channel the same area
 capacitance to the substrate as poly over field (87.433 aF/um2), which the
 transistor model already holds and klayout-pex leaves out. On the straight
-totals VDD, VSS, NG and PG therefore read 0.42 to 0.68 of Magic's. NG carries
-2800 um2 of gate and PG 1700 um2, which at that figure is 244.8 and 148.6 fF,
-against 258.7 and 163.7 fF that Magic holds over klayout-pex there. With the
-gate share taken off Magic's totals, every row lies within 30 %:
+totals VDD, VSS, NG and PG therefore read 0.44 to 0.59 of Magic's. NG carries
+1400 um2 of gate and PG 900 um2, which at that figure is 122.4 and 78.7 fF,
+against 132.0 and 88.7 fF that Magic holds over klayout-pex there.
 
-| Net | klayout-pex | Magic less gate share | Ratio |
+The resistor bodies are the other place where the two tools part. Magic
+extracts the unsalicided poly of each rppd segment as a node of its own,
+joined to neither contact head, and gives it the same poly figures, 87.433
+aF/um2 of area and 44.537 aF/um along its two long sides (the ends touch the
+heads). A 0.5 x 24 um segment gets 3.19 fF that way, the figure Magic writes
+for the body node of a lone segment. No device joins these nodes, so signoff ties
+each to ground through 1e15 ohm and they load nothing in simulation.
+klayout-pex hands the body to the device and writes no node for it. The body
+capacitance is still simulated, because the kit's rppd model (r3_cmc) puts it
+between both ends and the bulk, 1.99 fF per segment with the postsim=1 that
+Magic's netlist sets (2.39 fF without). The ten body nodes of Rs hold 33.5 fF
+in Magic, a little over the 31.9 fF of the rule because the end segments sit
+next to the ring, and on the 16-device layout they are two thirds of the
+other nets.
+
+With both shares taken off Magic's totals (`--gate-area-cap 87.433 --body-cap
+87.433 44.537`), every row lies within 30 %:
+
+| Net | klayout-pex | Magic less gate and body shares | Ratio |
 |---|---|---|---|
-| VDD | 469.47 fF | 515.10 fF | 0.911 |
-| VSS | 432.11 fF | 440.31 fF | 0.981 |
-| IOUT | 21.28 fF | 24.22 fF | 0.879 |
-| IBN1 | 29.49 fF | 31.52 fF | 0.935 |
-| IBP0 | 21.42 fF | 24.71 fF | 0.867 |
-| IBP1 | 27.55 fF | 30.04 fF | 0.917 |
-| NG | 188.96 fF | 202.85 fF | 0.932 |
-| PG | 159.03 fF | 174.10 fF | 0.913 |
-| RS | 60.01 fF | 60.45 fF | 0.993 |
-| SN | 107.67 fF | 132.30 fF | 0.814 |
-| other nets | 192.07 fF | 263.96 fF | 0.728 |
+| VDD | 118.85 fF | 118.77 fF | 1.001 |
+| VSS | 157.07 fF | 150.01 fF | 1.047 |
+| IOUT | 6.68 fF | 8.05 fF | 0.829 |
+| IBN1 | 6.67 fF | 8.05 fF | 0.829 |
+| IBP0 | 6.12 fF | 7.67 fF | 0.799 |
+| IBP1 | 6.10 fF | 7.65 fF | 0.797 |
+| NG | 103.17 fF | 112.76 fF | 0.915 |
+| PG | 92.02 fF | 102.02 fF | 0.902 |
+| RS | 31.13 fF | 31.95 fF | 0.974 |
+| SN | 70.64 fF | 83.64 fF | 0.845 |
+| other nets | 15.27 fF | 17.88 fF | 0.854 |
 
-These figures come from one `make kpex-compare` of commit 53be2c9. The other
-nets come closest to the limit: the rppd chain's nodes are about 0.4 fF in
-klayout-pex against 2.6 to 3.2 fF in Magic, which may be the same area rule
-counting the resistor bodies, and this was not checked further.
+These figures come from one `make kpex-compare` of the 16-device layout.
+Without the body share the other nets read 15.27 against 49.75 fF (0.307).
+Net by net, the nodes inside Rs read 0.37 fF in klayout-pex against 0.34 fF
+in Magic, the middle nodes of the NMOS units 1.02 against 1.00 fF, those of
+the PMOS units 1.01 against 1.31 fF and the pull-down chain's 0.087 against
+0.097 fF.
