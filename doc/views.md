@@ -99,7 +99,7 @@ With both shares taken off Magic's totals (`--gate-area-cap 87.433 --body-cap
 | SN | 70.64 fF | 83.64 fF | 0.845 |
 | other nets | 15.27 fF | 17.88 fF | 0.854 |
 
-These figures come from one `make kpex-compare` of the 16-device layout.
+These figures come from one `make kpex-compare` of the 16-device layout, on the tree of commit 48f5427.
 Without the body share the other nets read 15.27 against 49.75 fF (0.307).
 Net by net, the nodes inside Rs read 0.37 fF in klayout-pex against 0.34 fF
 in Magic, the middle nodes of the NMOS units 1.02 against 1.00 fF, those of
