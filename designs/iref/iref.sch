@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {iref: 1 uA self-biased beta multiplier with start-up and four outputs} -80 -720 0 0 0.5 0.5 {}
-T {Every core and output device is a unit of two series devices, each w = 20u, l = 10u, ng = 2} -80 -670 0 0 0.3 0.3 {}
+T {Every core and output device is a unit of two series devices, each w = 10u, l = 10u, ng = 1} -80 -670 0 0 0.3 0.3 {}
 T {Start-up} -80 300 0 0 0.4 0.4 {}
 T {Core, K = 4} 660 300 0 0 0.4 0.4 {}
 T {Outputs} 1660 300 0 0 0.4 0.4 {}
-T {Rs: 8 rppd segments in series, w = 0.5u, l = 18.93u, 9.87 kOhm each by the kit's formula} 940 205 0 0 0.25 0.25 {}
+T {Rs: 8 rppd segments in series, w = 0.5u, l = 24u, 12.47 kOhm each by the kit's formula} 940 205 0 0 0.25 0.25 {}
 T {MS1 copies the core current into SN, and the stack MS2A to MS2C injects a few uA into NG while SN is low.} -80 -630 0 0 0.25 0.25 {}
 T {MC1 holds SN low through a fast supply ramp.} -80 -605 0 0 0.25 0.25 {}
 N -80 -560 1960 -560 {lab=VDD}
@@ -300,7 +300,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1000 180 1020 180 {}
 C {sg13g2_pr/rppd.sym} 1050 180 3 0 {name=R2
@@ -311,7 +311,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1080 180 1100 180 {}
 C {sg13g2_pr/rppd.sym} 1130 180 3 0 {name=R3
@@ -322,7 +322,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1160 180 1180 180 {}
 C {sg13g2_pr/rppd.sym} 1210 180 3 0 {name=R4
@@ -333,7 +333,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1240 180 1260 180 {}
 C {sg13g2_pr/rppd.sym} 1290 180 3 0 {name=R5
@@ -344,7 +344,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1320 180 1340 180 {}
 C {sg13g2_pr/rppd.sym} 1370 180 3 0 {name=R6
@@ -355,7 +355,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1400 180 1420 180 {}
 C {sg13g2_pr/rppd.sym} 1450 180 3 0 {name=R7
@@ -366,7 +366,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1480 180 1500 180 {}
 C {sg13g2_pr/rppd.sym} 1530 180 3 0 {name=R8
@@ -377,7 +377,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=9.87k
+value=12.47k
 }
 N 1560 180 1560 260 {lab=VSS}
 N 1480 -40 1680 -40 {lab=NG}

@@ -344,7 +344,18 @@ def cap_ring(block, channel, prow, nwell, psub):
 
     # Joined to the NMOS ring on Metal1 across the channel, which holds no Metal1
     strap = ring.outer.left + dbu(SPACE)
-    block.box("Metal1", strap, psub.top - overlap, strap + dbu(FINGER), ring_bottom.bottom + overlap)
+    if strap + dbu(FINGER) <= psub.right:
+        block.box("Metal1", strap, psub.top - overlap, strap + dbu(FINGER), ring_bottom.bottom + overlap)
+        return
+
+    # A short NMOS row leaves nothing under the cap ring. The strap then runs left just below the PMOS ring and
+    # drops onto the top right corner of the NMOS ring.
+    jog_top = nwell.bottom - dbu(SPACE)
+    jog_bottom = jog_top - dbu(FINGER)
+    drop = psub.right - dbu(SPACE) - dbu(FINGER)
+    block.box("Metal1", strap, jog_bottom, strap + dbu(FINGER), ring_bottom.bottom + overlap)
+    block.box("Metal1", drop, jog_bottom, strap + dbu(FINGER), jog_top)
+    block.box("Metal1", drop, psub.top - overlap, drop + dbu(FINGER), jog_top)
 
 
 def rs_column(block, row, psub):
