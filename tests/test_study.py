@@ -1,6 +1,8 @@
 """Measurement code of the unit-choice study and the R2 and R6 runs, without ngspice."""
 
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -585,3 +587,20 @@ def test_r7_report_counts_a_miss(tmp_path, capsys):
     assert "at 1 of 2 corners" in capsys.readouterr().out
     rows["ff"] = synthetic_row(5.04, 5.04)
     assert branches.report_all(rows, schematic_branches(), tmp_path, "op.spice") == 0
+
+
+# drift attempts
+
+@pytest.mark.parametrize("name, units, length", [("drift_k2", 2, "13.41"), ("drift_k8", 8, "32.5")])
+def test_drift_attempt_applies_to_the_checkout(tmp_path, name, units, length):
+    root = Path(__file__).parent.parent
+    patch = root / "designs" / "iref" / "study" / "attempts" / f"{name}.patch"
+    for part in ("designs/iref/iref.sch", "designs/iref/layout.py"):
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / part, tmp_path / part)
+    subprocess.run(["git", "apply", "--unsafe-paths", "--directory=.", str(patch)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    layout = (tmp_path / "designs/iref/layout.py").read_text()
+    assert f'"M2": {units},' in layout and f'"l": {length},' in layout
+    schematic = (tmp_path / "designs/iref/iref.sch").read_text()
+    assert schematic.count("name=M2_") == 2 * units
