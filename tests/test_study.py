@@ -353,6 +353,18 @@ def test_other_unit_fails_the_template_both_ways():
                                        candidates.core_lines(candidates.CANDIDATES["B"], 18.93)) == []
 
 
+def test_schematic_candidate_follows_the_unit():
+    second_pass = XSCHEM.replace("w=20u l=10u ng=2", "w=10u l=10u ng=1")
+    for netlist, name in ((XSCHEM, "C"), (second_pass, "D")):
+        assert candidates.schematic_candidate(netlist, device_lines(netlist), 18.93, "iref.spice") == name
+
+
+def test_schematic_candidate_names_the_nearest_when_none_matches():
+    changed = XSCHEM.replace("XM1B net3 NG VSS VSS sg13_hv_nmos w=20u", "XM1B net3 NG VSS VSS sg13_hv_nmos w=30u")
+    with pytest.raises(ValueError, match="no candidate matches.*candidate C template differs.*XM1B"):
+        candidates.schematic_candidate(changed, device_lines(changed), 18.93, "iref.spice")
+
+
 def test_reordered_ports_fail_the_template():
     differences = xschem_core_differences(XSCHEM.replace("IOUT IBN1 IBP0 IBP1", "IBN1 IOUT IBP0 IBP1", 1))
     assert differences == ["ports VDD VSS IBN1 IOUT IBP0 IBP1, not VDD VSS IOUT IBN1 IBP0 IBP1"]
@@ -496,6 +508,32 @@ def test_r7_branches_of_the_schematic():
     assert [device["name"] for device in found] == ["XMS2", "XMS1", "XM3A", "XM4A", "XM8A", "XM7A"]
     assert [branches.label(device) for device in branches.table_order(found)] == [
         "M4", "M3", "IBP0", "IBP1", "start-up copy", "injector"]
+
+
+# the injector as a stack of three, as iref.sch has it from afb3d15
+STACKED_INJECTOR = """.subckt iref VDD VSS IOUT IBN1 IBP0 IBP1
+XMS2A net1 SN VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMS2B net2 SN net1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMS2C NG SN net2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XMS1 SN PG VDD VDD sg13_hv_pmos w=20u l=5u ng=2 m=1
+XM3A net3 PG VDD VDD sg13_hv_pmos w=10u l=10u ng=1 m=1
+XM3B NG PG net3 VDD sg13_hv_pmos w=10u l=10u ng=1 m=1
+XM4A net4 PG VDD VDD sg13_hv_pmos w=10u l=10u ng=1 m=1
+XM8A net19 PG VDD VDD sg13_hv_pmos w=10u l=10u ng=1 m=1
+XM7A net20 PG VDD VDD sg13_hv_pmos w=10u l=10u ng=1 m=1
+.ends
+"""
+
+
+def test_r7_top_of_the_injector_stack_is_its_branch():
+    found = branches.supply_branches(device_lines(STACKED_INJECTOR))
+    assert [device["name"] for device in found] == ["XMS2A", "XMS1", "XM3A", "XM4A", "XM8A", "XM7A"]
+    ordered = branches.table_order(found)
+    assert [branches.label(device) for device in ordered] == [
+        "M4", "M3", "IBP0", "IBP1", "start-up copy", "injector"]
+    assert ordered[-1]["name"] == "XMS2A"
+    header = branches.corner_table({}, found)[0]
+    assert "injector" in header and "XMS2" not in header
 
 
 def test_r7_run_log_gives_idd_and_every_branch():

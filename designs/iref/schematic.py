@@ -5,11 +5,13 @@ import pathlib
 
 NMOS = 'sg13g2_pr/sg13_hv_nmos.sym'
 
-# 16 devices of 0.3/10 um draw 1.18 uA at ff, -40 C, 3.6 V, which the 40/10 um copy still lifts
+# 16 devices of 0.3/10 um draw 1.18 uA at ff, -40 C, 3.6 V, which the 20/5 um copy still lifts
 COUNT = 16
 SIZE = dict(w='0.3u', l='10u', ng=1)
 COLUMNS = 4
 ROWS = COUNT // COLUMNS
+if ROWS * COLUMNS != COUNT:
+    raise SystemExit(f'schematic.py: {COUNT} devices do not fill {COLUMNS} columns')
 
 # sheet grid
 COLUMN_PITCH = 200

@@ -21,7 +21,10 @@ JOBS = 2
 PROBE = {'sg13_hv_pmos': 'nsg13_hv_pmos', 'sg13_hv_nmos': 'nsg13_hv_nmos'}
 
 # table headings of the devices on VDD, in table order
-LABELS = {'XM4A': 'M4', 'XM3A': 'M3', 'XM7A': 'IBP0', 'XM8A': 'IBP1', 'XMS1': 'start-up copy', 'XMS2': 'injector'}
+# Older netlists have the injector as one device (XMS2). It is now a stack XMS2A..C, and the top device
+# XMS2A carries its branch.
+LABELS = {'XM4A': 'M4', 'XM3A': 'M3', 'XM7A': 'IBP0', 'XM8A': 'IBP1', 'XMS1': 'start-up copy',
+          'XMS2': 'injector', 'XMS2A': 'injector'}
 
 
 def set_temperature(deck, temperature):

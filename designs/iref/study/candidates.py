@@ -604,6 +604,18 @@ def area(unit, rs_length, startup):
 
 # study
 
+def schematic_candidate(text, lines, rs_length, netlist):
+    """Name of the candidate whose core at the schematic's Rs is the schematic core."""
+    differences = {name: core_differences(text, lines, core_lines(unit, rs_length))
+                   for name, unit in CANDIDATES.items()}
+    nearest = min(differences, key=lambda name: len(differences[name]))
+    if differences[nearest]:
+        more = f' and {len(differences[nearest]) - 3} more' if len(differences[nearest]) > 3 else ''
+        raise ValueError(f'no candidate matches the schematic core in {netlist}, the nearest, candidate {nearest} '
+                         'template differs: ' + '; '.join(differences[nearest][:3]) + more)
+    return nearest
+
+
 def study(netlist, out, candidates=None, workers=JOBS, log=print):
     spiceinit = kit_spiceinit()
     text = pathlib.Path(netlist).read_text()
@@ -613,13 +625,8 @@ def study(netlist, out, candidates=None, workers=JOBS, log=print):
     drawn_startup = flatten(text, startup)
     start_length = segment_length(lines)
 
-    # the stacked candidate at the schematic's Rs must be the schematic itself
-    differences = core_differences(text, lines, core_lines(CANDIDATES['C'], start_length))
-    if differences:
-        more = f' and {len(differences) - 3} more' if len(differences) > 3 else ''
-        raise ValueError(f'candidate C template differs from the schematic core in {netlist}: '
-                         + '; '.join(differences[:3]) + more)
-    log(f'candidate C template matches the schematic core in {netlist}')
+    name = schematic_candidate(text, lines, start_length, netlist)
+    log(f'candidate {name} template matches the schematic core in {netlist}')
     candidates = CANDIDATES if candidates is None else candidates
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
