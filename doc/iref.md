@@ -292,7 +292,38 @@ them (core, outputs and start-up, no dummies, rings or routing).
 Every worst line figure is at ff_res_wcs, -40 C, on IOUT. A sits at 2.89 %/V
 against the 3 %/V limit once loaded, with no room for extraction, and B
 misses it in 10 of 45 loaded sweeps. C keeps 1 %/V of margin and halves the
-mismatch of A, at 1.9 times its device area, so we chose C.
+mismatch of A, at 1.9 times its device area, so the first pass took C.
+
+For the area row the second pass added D, two 10/10 um devices in series,
+with half the gate area of C and the same channel length. The table below was
+written by `PYTHONPATH=. python3 designs/iref/study/candidates.py --only C D
+--jobs 2` on a clean clone of afb3d15 with the study fix of e028cfd, with the
+second-pass start-up (16-device pull-down) in both columns, so C's device
+area is smaller than above. The drift row is the temperature sweep of the
+drift testbench at tt, worst output.
+
+| Unit | C: 2 x 20/10 um, 2 fingers in series | D: 2 x 10/10 um in series |
+|---|---|---|
+| Rs segment length (um) | 18.93 | 24.00 |
+| Output spread at tt (%) | 0.89 | 0.74 |
+| Outputs over 15 corners, 27 C, 3.3 V (uA) | 0.851 to 1.195 | 0.842 to 1.210 |
+| Line, core alone (%/V) | 1.31 | 1.05 |
+| Line, loaded (%/V) | 2.00 | 1.65 |
+| Supply current, 125 C, 3.6 V, worst corner (uA) | 6.441 | 6.557 |
+| Drift at tt (ppm/C) | 2294.6 | 2295.0 |
+| IOUT mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.43 / 1.47 | 1.08 / 1.35 |
+| IBP0 mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.02 / 0.98 | 0.72 / 0.79 |
+| Device area (um2) | 6453 | 3856 |
+
+We expected D's mismatch to rise by the square root of two, and it did not.
+Over 300 seeds at tt (the same candidate decks run by a scratch script, not
+committed, on a clone of e45128b with candidate D added) C gives
+1.318 % on IOUT and 0.897 % on IBP0, D 1.320 % and 0.893 %. Each device of D
+has 1.41 times the threshold spread of C, but D runs in stronger inversion
+(V(RS) rises from 77.6 to 98.3 mV, and the tangent beta of M1 falls from
+58.8 to 35.6 uA/V2), so the same threshold error moves its current less, and
+the two effects cancel here. D also has the better line figure, so the
+second pass took D.
 
 ## Start-up
 
