@@ -127,7 +127,7 @@ each start-up device of the reference, is no row.
 
 | GDS | Rows found and declared |
 |---|---|
-| iref | nmos (7 live units, pitch 42.420 um), pmos (4), rppd (8, pitch 1.320 um), one dummy at each end of each |
+| iref | nmos (7 live units, pitch 21.660 um), pmos (4), rppd (8, pitch 1.320 um), one dummy at each end of each |
 | mirror_1x2 | two nmos rows of 3, one dummy at each end |
 | diffpair | nmos, 4 live units, one dummy at each end |
 | centroid_1x4 | pmos, 5 live units, one dummy at each end |
@@ -135,12 +135,15 @@ each start-up device of the reference, is no row.
 | ring | no row |
 
 We deleted the right-end dummy of iref's NMOS row, PMOS row and Rs array,
-one at a time, from the build/gds/iref.gds of c26a72d (the rightmost
-instance in the row's cell, removed with klayout.db into a scratch folder),
-and ran `python -m floorbias.rules.dummies GDS --row nmos:1 --row pmos:1
---row rppd:1` of c26a72d on each copy. Each copy failed with exit code 1 on
-its own row ("dummies 1 left and 0 right, declared 1: FAIL (right end 0 of 1
-dummies, ...") and passed the other two, and the unchanged GDS passed. Rows
+one at a time, from the build/gds/iref.gds of the second pass (layout of
+cf6fb1a; the rightmost instance in the row's cell, removed with klayout.db
+into a scratch folder), and ran `python -m floorbias.rules.dummies GDS --row
+nmos:1 --row pmos:1 --row rppd:1` on each copy. Each copy failed with exit
+code 1 on its own row ("dummies 1 left and 0 right, declared 1: FAIL (right
+end 0 of 1 dummies, ...") and passed the other two, and the unchanged GDS
+passed. With the PMOS dummy gone, the rule also names the injector stack
+beyond the row's end as a unit of another size. The same study on the first
+pass's layout (c26a72d) gave the same verdicts. Rows
 that run along y are not looked for, and such a row fails as a declaration
 that matches nothing.
 
@@ -154,36 +157,37 @@ patch.
 | Fault | What the patch does | Must fail |
 |---|---|---|
 | rs_half_shorted | a Metal1 bar along the heads joins PLUS to T4, so segments 1 to 4 of Rs are shorted | spec:iout_typ |
-| startup_open_hold | the injector's drain is left off NG | spec:startup_hold |
-| startup_open_ramp | the same patch | spec:startup_ramp |
+| startup_open_hold | the injector's drain is left off NG | spec:startup_hold_sentinel |
+| startup_open_ramp | the same patch | spec:startup_ramp_sentinel |
 | ratio_k1 | the drains of three of the four M2 units are left off PG, so the ratio device works as one unit (K = 1) | spec:iout_typ |
 | mirror_double_width | the IOUT device drawn as two units in parallel | spec:iout_typ |
 | ring_broken | a 0.2 um slot across one side of every GuardRing, in Activ and Metal1 | `make check-rings`, which must print "ring open" |
 | resarray_drop_segment | one segment deleted from every ResArray drawing, the netlist unchanged | lvs of signoff/primitives.toml |
 
-The figures below come from the faults check of the `.ci/run` of c26a72d,
-which runs each patched copy through `signoff run signoff/iref.toml --only
-=spec --items=ROW` (build/signoff/iref/faults/NAME/run.log). With Rs half
-shorted, iout_typ at tt, 27 C, 3.3 V reads 2.88 to 2.90 uA on the four
-outputs, 2.9 times the clean design's 0.996 to 1.005 uA. The square law would
-give four times and weak inversion twice. Our core runs in moderate
-inversion, so it lands in between, nearer the weak-inversion end. With IOUT
-doubled the IOUT sink reads 2.01 uA and the other outputs stay at 0.996 to
-1.005 uA.
+The two start-up faults are judged at one point each, tt, 27 C, 2.7 V (with
+a 1 us ramp for the ramp row), by the sentinel rows startup_ramp_sentinel
+and startup_hold_sentinel of signoff/iref.toml. These have the figure and
+limit of the full rows, share their runs on the clean design, and let each
+fault run one transient instead of the 180 or 90 of the full row. The other
+faults fail iout_typ, which is one point already.
 
-With K = 1 the outputs read 0.10232 uA on the two sources and 0.12679 uA on
-the two sinks, so iout_typ fails. The core no longer sets 1 uA, and the
-start-up holds it at this current. SN sits at 2.76 V, so the injector stays
-partly on and feeds 0.023 uA into NG. We reran the fault's deck
-(faults/ratio_k1/run/spec/op/tt_temp_27_vdd_3.3, with the kit's .spiceinit)
-in a scratch folder, once with a 0 V source in the injector's source lead and
-once with the injector's gate tied to VDD as well. The first gives the same
-outputs and these two figures, and with the injector off the outputs fall to
-0.0048 to 0.0049 uA.
+The figures below come from the faults check of the `.ci/run` of cf6fb1a,
+which runs each patched copy through the row its entry names
+(build/signoff/iref/faults/NAME/run.log). With Rs half shorted, iout_typ at
+tt, 27 C, 3.3 V reads 3.019 to 3.034 uA on the four outputs, 3.0 times the
+clean design's 0.997 to 1.005 uA. The square law would give four times and
+weak inversion twice. Our core runs in moderate inversion, so it lands in
+between. With IOUT doubled the IOUT sink reads 2.01 uA and the other outputs
+stay at 0.998 to 1.005 uA.
 
-With the injector open, none of the 90 hold runs and 180 startup runs prints
-a settle. At tt, 27 C, 3.6 V the outputs end within 6 pA of zero in the hold
-testbench and after both ramps.
+With K = 1 the outputs read 0.0802 uA on the two sources and 0.0971 uA on the
+two sinks, so iout_typ fails. On the first pass (c26a72d) a rerun of this
+fault's deck with the injector held off gave 0.0048 uA, so there the current
+was held by the partly-on start-up. That rerun was not repeated on the second
+pass, so what holds the 0.08 uA here is not measured.
+
+With the injector open, neither sentinel run prints a settle, and the
+outputs end within 4 pA of zero after the ramp.
 
 A dead run used to make floorbias.measure exit with 1. signoff counts a post
 script that fails as a run it could not make, and a fault caught only by such
