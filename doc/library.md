@@ -250,13 +250,13 @@ or LU.b misses among them.
 
 ## Against the kit's PCells
 
-tests/test_pcell_xor.py draws 41 points (14 sg13_hv_nmos, 14 sg13_hv_pmos
-and 13 rppd) with our code and with IHP's SG13_dev PCells at the same W, L
+tests/test_pcell_xor.py draws 44 points (15 sg13_hv_nmos, 15 sg13_hv_pmos
+and 14 rppd) with our code and with IHP's SG13_dev PCells at the same W, L
 and finger count, in one `klayout -zz -r floorbias/pcells.py` process with
 KLAYOUT_PATH on the kit's klayout folder and KLAYOUT_PYTHONPATH on the
 checkout (KLayout's Python does not read PYTHONPATH). The points hold the kit minimum,
-the reference's sizes (20/10 um in 2 fingers, 10/10, 4/1, 0.3/10, rppd 0.5 x
-18.93 um), the test cells' sizes, and 1, 2 and 4 fingers. Our drawing is
+the reference's sizes (10/10, 20/5 um in 2 fingers, 0.3/10, rppd 0.5 x 24 um,
+and the first pass's 20/10 um in 2 fingers, 4/1 and rppd 0.5 x 18.93 um), the test cells' sizes, and 1, 2 and 4 fingers. Our drawing is
 aligned on the lower left corner of its Activ (MOS) or PolyRes (rppd), and
 Activ, GatPoly, ThickGateOx, pSD, nSD and NWell are XORed, with PolyRes,
 SalBlock and EXTBlock as well for rppd. Contacts and metal are our own
@@ -353,7 +353,7 @@ process, which is an inference and was not measured on its own.
 designs/iref/layout.py builds the reference from the same code: its NMOS core
 row is a `CentroidArray` of M2:4, IOUT, M1 and IBN1 in centroid placement
 (M2 M2 IOUT M1 IBN1 M2 M2), its PMOS row an interdigitated `CentroidArray` of
-IBP0, M4, M3 and IBP1, Rs a `ResArray` and the three rings `GuardRing`s. These
+IBP0, M4, M3 and IBP1, Rs a `ResArray` and the four rings `GuardRing`s. These
 rows are drawn with `route=False`, because the block runs its own channel of
 tracks between the two rows.
 
