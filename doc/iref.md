@@ -699,6 +699,51 @@ and the simulator settings above. The second pass changed the block for the
 area row and the overshoot goal, and met every binding row again on its
 first full run.
 
+## Run time
+
+The second pass cut the extracted netlist and with it the cost of every
+transient. Magic's netlist of the first pass held 138 devices, 574 wire
+resistors and 1041 wire capacitors. The second pass's holds 62 devices
+(dummies included), 399 resistors and 417 capacitors.
+
+One transient of each kind was timed with ngspice alone, one run at a time on
+one core of the shared machine, on copies of signoff's run folders: the
+first pass's from the `.ci/run` of e45128b, the second pass's from a
+`signoff run` of afb3d15. Each figure is the median of three runs, wall
+time in seconds, with the number of time points in the table the deck
+writes.
+
+| Run (tt, 27 C unless named) | First pass (s) | Points | Second pass (s) | Points |
+|---|---|---|---|---|
+| 1 us ramp to 2.7 V | 2.86 | 302 | 0.78 | 288 |
+| 1 us ramp to 3.6 V | 3.32 | 314 | 0.64 | 288 |
+| 1 ms ramp to 2.7 V | 6.93 | 1228 | 1.58 | 1231 |
+| 1 ms ramp to 3.6 V | 5.83 | 1236 | 1.61 | 1231 |
+| 1 ms ramp to 3.6 V, ss_res_wcs, -40 C | 7.07 | 1247 | 1.73 | 1235 |
+| 1 ms ramp to 2.7 V, ss_res_wcs, 125 C | 6.36 | 1221 | 1.58 | 1224 |
+| hold, 2.7 V (two starts) | 4.87 | 330 + 275 | 1.32 | 278 + 300 |
+| hold, 3.6 V (two starts) | 5.15 | 342 + 282 | 1.28 | 283 + 300 |
+| hold, ss_res_wcs, -40 C, 2.7 V | 4.75 | 340 + 287 | 1.34 | 282 + 310 |
+
+The step control was studied as well, on the first pass's netlist. ngspice
+45 has one maximum step for a whole transient, and breakpoints only restart
+the integration, so a coarse step on the ramp and a fine one around the
+start-up can't be set in one run. A coarser maximum step for the whole run
+gave the same figures (settle within 0.09 us, final values within 0.0003 %)
+on all 270 start-up and hold points at 10 us and halved the cost of a 1 ms
+ramp, but it lost runs at the -40 C turn-on in the reorder study below:
+9 of 150 reordered 1 ms ramps at 10 us, 1 of 150 at 2 us, none at today's
+1 us. So the maximum step stays at 1 us, and the smaller netlist carries the
+saving.
+
+In CI on two cores (`.ci/run` pinned to two cores with taskset, on a clean
+clone with an empty HOME) iref's part went from 663 s of spec
+rows and 682 s of faults in the `.ci/run` of e45128b (1559 s in all) to
+274 s and 23 s in the `.ci/run` of cf6fb1a (565 s in all). The faults fell
+most, because each start-up fault now runs one transient at its sentinel row
+instead of the 180 or 90 of the full row. iref's 297 s leave the plan's line
+of 12 minutes with room.
+
 ## Area
 
 The block is 219.9 x 42.3 um, 9312.5 um2 (iref.area_um2 of CIRUN), so the
