@@ -631,12 +631,12 @@ def write_datasheet(rows, ports, sources, figures, command, out, pictures):
         f'![Start-up after a 1 us ramp]({picture(PICTURES["startup"])})',
         '',
         'IOUT and IBP0 of the startup testbench at tt and 27 C, with the supply ramped from 0 V in 1 us. '
-        'The outputs overshoot as the core starts, and IOUT peaks at '
-        + ' and '.join(f'{startup[supply]["IOUT"]:.0f} uA at {supply} V' for supply in STARTUP_SUPPLIES)
+        'IOUT peaks at '
+        + ' and '.join(f'{startup[supply]["IOUT"]:.3g} uA at {supply} V' for supply in STARTUP_SUPPLIES)
         + '. Every output stays within 10 % of its final value from '
         + ' and '.join(f'{startup[supply]["within"]:.1f} us ({supply} V)' for supply in STARTUP_SUPPLIES)
         + ' after the start of the ramp. The start-up rows of the specification ask only for 90 % '
-        'of the final value, with no upper bound, so their settle figures do not see this overshoot.',
+        'of the final value, with no upper bound, so their settle figures do not see an overshoot.',
         '',
         'The table gives the greatest peak of any output, and the greatest overshoot (peak over final value), '
         'over every corner and temperature of the startup runs.',
@@ -646,7 +646,7 @@ def write_datasheet(rows, ports, sources, figures, command, out, pictures):
     ]
     for (ramp, supply), found in sorted(figures['greatest'].items(), key=lambda item: (spice_number(item[0][0]), float(item[0][1]))):
         peak, overshoot = found['peak'], found['overshoot']
-        lines.append(f'| {ramp}s | {supply} V | {peak[0]:.1f} | {peak[1][0]}, {peak[1][1]} C | '
+        lines.append(f'| {ramp[:-1]} {ramp[-1]}s | {supply} V | {peak[0]:.3g} | {peak[1][0]}, {peak[1][1]} C | '
                      f'{overshoot[0]:.2f} | {overshoot[1][0]}, {overshoot[1][1]} C |')
     lines += [
         '',

@@ -141,8 +141,8 @@ def startup_run(run, name, peak, overshoot):
 
 def test_startup_peaks_table_of_the_case_run(tmp_path):
     text, _ = generate(tmp_path, make_run(tmp_path / "run"))
-    lines = [line for line in text.splitlines() if line.startswith("| 1us |")]
-    assert lines == [f"| 1us | {supply} V | 50.0 | tt, 27 C | 50.00 | tt, 27 C |" for supply in ("2.7", "3.6")]
+    lines = [line for line in text.splitlines() if line.startswith("| 1 us |")]
+    assert lines == [f"| 1 us | {supply} V | 50 | tt, 27 C | 50.00 | tt, 27 C |" for supply in ("2.7", "3.6")]
 
 
 @pytest.mark.parametrize("first, second", [((80, 2.5), (60, 3.5)), ((60, 3.5), (80, 2.5))])
@@ -155,8 +155,8 @@ def test_startup_peaks_take_the_greatest_of_each_figure_in_either_order(tmp_path
     assert greatest["peak"] == (80, cold if first[0] == 80 else hot)
     assert greatest["overshoot"] == (3.5, cold if first[1] == 3.5 else hot)
     text, _ = generate(tmp_path, run)
-    lines = [line for line in text.splitlines() if line.startswith("| 1us |") or line.startswith("| 1ms |")]
-    assert [line.split("|")[1].strip() for line in lines] == ["1us", "1us", "1ms"]
+    lines = [line for line in text.splitlines() if line.startswith("| 1 us |") or line.startswith("| 1 ms |")]
+    assert [line.split("|")[1].strip() for line in lines] == ["1 us", "1 us", "1 ms"]
 
 
 def test_startup_run_without_post_log_fails(tmp_path):
