@@ -212,7 +212,7 @@ run that stopped or found a wrong state.
 | Setting | Value | Reason | Run |
 |---|---|---|---|
 | method, every deck | gear (`[spice] options` of signoff/iref.toml) | with trapezoidal integration the hold testbench rang by 7 % from point to point, so the 2 % final-value test rejected a good circuit | design review R5, ss_res_wcs, -40 C, 2.7 V |
-| first operating point, every deck | `optran` of 200 us with gear | Newton iteration and gmin and source stepping failed at -40 C on the first pass's 104-device pull-down chain, and ngspice's default transient op (10 us, trap) returns an unsettled state | `PYTHONPATH=. python3 designs/iref/study/corners.py` (op on the schematic): on c26a72d 3 of 135 points (ff, -40 C, 2.7 V) fell back to it; on the second pass (e028cfd) none of 135 does, and the setting stays for extractions that need it |
+| first operating point, every deck | `optran` of 200 us with gear | Newton iteration and gmin and source stepping failed at -40 C on the first pass's 104-device pull-down chain, and ngspice's default transient op (10 us, trap) returns an unsettled state | `PYTHONPATH=. python3 designs/iref/study/corners.py` (op on the schematic): on c26a72d 3 of 135 points (ff, -40 C, 2.7 V) fell back to it; on the second pass (d83085f) none of 135 does, and the setting stays for extractions that need it |
 | nodeset, op, line and drift | NG 0.9 V, PG VDD - 1.2 V, SN VDD | from a cold start the rising line sweep at tt_res_bcs, -40 C once began in a state with 64 uA in the sinks and nothing in the sources, which no supply can hold | `.ci/run` of 0131281; the same deck and netlist with the nodeset gave 1.74 %/V on IOUT |
 | reltol, line and drift | 1e-5 | at the default 1e-3 the rising and falling drift sweeps differ at 125 C by more than the 0.1 % agreement test, which is the solver's tolerance and not the circuit | `signoff sim signoff/iref.toml drift --corner tt` on a copy of c26a72d with reltol taken out of the deck: 0.13 % at 125 C, so no `tc` is printed |
 | pivtol, startup and hold | 1e-18 | near-zero pivots of the unpowered block make Sparse reorder the matrix, which slows a 1 ms ramp about four times | the deck of `signoff sim signoff/iref.toml startup --corner tt --at temp=27 --at vdd=3.3 --at ramp=1m` of c26a72d run again by ngspice without rshunt: 17 s without pivtol, 4 s with it (with rshunt both take 4 s) |
