@@ -415,32 +415,38 @@ def test_command_prints_the_drift_of_a_sweep_with_inner_extremes(tmp_path, capsy
 
 # against ngspice
 
-def test_settle_of_an_rc_step_matches_the_hand_figure(tmp_path):
-    # An RC charge through 1 Mohm into 2 pF (tau = 2 us) starts at the 1 us ramp end;
-    # 90 % of the final current is reached tau x ln(10) = 4.605 us later.
-    deck = """* rc step for the settle measurement
-VSTEP a 0 PWL(0 0 1u 0 1.001u 1)
-R1 a b 1meg
-C1 b 0 2p
-G1 0 sink b 0 1u
-VI sink 0 0
-.control
+def wave_of(folder, circuit, step):
+    """Runs a circuit whose current through VI is the output, and reads it as the table of four outputs."""
+    deck = f"""{circuit}.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10n 200u 0 100n
+tran 10n 200u 0 {step}
 let i1 = i(vi)
 wrdata wave.txt i1 i1 i1 i1
 .endc
 .end
 """
-    (tmp_path / "rc.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True,
-                   env={**os.environ, "HOME": str(tmp_path)})
-    text = (tmp_path / "wave.txt").read_text().splitlines()
+    (folder / "wave.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "wave.sp"], cwd=folder, check=True, capture_output=True,
+                   env={**os.environ, "HOME": str(folder)})
+    text = (folder / "wave.txt").read_text().splitlines()
     text[0] = HEADER
-    (tmp_path / "wave.txt").write_text("\n".join(text) + "\n")
-    run = measure.read_table(tmp_path / "wave.txt")
+    (folder / "wave.txt").write_text("\n".join(text) + "\n")
+    return measure.read_table(folder / "wave.txt")
+
+
+def test_settle_of_an_rc_step_matches_the_hand_figure(tmp_path):
+    # An RC charge through 1 Mohm into 2 pF (tau = 2 us) starts at the 1 us ramp end;
+    # 90 % of the final current is reached tau x ln(10) = 4.605 us later.
+    circuit = """* rc step for the settle measurement
+VSTEP a 0 PWL(0 0 1u 0 1.001u 1)
+R1 a b 1meg
+C1 b 0 2p
+G1 0 sink b 0 1u
+VI sink 0 0
+"""
+    run = wave_of(tmp_path, circuit, "100n")
     final = measure.final_value(run["time"], run["i(viout)"])
     assert final == pytest.approx(1e-6, rel=1e-3)
     settle = measure.settle_time(run["time"], run["i(viout)"], 1.001e-6, final)
@@ -450,30 +456,15 @@ wrdata wave.txt i1 i1 i1 i1
 def test_overshoot_of_an_rlc_step_matches_the_hand_figure(tmp_path):
     # A series RLC with R = 1 kOhm, L = 1 mH and C = 1 nF has zeta = 0.5, so the capacitor
     # voltage peaks at 1 + exp(-pi zeta / sqrt(1 - zeta^2)) = 1.1630 times its final value.
-    deck = """* rlc step for the overshoot measurement
+    circuit = """* rlc step for the overshoot measurement
 VSTEP a 0 PWL(0 0 1u 0 1.001u 1)
 R1 a b 1k
 L1 b c 1m
 C1 c 0 1n
 G1 0 sink c 0 1u
 VI sink 0 0
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 10n 200u 0 20n
-let i1 = i(vi)
-wrdata wave.txt i1 i1 i1 i1
-.endc
-.end
 """
-    (tmp_path / "rlc.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "rlc.sp"], cwd=tmp_path, check=True, capture_output=True,
-                   env={**os.environ, "HOME": str(tmp_path)})
-    text = (tmp_path / "wave.txt").read_text().splitlines()
-    text[0] = HEADER
-    (tmp_path / "wave.txt").write_text("\n".join(text) + "\n")
-    run = measure.read_table(tmp_path / "wave.txt")
+    run = wave_of(tmp_path, circuit, "20n")
     peaks, overshoots = measure.peak_figures([("rlc", run)])
     zeta = 0.5
     expected = 1 + math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
