@@ -286,16 +286,6 @@ def test_command_prints_peak_and_overshoot_after_settle(tmp_path, capsys):
     assert lines == ["settle = 1.001"] * 4 + ["peak = 4.000"] * 4 + ["overshoot = 4.000"] * 4
 
 
-def test_a_dead_run_prints_no_peak(tmp_path, capsys):
-    (tmp_path / "op.txt").write_text("start = 0\n" + "".join(f"{o} = 1e-06\n" for o in measure.OUTPUTS))
-    time, current = step(3e-6)
-    write_table(tmp_path / "dead.txt", "time", [[t] + [value * 1e-3] * 4 for t, value in zip(time, current)])
-    assert measure.main(["settle", "dead.txt", "--dir", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "peak =" not in out
-    assert "overshoot =" not in out
-
-
 # sweeps
 
 SUPPLIES = [round(2.7 + 0.05 * k, 2) for k in range(19)]
@@ -400,6 +390,8 @@ def test_command_with_a_dead_run_prints_no_figure(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "settle not given: dead.txt IOUT" in out
     assert "settle =" not in out
+    assert "peak =" not in out
+    assert "overshoot =" not in out
 
 
 @pytest.mark.parametrize("high, low", [(60, -10), (-10, 60)])
