@@ -102,7 +102,7 @@ check-latchup: iref primitives
 # tied dummies of the row's own size and pitch at both ends of every row, declared for each GDS
 check-dummies: iref primitives
 	$(PYTHON) -m floorbias.rules.dummies \
-		build/gds/iref.gds --row nmos:1 --row pmos:1 --row rppd:1 \
+		build/gds/iref.gds --row nmos:1 --row pmos:1 --row rppd:1 --row rsil:1 \
 		build/primitives/mirror_1x2.gds --row nmos:1 --row nmos:1 \
 		build/primitives/diffpair.gds --row nmos:1 \
 		build/primitives/centroid_1x4.gds --row pmos:1 \

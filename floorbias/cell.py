@@ -80,9 +80,9 @@ def parser():
                           help="put terminal T (D, G or S) of unit NAME on NET; repeat for more")
     _common(centroid)
 
-    resarray = commands.add_parser("resarray", help="rppd segments in series",
-                                   description="rppd segments in series, with dummies.")
-    resarray.add_argument("--device", default="rppd")
+    resarray = commands.add_parser("resarray", help="rppd or rsil segments in series",
+                                   description="rppd or rsil segments in series, with dummies.")
+    resarray.add_argument("--device", default="rppd", help="rppd or rsil")
     resarray.add_argument("--w", type=float, default=0.5, help="segment width in um")
     resarray.add_argument("--l", type=float, default=10.0, help="segment length in um")
     resarray.add_argument("--segments", type=int, default=2)

@@ -1,4 +1,4 @@
-"""Our own drawing of sg13_hv_nmos, sg13_hv_pmos, rppd, ptap and ntap."""
+"""Our own drawing of sg13_hv_nmos, sg13_hv_pmos, rppd, rsil, ptap and ntap."""
 
 from dataclasses import dataclass, field
 
@@ -294,16 +294,23 @@ def check_resistor(device, w, l):
 
 
 RPPD_HEAD = RULE["Rppd.c"] + CONT + RULE["Cnt.d"]
+RSIL_HEAD = RULE["Rsil.b"] + CONT + RULE["Cnt.d"]
 
 
-def rppd_name(device, w, l):
+def resistor_name(device, w, l):
     return names.join([tech.resistor_device(device).tag, f"w{names.size(w)}", f"l{names.size(l)}"])
 
 
-def rppd(layout, w, l, name=None, device="rppd"):
+def resistor(layout, device, w, l, name=None):
+    """One rppd or rsil segment, body along y from 0 to l; PLUS is the bottom head, MINUS the top."""
+    check_resistor(device, w, l)
+    return RESISTORS[device](layout, w, l, name)
+
+
+def rppd(layout, w, l, name=None):
     """One rppd segment, body along y from 0 to l; PLUS is the bottom head, MINUS the top."""
-    _, width, length = check_resistor(device, w, l)
-    cell, fresh = new_cell(layout, name, rppd_name(device, w, l))
+    _, width, length = check_resistor("rppd", w, l)
+    cell, fresh = new_cell(layout, name, resistor_name("rppd", w, l))
     paint = Painter(cell, fresh)
     head = RPPD_HEAD
 
@@ -324,7 +331,35 @@ def rppd(layout, w, l, name=None, device="rppd"):
     paint.contacts_in(RULE["Cnt.d"], high, width - RULE["Cnt.d"], high + CONT)
     plus = paint.box("Metal1", 0, -head, width, low + CONT + RULE["Cnt.d"])
     minus = paint.box("Metal1", 0, high - RULE["Cnt.d"], width, length + head)
-    return Drawn(cell, {"PLUS": [plus], "MINUS": [minus]}, device)
+    return Drawn(cell, {"PLUS": [plus], "MINUS": [minus]}, "rppd")
+
+
+def rsil(layout, w, l, name=None):
+    """One rsil segment, body along y from 0 to l; PLUS is the bottom head, MINUS the top."""
+    _, width, length = check_resistor("rsil", w, l)
+    cell, fresh = new_cell(layout, name, resistor_name("rsil", w, l))
+    paint = Painter(cell, fresh)
+    head = RSIL_HEAD
+
+    # Salicided poly with no implant: GatPoly at the heads, PolyRes and RES over the body
+    paint.box("GatPoly", 0, -head, width, 0)
+    paint.box("GatPoly", 0, length, width, length + head)
+    paint.box("PolyRes", 0, 0, width, length)
+    paint.box("RES", 0, 0, width, length)
+    block = RULE["Rsil.e"]
+    paint.box("EXTBlock", -block, -head - block, width + block, length + head + block)
+
+    # Heads: contacts exactly Rsil.b from RES
+    low = -RULE["Rsil.b"] - CONT
+    high = length + RULE["Rsil.b"]
+    paint.contacts_in(RULE["Cnt.d"], low, width - RULE["Cnt.d"], low + CONT)
+    paint.contacts_in(RULE["Cnt.d"], high, width - RULE["Cnt.d"], high + CONT)
+    plus = paint.box("Metal1", 0, -head, width, low + CONT + RULE["Cnt.d"])
+    minus = paint.box("Metal1", 0, high - RULE["Cnt.d"], width, length + head)
+    return Drawn(cell, {"PLUS": [plus], "MINUS": [minus]}, "rsil")
+
+
+RESISTORS = {"rppd": rppd, "rsil": rsil}
 
 
 def _check_tap(width, height):

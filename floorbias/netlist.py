@@ -34,7 +34,7 @@ def dummy(name, device, w, l, ng, stack, net, body):
             f"w={_size(w)} l={_size(l)} ng={ng} m=1" for k in range(stack)]
 
 
-def rppd(name, w, l, plus, minus, body, device="rppd"):
+def resistor(name, device, w, l, plus, minus, body):
     tech.resistor_device(device)
     return [f"X{name} {plus} {minus} {body} {device} w={w:g}e-6 l={l:g}e-6 m=1 b=0"]
 

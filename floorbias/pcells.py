@@ -17,15 +17,17 @@ ROOT = Path(__file__).resolve().parents[1]
 
 LIBRARY = "SG13_dev"
 KIT_MACROS = Path("ihp-sg13g2") / "libs.tech" / "klayout"
-PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd"}
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd", "rsil": "rsil"}
 
 MOS_LAYERS = ("Activ", "GatPoly", "ThickGateOx", "pSD", "nSD", "NWell")
 RPPD_LAYERS = MOS_LAYERS + ("PolyRes", "SalBlock", "EXTBlock")
+RSIL_LAYERS = RPPD_LAYERS + ("RES",)
+LAYERS = {"rppd": RPPD_LAYERS, "rsil": RSIL_LAYERS}
 MASKED_LAYERS = ("GatPoly", "ThickGateOx", "pSD", "NWell")
 
 MASK = "gate-contact bus: the GatPoly above the active and the oxide, implant and well that enclose it"
 NOTES = (
-    "aligned: our drawing is moved so that the lower-left corner of its Activ (MOS) or PolyRes (rppd) "
+    "aligned: our drawing is moved so that the lower-left corner of its Activ (MOS) or PolyRes (rppd, rsil) "
     "meets that of the PCell, then by the point's offset. moved_nm is the whole move",
     f"mask ({MASK}): on MOS points, our GatPoly, ThickGateOx, pSD and NWell above the lower edge of our "
     "gate bus. mask_um2 is its area on the layer and masked_um2 the XOR inside it, which the verdict leaves "
@@ -48,6 +50,10 @@ class ReportError(ValueError):
     pass
 
 
+def device_layers(device):
+    return LAYERS.get(device, MOS_LAYERS)
+
+
 @dataclass(frozen=True)
 class Point:
     name: str
@@ -62,13 +68,13 @@ class Point:
             raise ValueError(f"name: {self.name!r} is not a point name (letters, digits, _ . + -)")
         if self.device not in PCELLS:
             raise ValueError(f"device: {self.device!r} has no kit PCell; known are {', '.join(PCELLS)}")
-        if self.device == "rppd" and self.ng != 1:
-            raise ValueError(f"ng: rppd has no fingers, got {self.ng!r}")
+        if self.device in tech.RESISTOR_DEVICES and self.ng != 1:
+            raise ValueError(f"ng: {self.device} has no fingers, got {self.ng!r}")
         object.__setattr__(self, "offset", tuple(int(value) for value in self.offset))
 
     @property
     def layers(self):
-        return RPPD_LAYERS if self.device == "rppd" else MOS_LAYERS
+        return device_layers(self.device)
 
 
 @dataclass(frozen=True)
@@ -124,8 +130,7 @@ def parse_row(fields, where):
         raise ReportError(f"{where}: {point!r} is not a point name")
     if device not in PCELLS:
         raise ReportError(f"{where}: unknown device {device!r}")
-    layers = RPPD_LAYERS if device == "rppd" else MOS_LAYERS
-    if layer not in layers:
+    if layer not in device_layers(device):
         raise ReportError(f"{where}: layer {layer!r} is not compared for {device}")
     if not re.fullmatch(r"[1-9][0-9]*", ng):
         raise ReportError(f"{where}: ng {ng!r} is not a whole number")
@@ -167,7 +172,7 @@ def read_report(path):
     for point in {row.point for row in rows}:
         device = next(row.device for row in rows if row.point == point)
         layers = {row.layer for row in rows if row.point == point}
-        missing = [layer for layer in (RPPD_LAYERS if device == "rppd" else MOS_LAYERS) if layer not in layers]
+        missing = [layer for layer in device_layers(device) if layer not in layers]
         if missing:
             raise ReportError(f"{path.name}: {point} has no row for {', '.join(missing)}")
     return rows
@@ -253,7 +258,7 @@ def load_library(kit):
 
 def kit_cell(layout, point):
     params = {"w": f"{point.w:g}u", "l": f"{point.l:g}u"}
-    if point.device != "rppd":
+    if point.device not in tech.RESISTOR_DEVICES:
         params["ng"] = str(point.ng)
     cell = layout.create_cell(PCELLS[point.device], LIBRARY, params)
     if cell is None:
@@ -262,8 +267,8 @@ def kit_cell(layout, point):
 
 
 def our_cell(layout, point):
-    if point.device == "rppd":
-        return devices.rppd(layout, point.w, point.l).cell
+    if point.device in tech.RESISTOR_DEVICES:
+        return devices.resistor(layout, point.device, point.w, point.l).cell
     return devices.mos(layout, point.device, point.w, point.l, point.ng).cell
 
 
@@ -280,7 +285,7 @@ def region(cell, name):
 
 
 def alignment(ours, kit, point):
-    anchor = "PolyRes" if point.device == "rppd" else "Activ"
+    anchor = "PolyRes" if point.device in tech.RESISTOR_DEVICES else "Activ"
     mine, theirs = region(ours, anchor).bbox(), region(kit, anchor).bbox()
     if mine.empty() or theirs.empty():
         raise ComparisonError(f"{point.name}: no {anchor} to align on")
@@ -309,7 +314,7 @@ def _um2(area):
 
 def compare(ours, kit, point):
     move = alignment(ours, kit, point)
-    edge = None if point.device == "rppd" else bus_edge(ours)
+    edge = None if point.device in tech.RESISTOR_DEVICES else bus_edge(ours)
     rows = []
     for layer in point.layers:
         mine, theirs = region(ours, layer).moved(move), region(kit, layer)

@@ -190,7 +190,7 @@ class Primitive(Drawn):
     """A drawn cell with named ports that writes its GDS and, beside it, its own SPICE subcircuit.
 
     A primitive that holds devices is drawn inside the ring that ties their
-    body (psub for NMOS and rppd, nwell for PMOS) unless ring=False.
+    body (psub for NMOS and resistors, nwell for PMOS) unless ring=False.
     GuardRing.around with that ring's kind and net draws it again with its
     own clearance and width; any other ring goes around what is there.
     """
@@ -239,7 +239,7 @@ class Primitive(Drawn):
         return set(self._port_names)
 
     def check_ring(self, kind, net):
-        """Refuse a ring that contradicts the devices inside: its well over NMOS or rppd, or a net against the body."""
+        """Refuse a ring against the devices inside: its well over NMOS or resistors, or a net against the body."""
         if getattr(self, "polarity", "n") == "n":
             if kind != "psub":
                 raise ValueError(f"kind: an {kind} ring fills its inside with NWell, which would hold the "
@@ -685,7 +685,7 @@ class DiffPair(CentroidArray):
 
 
 class ResArray(Primitive):
-    """rppd segments side by side, joined in series by Metal1 alternately at the top and the bottom.
+    """rppd or rsil segments side by side, joined in series by Metal1 alternately at the top and the bottom.
 
     Terminals: PLUS (bottom head of the first segment), MINUS, the taps T1 ..
     Tn-1 between segments, and the dummies under dummy_net. Every dummy is
@@ -698,7 +698,7 @@ class ResArray(Primitive):
     def __init__(self, w: float = 0.5, l: float = 10.0, segments: int = 2, dummies: int = 0, device: str = "rppd",
                  dummy_net: str = "VSS", body: str = "VSS", space: Optional[float] = None, labels: bool = True,
                  ring: bool = True, layout: Optional[db.Layout] = None, name: Optional[str] = None):
-        devices.check_resistor(device, w, l)
+        spec, _, _ = devices.check_resistor(device, w, l)
         devices._integer(segments, "segments", 1)
         devices._integer(dummies, "dummies", 0)
         self.dummy_net, self.body = names.net(dummy_net, "dummy_net"), names.net(body, "body")
@@ -706,17 +706,21 @@ class ResArray(Primitive):
         for net, what in ((self.dummy_net, "dummy_net"), (self.body, "body")):
             if net in ends:
                 raise ValueError(f"{what}: {net} is a terminal of the segments")
-        least = tech.RULES["Sal.b"] + 2 * tech.RULES["Sal.c"]
+        least = spec.space
         space = least if space is None else names.number(space, "space")
-        if space < least - 1e-9:
-            raise ValueError(f"space: {space} um is under {least:.2f} um (Sal.b between salicide blocks)")
+        merged = spec.merged and spec.merged[0] - 1e-9 <= space <= spec.merged[1] + 1e-9
+        if space < least - 1e-9 and not merged:
+            if spec.merged:
+                raise ValueError(f"space: {space} um is neither {least:.2f} um or more ({spec.space_rule}) nor "
+                                 f"{spec.merged[0]:.2f} to {spec.merged[1]:.2f} um, where the EXTBlocks merge")
+            raise ValueError(f"space: {space} um is under {least:.2f} um ({spec.space_rule})")
         gap = devices._on_grid(space, "space")
         self.device, self.w, self.l, self.segments, self.dummy_count = device, w, l, segments, dummies
         self.space, self.least_space, self.labels = space, least, _flag(labels, "labels")
 
         layout = _layout(layout)
         self._begin(layout, name, ring)
-        segment = devices.rppd(layout, w, l, device=device)
+        segment = devices.resistor(layout, device, w, l)
         self.segment = segment
         self.pitch = segment.terminals["PLUS"][0].width() + gap
         paint = Painter(self.cell)
@@ -793,10 +797,11 @@ class ResArray(Primitive):
         nodes = ["PLUS"] + [f"T{index}" for index in range(1, self.segments)] + ["MINUS"]
         lines = []
         for index in range(self.segments):
-            lines += netlist.rppd(f"R{index + 1}", self.w, self.l, nodes[index], nodes[index + 1], self.body, self.device)
+            lines += netlist.resistor(f"R{index + 1}", self.device, self.w, self.l, nodes[index], nodes[index + 1],
+                                      self.body)
         for index in range(2 * self.dummy_count):
-            lines += netlist.rppd(f"RDUMMY{index + 1}", self.w, self.l, self.dummy_net, self.dummy_net, self.body,
-                                  self.device)
+            lines += netlist.resistor(f"RDUMMY{index + 1}", self.device, self.w, self.l, self.dummy_net,
+                                      self.dummy_net, self.body)
         return lines
 
     def port_list(self):
@@ -914,7 +919,7 @@ class GuardRing(Primitive):
         if primitive:
             drawn.check_ring(kind, net)
         elif isinstance(drawn, Drawn) and drawn.device and kind == "nwell" \
-                and (drawn.device == "rppd" or tech.mos_device(drawn.device).polarity == "n"):
+                and (drawn.device in tech.RESISTOR_DEVICES or tech.mos_device(drawn.device).polarity == "n"):
             raise ValueError(f"kind: an nwell ring fills its inside with NWell, which would hold the {drawn.device}")
 
         replace = primitive and drawn.body_ring and drawn.ring_specs == [drawn._body_ring_spec()] \

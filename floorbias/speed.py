@@ -32,8 +32,8 @@ def sizes(device, count):
     points = []
     for index in range(count):
         grow = round(index * STEP, 3)
-        if device == "rppd":
-            points.append(pcells.Point(f"rppd_{index}", device, 0.5, 2 + grow))
+        if device in tech.RESISTOR_DEVICES:
+            points.append(pcells.Point(f"{device}_{index}", device, 0.5, 2 + grow))
         else:
             points.append(pcells.Point(f"{device}_{index}", device, 2 * (1 + grow), 0.5, 2))
     return points

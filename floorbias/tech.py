@@ -32,6 +32,7 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
+    "RES": (24, 0),
 }
 
 # The kit allows nSD (7/0) only inside rhigh resistors (rule Rhi.b in
@@ -108,11 +109,18 @@ RULES = {
     "Sal.d": 0.20,
     "EXTB.a": 0.31,
     "EXTB.b": 0.31,
+    "EXTB.c": 0.31,
     "Rppd.a": 0.50,
     "Rppd.b": 0.18,
     "Rppd.c": 0.20,
     "Rppd.d": 0.18,
     "Rppd.e": 0.50,
+    # rsil (maximal)
+    "Rsil.a": 0.50,
+    "Rsil.b": 0.12,
+    "Rsil.d": 0.18,
+    "Rsil.e": 0.18,
+    "Rsil.f": 0.50,
     # Latch-up (7_2_latchup.drc, maximal)
     "LU.a": 20.0,
     "LU.b": 20.0,
@@ -144,6 +152,9 @@ class ResistorDevice:
     l_min: float
     l_max: float
     w_max: float
+    space: float    # least gap between segments side by side
+    space_rule: str
+    merged: tuple = None    # gaps at which the segments' EXTBlocks merge, which the rules also allow
 
 
 # Lengths from Gat.a3 and Gat.a4; the other limits are those of the kit's
@@ -157,9 +168,13 @@ MOS_DEVICES = {
                               well_enclosure=RULES["NW.c1"], implant_enclosure=RULES["pSD.i1"]),
 }
 
-# rppd limits from Rppd.a, Rppd.e and the kit's rppd PCell.
+# Least sizes from Rppd.a, Rppd.e, Rsil.a and Rsil.f, the largest from the kit's rppd and rsil PCells.
 RESISTOR_DEVICES = {
-    "rppd": ResistorDevice("rppd", "rppd", w_min=RULES["Rppd.a"], l_min=RULES["Rppd.e"], l_max=1000.0, w_max=1000.0),
+    "rppd": ResistorDevice("rppd", "rppd", w_min=RULES["Rppd.a"], l_min=RULES["Rppd.e"], l_max=1000.0, w_max=1000.0,
+                           space=RULES["Sal.b"] + 2 * RULES["Sal.c"], space_rule="Sal.b between salicide blocks"),
+    "rsil": ResistorDevice("rsil", "rsil", w_min=RULES["Rsil.a"], l_min=RULES["Rsil.f"], l_max=1000.0, w_max=1000.0,
+                           space=RULES["EXTB.b"] + 2 * RULES["Rsil.e"], space_rule="EXTB.b between extraction blocks",
+                           merged=(RULES["Gat.b"], 2 * RULES["Rsil.e"])),
 }
 
 

@@ -11,7 +11,7 @@ MACRO iref
   CLASS BLOCK ;
   FOREIGN iref -7.600 -7.585 ;
   ORIGIN 7.600 7.585 ;
-  SIZE 219.920 BY 42.345 ;
+  SIZE 235.040 BY 42.345 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -64,10 +64,28 @@ MACRO iref
   END IBP1
   OBS
     LAYER Metal1 ;
+      RECT 196.910 -7.555 227.410 -7.255 ;
       RECT -7.570 -7.255 -7.270 12.050 ;
       RECT 2.000 -7.255 168.380 -5.855 ;
-      RECT 195.610 -7.255 195.910 -0.730 ;
+      RECT 195.610 -7.255 195.910 -6.255 ;
+      RECT 196.910 -7.255 197.210 -6.255 ;
+      RECT 198.410 -7.255 198.910 22.380 ;
+      RECT 210.290 -7.255 210.790 22.380 ;
+      RECT 211.670 -7.255 212.170 32.325 ;
+      RECT 225.430 -7.255 225.930 32.025 ;
+      RECT 227.110 -7.255 227.410 33.505 ;
+      RECT 195.610 -6.255 197.210 -5.855 ;
+      RECT 212.530 -6.075 213.030 -5.775 ;
+      RECT 213.390 -6.075 214.750 -5.775 ;
+      RECT 215.110 -6.075 216.470 -5.775 ;
+      RECT 216.830 -6.075 218.190 -5.775 ;
+      RECT 218.550 -6.075 219.910 -5.775 ;
+      RECT 220.270 -6.075 221.630 -5.775 ;
+      RECT 221.990 -6.075 223.350 -5.775 ;
+      RECT 223.710 -6.075 225.070 -5.775 ;
       RECT 2.070 -5.855 2.230 -5.070 ;
+      RECT 195.610 -5.855 195.910 12.050 ;
+      RECT 196.910 -5.855 197.210 33.505 ;
       RECT 12.450 -5.635 12.610 -5.070 ;
       RECT 22.830 -5.635 22.990 -5.070 ;
       RECT 33.210 -5.635 33.370 -5.070 ;
@@ -101,7 +119,6 @@ MACRO iref
       RECT 147.730 -4.980 157.590 -4.620 ;
       RECT 158.110 -4.980 167.970 -4.620 ;
       RECT 2.000 -4.400 168.380 -4.000 ;
-      RECT 196.910 -2.030 212.290 -1.730 ;
       RECT 1.845 -1.955 2.155 -1.800 ;
       RECT 10.375 -1.955 10.685 -1.800 ;
       RECT 18.905 -1.955 19.215 -1.800 ;
@@ -132,11 +149,6 @@ MACRO iref
       RECT 175.080 -1.800 175.480 -0.600 ;
       RECT 183.610 -1.800 184.010 -0.600 ;
       RECT 192.140 -1.800 192.540 -0.600 ;
-      RECT 196.910 -1.730 197.210 -0.730 ;
-      RECT 198.410 -1.730 198.910 24.310 ;
-      RECT 210.290 -1.730 210.790 -0.550 ;
-      RECT 211.990 -1.730 212.290 25.490 ;
-      RECT 195.610 -0.730 197.210 -0.330 ;
       RECT 0.000 -0.600 21.060 -0.200 ;
       RECT 21.660 -0.600 42.720 -0.200 ;
       RECT 43.320 -0.600 64.380 -0.200 ;
@@ -150,10 +162,7 @@ MACRO iref
       RECT 201.050 -0.550 202.870 -0.250 ;
       RECT 203.690 -0.550 205.510 -0.250 ;
       RECT 206.330 -0.550 208.150 -0.250 ;
-      RECT 208.970 -0.550 210.790 -0.250 ;
-      RECT 195.610 -0.330 195.910 12.050 ;
-      RECT 196.910 -0.330 197.210 25.490 ;
-      RECT 210.290 -0.250 210.790 24.310 ;
+      RECT 208.970 -0.550 209.470 -0.250 ;
       RECT 0.070 -0.200 0.230 10.070 ;
       RECT 10.450 -0.200 10.610 10.070 ;
       RECT 20.830 -0.200 20.990 10.070 ;
@@ -242,6 +251,10 @@ MACRO iref
       RECT 169.320 21.950 169.480 32.580 ;
       RECT 191.110 21.950 191.270 32.580 ;
       RECT 191.740 21.950 192.340 32.800 ;
+      RECT 199.730 22.080 201.550 22.380 ;
+      RECT 202.370 22.080 204.190 22.380 ;
+      RECT 205.010 22.080 206.830 22.380 ;
+      RECT 207.650 22.080 209.470 22.380 ;
       RECT -5.410 22.170 15.650 22.530 ;
       RECT 16.660 22.170 26.520 22.530 ;
       RECT 27.040 22.170 36.900 22.530 ;
@@ -272,16 +285,19 @@ MACRO iref
       RECT 163.940 22.620 164.100 32.800 ;
       RECT 174.700 22.620 174.860 32.800 ;
       RECT 180.730 22.620 180.890 32.800 ;
-      RECT 199.730 24.010 201.550 24.310 ;
-      RECT 202.370 24.010 204.190 24.310 ;
-      RECT 205.010 24.010 206.830 24.310 ;
-      RECT 207.650 24.010 209.470 24.310 ;
-      RECT 196.910 25.490 212.290 25.790 ;
       RECT 128.190 30.965 159.630 31.365 ;
       RECT 159.400 31.365 159.560 32.295 ;
       RECT 128.600 31.585 138.460 31.945 ;
       RECT 138.980 31.585 148.840 31.945 ;
       RECT 149.360 31.585 159.220 31.945 ;
+      RECT 212.530 32.025 213.890 32.325 ;
+      RECT 214.250 32.025 215.610 32.325 ;
+      RECT 215.970 32.025 217.330 32.325 ;
+      RECT 217.690 32.025 219.050 32.325 ;
+      RECT 219.410 32.025 220.770 32.325 ;
+      RECT 221.130 32.025 222.490 32.325 ;
+      RECT 222.850 32.025 224.210 32.325 ;
+      RECT 224.570 32.025 225.930 32.325 ;
       RECT 128.260 32.035 128.420 32.820 ;
       RECT 138.640 32.035 138.800 32.600 ;
       RECT 149.020 32.035 149.180 32.600 ;
@@ -294,8 +310,13 @@ MACRO iref
       RECT 163.870 32.800 174.930 34.220 ;
       RECT 180.660 32.800 192.340 33.200 ;
       RECT 128.190 32.820 159.630 34.220 ;
+      RECT 196.910 33.505 227.410 33.805 ;
       RECT 179.090 34.200 193.640 34.500 ;
     LAYER Metal2 ;
+      RECT 212.590 -6.115 212.970 -6.075 ;
+      RECT 211.090 -6.075 212.970 -5.775 ;
+      RECT 211.090 -5.775 211.390 -0.550 ;
+      RECT 212.590 -5.775 212.970 -5.735 ;
       RECT 7.150 -4.990 7.530 -4.950 ;
       RECT -4.420 -4.950 7.530 -4.650 ;
       RECT -4.420 -4.650 -4.120 20.210 ;
@@ -318,7 +339,9 @@ MACRO iref
       RECT 160.430 -0.590 160.810 -0.550 ;
       RECT 168.430 -0.590 168.810 -0.550 ;
       RECT 199.790 -0.590 200.170 -0.550 ;
+      RECT 209.030 -0.590 209.410 -0.550 ;
       RECT 22.470 -0.550 200.170 -0.250 ;
+      RECT 209.030 -0.550 211.390 -0.250 ;
       RECT 22.470 -0.250 22.850 -0.210 ;
       RECT 30.470 -0.250 30.850 -0.210 ;
       RECT 38.470 -0.250 38.850 -0.210 ;
@@ -332,6 +355,7 @@ MACRO iref
       RECT 160.430 -0.250 160.810 -0.210 ;
       RECT 168.430 -0.250 168.810 -0.210 ;
       RECT 199.790 -0.250 200.170 -0.210 ;
+      RECT 209.030 -0.250 209.410 -0.210 ;
       RECT 26.810 10.060 27.190 10.100 ;
       RECT 37.190 10.060 37.570 10.100 ;
       RECT 48.470 10.060 48.850 10.100 ;

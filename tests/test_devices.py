@@ -23,6 +23,8 @@ def fresh():
 MAKERS = {
     "mos": devices.mos,
     "rppd": devices.rppd,
+    "rsil": devices.rsil,
+    "resistor": devices.resistor,
     "ptap": devices.ptap,
     "ntap": devices.ntap,
     "UnitRow": UnitRow,
@@ -47,7 +49,16 @@ OUTSIDE = [
     ("mos", dict(device=NMOS, w=1, l=1, fingers=1.5), "fingers"),
     ("rppd", dict(w=0.495, l=19.5), "w"),
     ("rppd", dict(w=0.5, l=0.495), "l"),
-    ("rppd", dict(w=0.5, l=19.5, device="nokit"), "device"),
+    ("resistor", dict(w=0.5, l=19.5, device="nokit"), "device"),
+    ("rsil", dict(w=0.495, l=10), "w"),
+    ("rsil", dict(w=0.5, l=0.495), "l"),
+    ("rsil", dict(w=1000.005, l=10), "w"),
+    ("rsil", dict(w=0.5, l=1000.005), "l"),
+    ("rsil", dict(w=0.5, l=10.001), "l"),
+    ("resistor", dict(device="rsil", w=0.495, l=10), "w"),
+    ("resistor", dict(device="rsil", w=0.5, l=0.495), "l"),
+    ("resistor", dict(device="Rsil", w=0.5, l=10), "device"),
+    ("resistor", dict(device="rsil ", w=0.5, l=10), "device"),
     ("ptap", dict(width=0.295, height=2), "width"),
     ("ntap", dict(width=2, height=0.295), "height"),
     ("UnitRow", dict(device=NMOS, order=["M1"], dummies=1, **{**UNIT, "l": 10.01}), "l"),
@@ -57,6 +68,14 @@ OUTSIDE = [
     ("UnitRow", dict(device=NMOS, order=["M1"], dummies=-1, **UNIT), "dummies"),
     ("ResArray", dict(w=0.5, l=19.5, segments=0), "segments"),
     ("ResArray", dict(w=0.5, l=10.01, segments=8, device="nokit"), "device"),
+    ("ResArray", dict(w=0.495, l=10, segments=8, device="rsil"), "w"),
+    ("ResArray", dict(w=0.5, l=0.495, segments=8, device="rsil"), "l"),
+    ("ResArray", dict(w=0.5, l=1000.005, segments=2, device="rsil"), "l"),
+    ("ResArray", dict(w=0.5, l=10, segments=2, device="rsil", space=0.665), "space"),
+    ("ResArray", dict(w=0.5, l=10, segments=2, device="rsil", space=0.365), "space"),
+    ("ResArray", dict(w=0.5, l=10, segments=2, device="rsil", space=0.175), "space"),
+    ("ResArray", dict(w=0.5, l=10, segments=2, space=0.36), "space"),
+    ("ResArray", dict(w=0.5, l=10, segments=2, device="RSIL"), "device"),
     ("GuardRing", dict(box=db.Box(0, 0, 1000, 1000), kind="nokit"), "kind"),
 ]
 
@@ -77,10 +96,15 @@ INSIDE = [
     ("mos", dict(device=NMOS, w=0.3, l=0.45)),
     ("mos", dict(device=PMOS, w=0.3, l=0.40)),
     ("rppd", dict(w=0.5, l=0.5)),
+    ("rsil", dict(w=0.5, l=0.5)),
+    ("rsil", dict(w=1000, l=1000)),
     ("ptap", dict(width=0.36, height=0.36)),
     ("ntap", dict(width=0.3, height=5)),
     ("UnitRow", dict(device=NMOS, order=["M1", "M2"], dummies=1, **UNIT)),
     ("ResArray", dict(w=0.5, l=19.5, segments=8, dummies=2)),
+    ("ResArray", dict(w=0.5, l=0.5, segments=2, device="rsil", space=0.67)),
+    ("ResArray", dict(w=0.5, l=0.5, segments=2, device="rsil", space=0.36)),
+    ("ResArray", dict(w=0.5, l=0.5, segments=2, device="rsil", space=0.18)),
 ]
 
 
@@ -142,6 +166,10 @@ def test_device_limits_equal_the_kit_pcells():
              um(params[f"{theirs}_minW"]), um(params[f"{theirs}_maxW"])))
     rppd = tech.RESISTOR_DEVICES["rppd"]
     assert (rppd.w_min, rppd.l_min) == pytest.approx((um(params["rppd_minW"]), um(params["rppd_minL"])))
+    rsil = tech.RESISTOR_DEVICES["rsil"]
+    assert params["rsil_model"] == "res_rsil"
+    assert (rsil.w_min, rsil.l_min) == pytest.approx((um(params["rsil_minW"]), um(params["rsil_minL"])))
+    assert (rsil.w_max, rsil.l_max) == (1000.0, 1000.0) and params["rsil_maxW"] == params["rsil_maxL"] == "1m"
 
 
 def test_layers_equal_the_kit_layer_table():

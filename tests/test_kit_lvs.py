@@ -195,6 +195,29 @@ def test_wrong_resistor_length_is_a_mismatch(cells, tmp_path):
 
 
 @pytest.mark.kitlvs
+def test_wrong_rsil_length_is_a_mismatch(point_cells, tmp_path):
+    name = "point_resarray_rsil"
+    text = (point_cells / f"{name}.spice").read_text()
+    wrong, count = re.subn(r"^(XR2 .* rsil .*)l=21\.84e-6", r"\1l=21.9e-6", text, flags=re.M)
+    assert count == 1
+    spice = tmp_path / f"{name}.spice"
+    spice.write_text(wrong)
+    verdict = kitlvs.run(point_cells / f"{name}.gds", spice, tmp_path / "run")
+    assert not verdict.match
+    assert any(re.fullmatch(r"device \S+/R2: MatchWithWarning", item) for item in verdict.differences)
+
+
+@pytest.mark.kitlvs
+def test_rsil_is_not_rppd(point_cells, tmp_path):
+    name = "point_resarray_rsil"
+    text = (point_cells / f"{name}.spice").read_text().replace(" rsil ", " rppd ")
+    spice = tmp_path / f"{name}.spice"
+    spice.write_text(text)
+    verdict = kitlvs.run(point_cells / f"{name}.gds", spice, tmp_path / "run")
+    assert not verdict.match
+
+
+@pytest.mark.kitlvs
 def test_missing_resistor_is_a_mismatch(cells, tmp_path):
     lines = (cells / "resarray_8.spice").read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith("XR5 ")]

@@ -72,8 +72,8 @@ def test_ngspice_loads_the_model_and_it_gives_the_hand_currents(tmp_path):
 
     # At 3.3 V and 27 C, s = 1/3 and t = -15.5 / 82.5 = -0.1879, and the pins sit where
     # the slope terms vanish and tanh is 1. The polynomials then give
-    # iout = ibn1 = 1.03829 - 0.1879 x 0.19388 + ... = 1.00471 uA, ibp0 = ibp1 = 0.99724 uA
-    # and idd = 4.6457 uA, which VDD delivers, so i(vdd) is negative.
+    # iout = ibn1 = 1.03180 - 0.1879 x 0.16208 + ... = 1.00404 uA, ibp0 = ibp1 = 0.99657 uA
+    # and idd = 4.6430 uA, which VDD delivers, so i(vdd) is negative.
     osdi = compare_model.compile_model(SOURCE, tmp_path / "iref.osdi")
     (tmp_path / ".spiceinit").write_text(f"osdi '{osdi}'\n")
     (tmp_path / "model.sp").write_text(MODEL_DECK)
@@ -82,11 +82,11 @@ def test_ngspice_loads_the_model_and_it_gives_the_hand_currents(tmp_path):
     printed = dict(re.findall(r"^(i\(\w+\)) = (\S+)$", result.stdout, re.M))
     assert sorted(printed) == ["i(vdd)", "i(vibn1)", "i(vibp0)", "i(vibp1)", "i(viout)"], result.stdout + result.stderr
     currents = {name: float(value) for name, value in printed.items()}
-    assert currents["i(viout)"] == pytest.approx(1.004711e-6, rel=1e-5)
-    assert currents["i(vibn1)"] == pytest.approx(1.004711e-6, rel=1e-5)
-    assert currents["i(vibp0)"] == pytest.approx(0.9972378e-6, rel=1e-5)
-    assert currents["i(vibp1)"] == pytest.approx(0.9972378e-6, rel=1e-5)
-    assert currents["i(vdd)"] == pytest.approx(-4.645693e-6, rel=1e-5)
+    assert currents["i(viout)"] == pytest.approx(1.004038e-6, rel=1e-5)
+    assert currents["i(vibn1)"] == pytest.approx(1.004038e-6, rel=1e-5)
+    assert currents["i(vibp0)"] == pytest.approx(0.9965688e-6, rel=1e-5)
+    assert currents["i(vibp1)"] == pytest.approx(0.9965688e-6, rel=1e-5)
+    assert currents["i(vdd)"] == pytest.approx(-4.643018e-6, rel=1e-5)
 
 
 def test_model_that_does_not_compile_fails(tmp_path):

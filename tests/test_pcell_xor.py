@@ -29,8 +29,10 @@ MOS_SIZES = [
     (40, 2, 4),
     (20, 5, 2),
 ]
-RPPD_SIZES = [(0.5, 0.5), (0.5, 18.93), (0.5, 24), (4, 4), (4, 1), (0.5, 19.5), (0.5, 1), (1, 0.5), (1, 10), (2, 2),
+RPPD_SIZES = [(0.5, 0.5), (0.5, 18.93), (0.5, 22.07), (4, 4), (4, 1), (0.5, 19.5), (0.5, 1), (1, 0.5), (1, 10), (2, 2),
               (10, 10), (0.8, 5), (0.5, 100), (3, 0.75)]
+RSIL_SIZES = [(0.5, 0.5), (0.5, 560), (0.5, 37.7), (0.5, 1), (1, 0.5), (1, 10), (2, 2), (4, 1), (10, 10),
+              (0.8, 5), (0.505, 5.555), (3, 0.75), (0.5, 100)]
 SHORTEST = {NMOS: 0.45, PMOS: 0.40}
 
 
@@ -41,11 +43,13 @@ def sweep():
             l = l or SHORTEST[device]
             points.append(Point(f"{short}_w{w:g}_l{l:g}_ng{ng}", device, w, l, ng))
     points += [Point(f"rppd_w{w:g}_l{l:g}", "rppd", w, l) for w, l in RPPD_SIZES]
+    points += [Point(f"rsil_w{w:g}_l{l:g}", "rsil", w, l) for w, l in RSIL_SIZES]
     return points
 
 
 SWEEP = sweep()
 MOVED = Point("nmos_w4_l1_ng1_moved", NMOS, 4, 1, 1, offset=(5, 0))
+MOVED_RSIL = Point("rsil_w1_l10_moved", "rsil", 1, 10, offset=(5, 0))
 
 
 class KnownMiss(AssertionError):
@@ -82,7 +86,7 @@ def case(point):
 
 @pytest.fixture(scope="module")
 def report(tmp_path_factory):
-    return pcells.run(SWEEP + [MOVED], tmp_path_factory.mktemp("pcell_xor"))
+    return pcells.run(SWEEP + [MOVED, MOVED_RSIL], tmp_path_factory.mktemp("pcell_xor"))
 
 
 @pytest.fixture(scope="module")
@@ -92,9 +96,12 @@ def found(report):
 
 def test_sweep_holds_the_required_sizes():
     names = {point.name for point in SWEEP}
-    for device in (NMOS, PMOS, "rppd"):
+    for device in (NMOS, PMOS, "rppd", "rsil"):
         assert sum(point.device == device for point in SWEEP) >= 12
     assert {"nmos_w0.3_l0.45_ng1", "pmos_w0.3_l0.4_ng1", "rppd_w0.5_l0.5", "rppd_w0.5_l18.93"} <= names
+
+    # the kit PCell's rsil default, one long rsil and the reference's Rs segments
+    assert {"rsil_w0.5_l0.5", "rsil_w0.5_l560", "rsil_w0.5_l37.7", "rppd_w0.5_l22.07"} <= names
     for short in ("nmos", "pmos"):
         for size in ("w20_l10_ng2", "w10_l10_ng1", "w4_l1_ng1", "w0.3_l10_ng1", "w4_l4_ng1", "w4_l4_ng2", "w4_l4_ng4"):
             assert f"{short}_{size}" in names
@@ -113,7 +120,7 @@ def test_point_matches_the_kit(found, point):
 
 
 def test_every_point_has_every_layer(report):
-    points = {point.name: point for point in SWEEP + [MOVED]}
+    points = {point.name: point for point in SWEEP + [MOVED, MOVED_RSIL]}
     assert {row.point for row in report} == set(points)
     for name, point in points.items():
         assert [row.layer for row in report if row.point == name] == list(point.layers)
@@ -121,7 +128,7 @@ def test_every_point_has_every_layer(report):
 
 def test_alignment_is_on_the_active_or_the_body(report):
     moved = {row.point: row.moved_nm for row in report}
-    assert moved[MOVED.name] == (5, 0)
+    assert moved[MOVED.name] == moved[MOVED_RSIL.name] == (5, 0)
     assert all(moved[point.name] == (0, 0) for point in SWEEP)
 
 
@@ -132,10 +139,18 @@ def test_one_grid_step_is_a_difference(report, found):
     assert found[MOVED.name]["Activ"] == pytest.approx(0.04, abs=1e-9)
 
 
+def test_one_grid_step_shows_on_every_rsil_layer(found):
+    # two slivers of 5 nm along the 10 um body, so the kit's PCell draws RES and PolyRes there too
+    layers = found[MOVED_RSIL.name]
+    assert layers["RES"] == layers["PolyRes"] == pytest.approx(0.1, abs=1e-9)
+    assert layers["GatPoly"] == pytest.approx(4 * 0.005 * 0.35, abs=1e-9)
+    assert set(layers) == {"RES", "PolyRes", "GatPoly", "EXTBlock"}
+
+
 def test_mask_is_on_the_mos_bus_layers_only(report):
     rows = {(row.point, row.layer): row for row in report}
     for point in SWEEP:
-        if point.device == "rppd":
+        if point.device in tech.RESISTOR_DEVICES:
             assert all(rows[point.name, layer].mask_um2 == 0 for layer in point.layers)
             continue
         assert rows[point.name, "GatPoly"].masked_um2 > 0

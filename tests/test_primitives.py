@@ -100,6 +100,12 @@ BAD = [
     (ResArray, dict(segments=8, device="nokit"), "device"),
     (ResArray, dict(segments=8, w=0.495), "w"),
     (ResArray, dict(segments=8, l=0.495), "l"),
+    (ResArray, dict(segments=8, device="rsil", w=0.495), "w"),
+    (ResArray, dict(segments=8, device="rsil", l=0.495), "l"),
+    (ResArray, dict(segments=8, device="rsil", w=1000.005), "w"),
+    (ResArray, dict(segments=8, device="rsil", l=1000.005), "l"),
+    (ResArray, dict(segments=8, device="rsil", space=0.665), "space"),
+    (ResArray, dict(segments=8, device="rsilx"), "device"),
     (ResArray, dict(segments=8, dummy_net="1X"), "dummy_net"),
     (GuardRing, dict(box=db.DBox(0, 0, 10, 10), kind="nokit"), "kind"),
     (GuardRing, dict(box=db.DBox(0, 0, 10, 10), net="V DD"), "net"),
@@ -226,6 +232,39 @@ def test_command_resarray_as_typed(tmp_path):
     assert {"PLUS", "MINUS", "T4"} <= set(labels(tmp_path / "build/rs.gds"))
 
 
+def test_command_resarray_of_rsil(tmp_path):
+    done = run_cell("resarray", "--device", "rsil", "--l", "21.84", "--segments", "4", "--dummies", "1",
+                    "--out", "build/rsil.gds", cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("resarray_4x_rsil_w0p5_l21p84_d1:")
+    lines = [line for line in (tmp_path / "build/rsil.spice").read_text().splitlines() if line.startswith("X")]
+    assert lines[0] == "XR1 PLUS T1 VSS rsil w=0.5e-6 l=21.84e-6 m=1 b=0"
+    assert len(lines) == 6 and all(" rsil " in line for line in lines)
+    assert {"PLUS", "MINUS", "T3", "VSS"} <= set(labels(tmp_path / "build/rsil.gds"))
+
+
+def test_rsil_array_draws_the_kit_layers_and_no_implant():
+    array = ResArray(w=0.5, l=10, segments=3, dummies=1, device="rsil")
+    layout = array.cell.layout()
+
+    def area(name):
+        return db.Region(array.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).area() * tech.DBU ** 2
+
+    assert area("RES") == pytest.approx(5 * 0.5 * 10)
+    assert area("PolyRes") == pytest.approx(5 * 0.5 * 10)
+    assert area("SalBlock") == 0
+    assert array.pitch == 500 + 670
+
+    # the ring's implant stays Rsil.d from the poly and EXTB.c from the blocks
+    def region(name):
+        return db.Region(array.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+
+    implant = region("pSD")
+    assert (implant & region("EXTBlock")).is_empty()
+    assert region("GatPoly").separation_check(implant, 180).is_empty()
+    assert region("EXTBlock").separation_check(implant, 310).is_empty()
+
+
 @pytest.mark.parametrize("command", ["mirror", "diffpair", "centroid", "resarray", "guardring"])
 def test_command_help(command, tmp_path):
     done = run_cell(command, "--help", cwd=tmp_path)
@@ -245,6 +284,10 @@ def test_command_help(command, tmp_path):
     (["centroid", "--units", "A=1", "--net", "A.Q=X"], "nets"),
     (["resarray", "--segments", "0"], "segments"),
     (["resarray", "--dummies", "-1"], "dummies"),
+    (["resarray", "--device", "rsil", "--l", "0.495"], "l"),
+    (["resarray", "--device", "rsil", "--w", "1000.005"], "w"),
+    (["resarray", "--device", "nokit"], "device"),
+    (["resarray", "--device", "RSIL"], "device"),
     (["guardring", "--kind", "nokit"], "kind"),
     (["guardring", "--box", "0,0,10"], "box"),
 ])

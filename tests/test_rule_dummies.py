@@ -17,7 +17,7 @@ SIZE = {"w": 2.0, "l": 1.0}
 
 # Declarations of the reference and the primitive cells, as in make check-dummies
 DESIGN = {
-    "iref": ["nmos:1", "pmos:1", "rppd:1"],
+    "iref": ["nmos:1", "pmos:1", "rppd:1", "rsil:1"],
     "mirror_1x2": ["nmos:1", "nmos:1"],
     "diffpair": ["nmos:1"],
     "centroid_1x4": ["pmos:1"],
@@ -79,6 +79,17 @@ def test_resistor_row_passes(tmp_path, count):
     assert row.passed, line
     assert (row.left, row.right, row.live, row.pitch) == (count, count, 4, array.pitch)
     assert "w 0.50 l 5.00 um" in line
+
+
+def test_rsil_row_is_its_own_kind(tmp_path):
+    array = ResArray(w=0.5, l=5.0, segments=4, dummies=1, device="rsil", space=0.36, labels=False, name="res")
+    row, line = single_row(tmp_path, array.cell, ["rsil:1"])
+    assert row.passed, line
+    assert (row.kind, row.left, row.right, row.live, row.pitch) == ("rsil", 1, 1, 4, array.pitch)
+
+    # declared as rppd, the row stands undeclared and the declaration matches nothing
+    found = rows(tmp_path, array.cell, ["rppd:1"])
+    assert [(row.kind, row.required, row.matched) for row in found] == [("rsil", None, True), ("rppd", 1, False)]
 
 
 # missing dummies
@@ -323,7 +334,7 @@ def test_design_passes(tmp_path, capsys):
 
     found = [row for row in dummies.check(tmp_path / "iref.gds", DESIGN["iref"]) if not row.single]
     assert sorted((row.kind, row.live, row.left, row.right) for row in found) == [
-        ("nmos", 7, 1, 1), ("pmos", 4, 1, 1), ("rppd", 8, 1, 1)]
+        ("nmos", 7, 1, 1), ("pmos", 4, 1, 1), ("rppd", 8, 1, 1), ("rsil", 15, 1, 1)]
 
 
 # files and the command line

@@ -255,6 +255,6 @@ def test_tt_run_writes_and_reads_its_op_points(tmp_path):
     assert deck.exists(), "needs make netlist"
     assert shutil.which("ngspice"), "needs ngspice"
     path, length = sizing.run(deck.read_text(), sizing.NOMINAL, 1.0, tmp_path, kit_spiceinit())
-    assert length == pytest.approx(24.0)
+    assert length == pytest.approx(22.07)
     key, value, inside = sizing.check_point(sizing.loop(sizing.read_op_points(path)))
     assert inside, f"{value:+.2f} % against {key}"

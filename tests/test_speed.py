@@ -65,7 +65,7 @@ def test_report_adds_up(runs):
     ours = sum(rows[device][1] for device in DEVICES)
     kit = sum(rows[device][2] for device in DEVICES)
     count, all_ours, all_kit, all_ratio = rows["all"]
-    assert count == 15
+    assert count == 5 * len(DEVICES)
     assert all_ours == pytest.approx(ours, abs=0.002)
     assert all_kit == pytest.approx(kit, abs=0.002)
     assert all_ratio == pytest.approx(kit / ours, abs=0.002 + all_ratio * 0.004 / ours)
@@ -76,7 +76,7 @@ def test_one_side_leaves_the_other_out(runs):
     assert code == 0, err
     rows = table(out)
     assert all(rows[device][1] is None and rows[device][3] is None and rows[device][2] > 0 for device in rows)
-    assert rows["all"][0] == 6
+    assert rows["all"][0] == 2 * len(DEVICES)
 
 
 def test_garbled_count_fails(runs):

@@ -9,7 +9,8 @@ T {Every core and output device is a unit of two series devices, each w = 10u, l
 T {Start-up} -80 300 0 0 0.4 0.4 {}
 T {Core, K = 4} 660 300 0 0 0.4 0.4 {}
 T {Outputs} 1660 300 0 0 0.4 0.4 {}
-T {Rs: 8 rppd segments in series, w = 0.5u, l = 24u, 12.47 kOhm each by the kit's formula} 940 205 0 0 0.25 0.25 {}
+T {Rs: 8 rppd segments in series, w = 0.5u, l = 22.07u, 11.48 kOhm each by the kit's formula} 940 205 0 0 0.25 0.25 {}
+T {Rs, VSS end: 15 rsil segments in series, w = 0.5u, l = 37.7u, 535 Ohm each by the kit's formula} 940 345 0 0 0.25 0.25 {}
 T {MS1 copies the core current into SN, and the stack MS2A to MS2C injects a few uA into NG while SN is low.} -80 -630 0 0 0.25 0.25 {}
 T {MC1 holds SN low through a fast supply ramp.} -80 -605 0 0 0.25 0.25 {}
 N -80 -560 1960 -560 {lab=VDD}
@@ -294,92 +295,261 @@ C {lab_wire.sym} 1240 60 0 0 {name=l20 sig_type=std_logic lab=RS}
 N 940 60 940 180 {lab=RS}
 C {sg13g2_pr/rppd.sym} 970 180 3 0 {name=R1
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1000 180 1020 180 {}
 C {sg13g2_pr/rppd.sym} 1050 180 3 0 {name=R2
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1080 180 1100 180 {}
 C {sg13g2_pr/rppd.sym} 1130 180 3 0 {name=R3
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1160 180 1180 180 {}
 C {sg13g2_pr/rppd.sym} 1210 180 3 0 {name=R4
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1240 180 1260 180 {}
 C {sg13g2_pr/rppd.sym} 1290 180 3 0 {name=R5
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1320 180 1340 180 {}
 C {sg13g2_pr/rppd.sym} 1370 180 3 0 {name=R6
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1400 180 1420 180 {}
 C {sg13g2_pr/rppd.sym} 1450 180 3 0 {name=R7
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
 N 1480 180 1500 180 {}
 C {sg13g2_pr/rppd.sym} 1530 180 3 0 {name=R8
 w=0.5e-6
-l=24e-6
+l=22.07e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.47k
+value=11.48k
 }
-N 1560 180 1560 260 {lab=VSS}
+N 1560 180 1600 180 {lab=RSIL}
+C {lab_pin.sym} 1600 180 0 1 {name=l33 sig_type=std_logic lab=RSIL}
+N 920 400 940 400 {lab=RSIL}
+C {lab_pin.sym} 920 400 0 0 {name=l34 sig_type=std_logic lab=RSIL}
+C {sg13g2_pr/rsil.sym} 970 400 3 0 {name=R9
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1000 400 1020 400 {}
+C {sg13g2_pr/rsil.sym} 1050 400 3 0 {name=R10
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1080 400 1100 400 {}
+C {sg13g2_pr/rsil.sym} 1130 400 3 0 {name=R11
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1160 400 1180 400 {}
+C {sg13g2_pr/rsil.sym} 1210 400 3 0 {name=R12
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1240 400 1260 400 {}
+C {sg13g2_pr/rsil.sym} 1290 400 3 0 {name=R13
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1320 400 1340 400 {}
+C {sg13g2_pr/rsil.sym} 1370 400 3 0 {name=R14
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1400 400 1420 400 {}
+C {sg13g2_pr/rsil.sym} 1450 400 3 0 {name=R15
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1480 400 1500 400 {}
+C {sg13g2_pr/rsil.sym} 1530 400 3 0 {name=R16
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1560 400 1580 400 {}
+C {sg13g2_pr/rsil.sym} 1610 400 3 0 {name=R17
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1640 400 1660 400 {}
+C {sg13g2_pr/rsil.sym} 1690 400 3 0 {name=R18
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1720 400 1740 400 {}
+C {sg13g2_pr/rsil.sym} 1770 400 3 0 {name=R19
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1800 400 1820 400 {}
+C {sg13g2_pr/rsil.sym} 1850 400 3 0 {name=R20
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1880 400 1900 400 {}
+C {sg13g2_pr/rsil.sym} 1930 400 3 0 {name=R21
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 1960 400 1980 400 {}
+C {sg13g2_pr/rsil.sym} 2010 400 3 0 {name=R22
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 2040 400 2060 400 {}
+C {sg13g2_pr/rsil.sym} 2090 400 3 0 {name=R23
+w=0.5e-6
+l=37.7e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=535.5
+}
+N 2120 400 2140 400 {lab=VSS}
+C {lab_pin.sym} 2140 400 0 1 {name=l35 sig_type=std_logic lab=VSS}
 N 1480 -40 1680 -40 {lab=NG}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -80 0 0 {name=M5A
 l=10u

@@ -18,7 +18,8 @@ UNIT = {"w": 10, "l": 10, "fingers": 1, "stack": 2}
 NMOS_UNITS = {"M2": 4, "IOUT": 1, "M1": 1, "IBN1": 1}
 PMOS_UNITS = {"IBP0": 1, "M4": 1, "M3": 1, "IBP1": 1}
 DUMMIES = 1
-RS = {"w": 0.5, "l": 24.0, "segments": 8, "dummies": 1}
+RS = {"w": 0.5, "l": 22.07, "segments": 8, "dummies": 1}
+RSIL = {"w": 0.5, "l": 37.7, "segments": 15, "dummies": 1, "space": 0.36}
 PULLDOWN = {"w": 0.3, "l": 10, "fingers": 1, "count": 16}
 SENSE_CAP = {"w": 10, "l": 10, "fingers": 1}
 COPY = {"w": 20, "l": 5, "fingers": 2}
@@ -48,6 +49,7 @@ LABEL = 1.15                # pin box along a track
 LABEL_STEP = 8.0            # labels staggered along the tracks, so no text meets the next
 LABEL_ROOM = 2.0            # track ends to the first stub
 RING_GAP = 1.0              # between neighbouring rings
+SECTION_GAP = 0.5           # rppd implant to the rsil EXTBlock, EXTB.c with room
 
 PAD = (M2_PAD, M2_PAD)
 
@@ -359,7 +361,12 @@ def cap_ring(block, channel, prow, nwell, psub):
 
 
 def rs_column(block, row, psub):
-    """Rs upright in its own psub ring right of the NMOS ring, PLUS level with the RS line."""
+    """Rs upright in its own psub ring right of the NMOS ring.
+
+    The rppd segments sit with PLUS level with the RS line. The rsil segments
+    of the VSS end stand to their right from the bottom of the NMOS ring up,
+    so their length can take most of the block's height.
+    """
     margin = dbu(RING_CLEARANCE) + dbu(RING_WIDTH)
     array = ResArray(RS["w"], RS["l"], RS["segments"], dummies=RS["dummies"], dummy_net="VSS", labels=False,
                      ring=False, layout=block.layout, name="rs_array")
@@ -371,15 +378,33 @@ def rs_column(block, row, psub):
     centre = grid_centre(plus)
     block.via1(centre.x, centre.y, "RS", m1=False)
     block.horizontal("Metal2", row["source_y"], row["rs_right"], centre.x, "RS")
-    right_dummy = max(rs_terms["VSS"], key=lambda box: box.left)
-    block.box("Metal1", minus.left, minus.bottom, right_dummy.right, minus.top)
 
-    region = array.bbox.transformed(db.Trans(x, y))
+    # rsil section, joined on Metal2 over the dummies between the two
+    section = ResArray(RSIL["w"], RSIL["l"], RSIL["segments"], dummies=RSIL["dummies"], device="rsil",
+                       space=RSIL["space"], dummy_net="VSS", labels=False, ring=False, layout=block.layout,
+                       name="rs_rsil")
+    gap = x + array.bbox.right + dbu(SECTION_GAP)
+    section_x = gap - section.bbox.left
+    section_y = psub.bottom + margin - section.bbox.bottom
+    rsil_terms = block.place(section, section_x, section_y)
+    start, end = grid_centre(minus), grid_centre(rsil_terms["PLUS"][0])
+    jog = gap - dbu(SECTION_GAP) // 2
+    jog -= jog % 5
+    block.via1(start.x, start.y, "RSIL", m1=False)
+    block.via1(end.x, end.y, "RSIL", m1=False)
+    block.horizontal("Metal2", start.y, start.x, jog, "RSIL")
+    block.vertical("Metal2", jog, end.y, start.y, "RSIL")
+    block.horizontal("Metal2", end.y, jog, end.x, "RSIL")
+    last = rsil_terms["MINUS"][0]
+    right_dummy = max(rsil_terms["VSS"], key=lambda box: box.left)
+    block.box("Metal1", last.left, last.bottom, right_dummy.right, last.top)
+
+    region = array.bbox.transformed(db.Trans(x, y)) + section.bbox.transformed(db.Trans(section_x, section_y))
     ring = GuardRing(region, kind="psub", net="VSS", clearance=RING_CLEARANCE, label=False, layout=block.layout,
                      name="ring_psub_rs")
     ring_bottom, _, ring_left, _ = ring.place(block.cell)["VSS"]
     overlap = dbu(OVERLAP)
-    for box in rs_terms["VSS"]:
+    for box in rs_terms["VSS"] + rsil_terms["VSS"]:
         block.box("Metal1", box.left, ring_bottom.top - overlap, box.right, box.bottom + overlap)
 
     # Joined to the NMOS ring on Metal1 across the gap, below the RS line

@@ -50,6 +50,11 @@ API = {
     "point_resarray_dummy_net": lambda name: ResArray(0.5, 5.0, segments=4, dummies=1, dummy_net="DUM", name=name),
     "point_resarray_body": lambda name: ResArray(0.5, 5.0, segments=3, dummies=1, body="SUB", name=name),
     "point_resarray_w0p505": lambda name: ResArray(0.505, 5.555, segments=3, dummies=1, name=name),
+    "point_resarray_rsil": lambda name: ResArray(0.5, 21.84, segments=4, dummies=1, device="rsil", name=name),
+    "point_resarray_rsil_w0p505": lambda name: ResArray(0.505, 5.555, segments=3, dummies=1, dummy_net="DUM",
+                                                        device="rsil", name=name),
+    "point_resarray_rsil_merged": lambda name: ResArray(0.5, 35.0, segments=4, dummies=1, device="rsil", space=0.36,
+                                                        name=name),
 }
 
 # Command points: each subcommand with its defaults
@@ -58,6 +63,7 @@ COMMAND = {
     "point_cli_diffpair": ["diffpair"],
     "point_cli_centroid": ["centroid", "--units", "A=1,B=2"],
     "point_cli_resarray": ["resarray"],
+    "point_cli_resarray_rsil": ["resarray", "--device", "rsil"],
     "point_cli_pmos_ring": ["mirror", "--device", PMOS, "--ratio", "1:3", "--dummies", "1", "--ring", "psub:VSS"],
     "point_cli_guardring": ["guardring"],
     "point_cli_doc_mirror": ["mirror", "--ratio", "1:4", "--cascode", "--dummies", "1", "--ring", "psub:VSS"],

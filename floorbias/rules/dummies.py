@@ -1,4 +1,4 @@
-"""Dummies: every declared row of MOS units or rppd segments ends in tied dummies of its own size and pitch."""
+"""Dummies: every declared row of MOS units or resistor segments ends in tied dummies of its own size and pitch."""
 
 import sys
 from collections import Counter
@@ -9,7 +9,7 @@ import klayout.db as db
 from floorbias import layoutfile, tech
 from floorbias.rules import declarations
 
-KINDS = ("nmos", "pmos", "rppd")
+KINDS = ("nmos", "pmos", "rppd", "rsil")
 
 # Units of one size in one band are one row while the step from one to the
 # next stays under this many times the smallest step. A dummy a few grid
@@ -31,7 +31,7 @@ def _um(value):
 
 @dataclass
 class Device:
-    """A MOS unit (one Activ with its gates) or an rppd segment (one PolyRes body)."""
+    """A MOS unit (one Activ with its gates) or an rppd or rsil segment (one PolyRes body)."""
 
     kind: str
     box: db.Box                # Activ of a MOS unit, PolyRes of a segment
@@ -49,7 +49,7 @@ class Device:
 
     def describe_size(self):
         size = f"w {_um(self.w):.2f} l {_um(self.l):.2f} um"
-        if self.kind == "rppd":
+        if self.kind in ("rppd", "rsil"):
             return size
         return f"{self.gates} gate{'s' if self.gates > 1 else ''} of {size}"
 
@@ -137,7 +137,7 @@ def _read(path, top):
 
 def _regions(layout, cell):
     regions = {}
-    for name in ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "PolyRes"):
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "PolyRes", "RES"):
         region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
         regions[name] = region if name == "Cont" else region.merged()
     return regions
@@ -185,7 +185,10 @@ def find_units(regions):
 
 
 def find_segments(regions):
-    """rppd segments: each PolyRes body, with the poly heads that touch it as terminals."""
+    """rppd and rsil segments: each PolyRes body, with the poly heads that touch it as terminals.
+
+    A body under RES is rsil, any other rppd.
+    """
     poly = regions["GatPoly"]
     segments = []
     for polygon in regions["PolyRes"].each():
@@ -196,7 +199,8 @@ def find_segments(regions):
         along_y = len(heads) != 2 or abs(heads[0].bbox().center().y - heads[1].bbox().center().y) >= \
             abs(heads[0].bbox().center().x - heads[1].bbox().center().x)
         w, l = (box.width(), box.height()) if along_y else (box.height(), box.width())
-        device = Device("rppd", box, ("rppd", polygon.num_points(), box.width(), box.height(), len(heads)), w, l)
+        kind = "rsil" if regions["RES"].interacting(db.Region(polygon)).count() else "rppd"
+        device = Device(kind, box, (kind, polygon.num_points(), box.width(), box.height(), len(heads)), w, l)
         _tie(device, regions, [db.Region(head) for head in heads])
         segments.append(device)
     return segments
@@ -353,7 +357,7 @@ def check(gds, declared, top=None):
 
 USAGE = """usage: python3 -m floorbias.rules.dummies GDS [--top CELL] [--row KIND:COUNT ...] [GDS ...]
 
-Each --top and --row belongs to the GDS before it. KIND is nmos, pmos or rppd,
+Each --top and --row belongs to the GDS before it. KIND is nmos, pmos, rppd or rsil,
 and COUNT the dummies each end of the row must have. Give one --row per row;
 rows of a kind pair with its declarations from the bottom row up, then from
 left to right. A GDS without --row must have no rows."""

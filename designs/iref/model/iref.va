@@ -18,76 +18,76 @@ module iref(VDD, VSS, IOUT, IBN1, IBP0, IBP1);
     // Currents in A, each a polynomial in s = (V(VDD, VSS) - 3.15 V) / 0.45 V and
     // t = (T - 42.5 C) / 82.5 C, where name_ij multiplies s^i t^j. idd is the
     // whole supply current, the two sourced outputs included.
-    parameter real iout_00 = 1.038288e-06;
-    parameter real iout_01 = 1.938817e-07;
-    parameter real iout_02 = 2.457238e-08;
-    parameter real iout_03 = -4.998672e-09;
-    parameter real iout_10 = 5.393539e-09;
-    parameter real iout_11 = -6.162997e-11;
-    parameter real iout_12 = 6.729202e-11;
-    parameter real iout_13 = -1.807533e-11;
-    parameter real iout_20 = 1.314441e-09;
-    parameter real iout_21 = 8.828064e-12;
-    parameter real iout_22 = -3.806951e-11;
-    parameter real iout_23 = -4.214444e-12;
+    parameter real iout_00 = 1.031801e-06;
+    parameter real iout_01 = 1.620763e-07;
+    parameter real iout_02 = 1.990533e-08;
+    parameter real iout_03 = -5.629260e-09;
+    parameter real iout_10 = 5.370996e-09;
+    parameter real iout_11 = -1.667323e-10;
+    parameter real iout_12 = 7.823518e-11;
+    parameter real iout_13 = -1.851381e-11;
+    parameter real iout_20 = 1.314907e-09;
+    parameter real iout_21 = 1.317854e-11;
+    parameter real iout_22 = -2.720423e-11;
+    parameter real iout_23 = -2.239306e-12;
 
-    parameter real ibn1_00 = 1.038288e-06;
-    parameter real ibn1_01 = 1.938817e-07;
-    parameter real ibn1_02 = 2.457238e-08;
-    parameter real ibn1_03 = -4.998672e-09;
-    parameter real ibn1_10 = 5.393539e-09;
-    parameter real ibn1_11 = -6.162997e-11;
-    parameter real ibn1_12 = 6.729202e-11;
-    parameter real ibn1_13 = -1.807533e-11;
-    parameter real ibn1_20 = 1.314441e-09;
-    parameter real ibn1_21 = 8.828064e-12;
-    parameter real ibn1_22 = -3.806951e-11;
-    parameter real ibn1_23 = -4.214444e-12;
+    parameter real ibn1_00 = 1.031801e-06;
+    parameter real ibn1_01 = 1.620763e-07;
+    parameter real ibn1_02 = 1.990533e-08;
+    parameter real ibn1_03 = -5.629260e-09;
+    parameter real ibn1_10 = 5.370996e-09;
+    parameter real ibn1_11 = -1.667323e-10;
+    parameter real ibn1_12 = 7.823518e-11;
+    parameter real ibn1_13 = -1.851381e-11;
+    parameter real ibn1_20 = 1.314907e-09;
+    parameter real ibn1_21 = 1.317854e-11;
+    parameter real ibn1_22 = -2.720423e-11;
+    parameter real ibn1_23 = -2.239306e-12;
 
-    parameter real ibp0_00 = 1.031559e-06;
-    parameter real ibp0_01 = 1.938168e-07;
-    parameter real ibp0_02 = 2.447518e-08;
-    parameter real ibp0_03 = -4.987358e-09;
-    parameter real ibp0_10 = 3.300202e-09;
-    parameter real ibp0_11 = -3.762059e-12;
-    parameter real ibp0_12 = 6.164074e-11;
-    parameter real ibp0_13 = -1.042746e-11;
-    parameter real ibp0_20 = 8.520081e-10;
-    parameter real ibp0_21 = -1.374900e-11;
-    parameter real ibp0_22 = -2.836568e-11;
-    parameter real ibp0_23 = -1.843594e-12;
+    parameter real ibp0_00 = 1.025101e-06;
+    parameter real ibp0_01 = 1.621473e-07;
+    parameter real ibp0_02 = 1.980489e-08;
+    parameter real ibp0_03 = -5.618344e-09;
+    parameter real ibp0_10 = 3.287184e-09;
+    parameter real ibp0_11 = -6.417629e-11;
+    parameter real ibp0_12 = 6.917866e-11;
+    parameter real ibp0_13 = -1.117717e-11;
+    parameter real ibp0_20 = 8.541113e-10;
+    parameter real ibp0_21 = -1.832457e-12;
+    parameter real ibp0_22 = -1.881754e-11;
+    parameter real ibp0_23 = -2.608337e-13;
 
-    parameter real ibp1_00 = 1.031559e-06;
-    parameter real ibp1_01 = 1.938168e-07;
-    parameter real ibp1_02 = 2.447518e-08;
-    parameter real ibp1_03 = -4.987358e-09;
-    parameter real ibp1_10 = 3.300202e-09;
-    parameter real ibp1_11 = -3.762059e-12;
-    parameter real ibp1_12 = 6.164074e-11;
-    parameter real ibp1_13 = -1.042746e-11;
-    parameter real ibp1_20 = 8.520081e-10;
-    parameter real ibp1_21 = -1.374900e-11;
-    parameter real ibp1_22 = -2.836568e-11;
-    parameter real ibp1_23 = -1.843594e-12;
+    parameter real ibp1_00 = 1.025101e-06;
+    parameter real ibp1_01 = 1.621473e-07;
+    parameter real ibp1_02 = 1.980489e-08;
+    parameter real ibp1_03 = -5.618344e-09;
+    parameter real ibp1_10 = 3.287184e-09;
+    parameter real ibp1_11 = -6.417629e-11;
+    parameter real ibp1_12 = 6.917866e-11;
+    parameter real ibp1_13 = -1.117717e-11;
+    parameter real ibp1_20 = 8.541113e-10;
+    parameter real ibp1_21 = -1.832457e-12;
+    parameter real ibp1_22 = -1.881754e-11;
+    parameter real ibp1_23 = -2.608337e-13;
 
-    parameter real idd_00 = 4.687622e-06;
-    parameter real idd_01 = 6.121838e-07;
-    parameter real idd_02 = 1.393233e-07;
-    parameter real idd_03 = -2.750235e-08;
-    parameter real idd_10 = 1.893849e-07;
-    parameter real idd_11 = -5.514161e-08;
-    parameter real idd_12 = 1.398271e-08;
-    parameter real idd_13 = -2.569395e-09;
-    parameter real idd_20 = 1.095936e-08;
-    parameter real idd_21 = -9.625614e-10;
-    parameter real idd_22 = -6.609243e-10;
-    parameter real idd_23 = 3.769439e-10;
+    parameter real idd_00 = 4.661795e-06;
+    parameter real idd_01 = 4.855254e-07;
+    parameter real idd_02 = 1.206443e-07;
+    parameter real idd_03 = -3.002609e-08;
+    parameter real idd_10 = 1.893346e-07;
+    parameter real idd_11 = -5.537433e-08;
+    parameter real idd_12 = 1.401467e-08;
+    parameter real idd_13 = -2.572115e-09;
+    parameter real idd_20 = 1.096761e-08;
+    parameter real idd_21 = -9.157434e-10;
+    parameter real idd_22 = -6.228873e-10;
+    parameter real idd_23 = 3.832642e-10;
 
     // output stage
-    parameter real lambda_sink = 5.040402e-03 from [0:inf);
-    parameter real lambda_source = 4.933438e-04 from [0:inf);
-    parameter real vsat_sink = 9.770956e-02 from (0:inf);
-    parameter real vsat_source = 1.445802e-01 from (0:inf);
+    parameter real lambda_sink = 5.041220e-03 from [0:inf);
+    parameter real lambda_source = 4.933172e-04 from [0:inf);
+    parameter real vsat_sink = 9.768588e-02 from (0:inf);
+    parameter real vsat_source = 1.445370e-01 from (0:inf);
 
     // Not fitted. It takes the block's own current to zero with the supply, so
     // that a dead supply draws nothing.

@@ -1,7 +1,7 @@
 # floorbias
 
 floorbias is a Python library of analog layout primitives for the IHP SG13G2
-thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos and rppd), drawn with our own
+thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos, rppd and rsil), drawn with our own
 klayout.db code, and the block that proves it: a 1 uA self-biased
 beta-multiplier current reference with start-up and four bias outputs, for
 blocks fed from a 2.7 to 3.6 V rail over -40 to 125 C.
@@ -51,7 +51,7 @@ or from the shell:
 
 Run either from the top of the checkout with `PYTHONPATH=.`, or after `make
 install`. Sizes are in um. Every primitive is drawn inside the ring that ties
-its body, a psub ring on VSS for NMOS and rppd and an nwell ring on VDD for
+its body, a psub ring on VSS for NMOS and the resistors and an nwell ring on VDD for
 PMOS, so a cell written with the defaults passes the kit's DRC and LVS on its
 own. `GuardRing.around` with that ring's kind and net draws it again with the
 clearance and width given (the example above keeps one psub ring), any other

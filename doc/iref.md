@@ -59,9 +59,12 @@ in LVS. The first pass used two devices of 20/10 um in 2 fingers. The second
 pass halved the gate area for the area row, and the section Unit choice shows
 why the mismatch did not grow.
 
-Rs is eight rppd segments of w = 0.5 um and l = 24.0 um in series. The
-schematic carries the same eight segments as the layout, because each segment
-adds two contact heads.
+Rs is eight rppd segments of w = 0.5 um and l = 22.07 um in series with
+fifteen rsil segments of w = 0.5 um and l = 37.7 um at its VSS end (R9 to
+R23). By the kit's formula the rsil section is 8.0 kOhm of 99.9 kOhm, and its +3100 ppm/K
+raises the coefficient of Rs enough to take the drift under 2000 ppm/C (see
+Drift). The schematic carries the same segments as the layout, because each
+segment adds two contact heads.
 
 ### Schematic
 
@@ -134,7 +137,11 @@ copy. The sense capacitor has a psub ring of its own right of the n-well
 ring, over the channel, joined to the NMOS ring by a Metal1 strap across the
 channel. Rs stands upright in a third psub ring right of the NMOS ring, with
 PLUS level with the RS line, so one Metal2 wire along the row's source side
-joins them.
+joins them. The rsil segments stand in the same ring to the right of the
+rppd ones, from the bottom of the NMOS ring up, so they can take most of the
+block's height. They sit 0.36 um apart with their EXTBlocks merged, and a
+Metal2 wire over the dummies joins the last rppd segment to the first rsil
+one.
 
 The start-up copy is kept more than 1.5 unit pitches from the row's end. A
 copy drawn like a PMOS unit there would count as one more unit of the row in
@@ -156,7 +163,7 @@ nets that come within M2.b of each other.
 LVS drops shorted dummies and extraction ignores them, so neither would
 notice a missing one. Our dummy rule covers them instead. `make
 check-dummies` (part of `make check-rules`) finds the NMOS row, the PMOS row
-and the Rs array in build/gds/iref.gds and holds each to one tied dummy at
+and the rppd and rsil rows of Rs in build/gds/iref.gds and holds each to one tied dummy at
 each end, of the live units' size and on their pitch (doc/verification.md,
 section Dummies).
 
@@ -746,8 +753,10 @@ of 12 minutes with room.
 
 ## Area
 
-The block is 219.9 x 42.3 um, 9312.5 um2 (iref.area_um2 of CIRUN), so the
-area stretch row (at most 10000 um2) is met and has left signoff/pending. The
+The block is 235.0 x 42.3 um, 9952.8 um2 (iref.area_um2 of `signoff run
+signoff/iref.toml --only drc,lvs,pex,spec`), so the area stretch row (at most
+10000 um2) is met. It was 219.9 x 42.3 um (9312.5 um2) before the rsil section
+of Rs, which stands right of the rppd segments and takes the last 15 um. The
 first pass was 431.5 x 51.1 um (22031 um2). The width is now the NMOS row of
 nine units with the Rs ring beside it, and the height is the NMOS ring with
 the pull-down strip, the three-track channel and the PMOS ring.

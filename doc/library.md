@@ -1,7 +1,7 @@
 # The layout primitives
 
 floorbias draws matched devices for the IHP SG13G2 thick-oxide transistors
-(sg13_hv_nmos, sg13_hv_pmos) and the rppd resistor in our own klayout.db code.
+(sg13_hv_nmos, sg13_hv_pmos) and the rppd and rsil resistors in our own klayout.db code.
 Each primitive is one cell with named ports. It writes its GDS and, beside it,
 a SPICE subcircuit of the same name that is written from the primitive's
 parameters and never from the drawn shapes, so LVS always compares two views
@@ -23,6 +23,19 @@ fingers and must lie between 0.3 and 10 um per finger, and `l` between 0.45
 um (0.40 um for the PMOS) and 10 um. Any length or width per finger on the
 5 nm grid is drawn on the grid, the odd multiples of 5 nm too: a gate via sits
 at the pad's centre moved down onto the grid.
+
+A ResArray draws rppd by default and rsil with `device='rsil'`. A segment of
+either is 0.5 to 1000 um wide and long. rsil is the salicided n+ poly
+resistor (7 Ohm per square, tc1 +3100 ppm/K against about +170 ppm/K for
+rppd), so a short rsil section in series with rppd raises the temperature
+coefficient of the whole. It is drawn as the kit's PCell draws it, with no
+implant and no salicide block: GatPoly at the two heads, PolyRes and RES over
+the body, contacts 0.12 um from RES (Rsil.b) and one EXTBlock 0.18 um around
+the poly (Rsil.e). Segments stand 0.67 um apart by default, which keeps their
+EXTBlocks 0.31 um apart (EXTB.b). A `space` of 0.18 to 0.36 um is also
+allowed, because the blocks then merge into one. The reference uses 0.36 um.
+
+    python -m floorbias.cell resarray --device rsil --l 21.84 --segments 4 --dummies 1 --out build/rsil.gds
 
 A primitive is drawn inside its body ring unless it is told otherwise, so
 every cell written with the defaults passes the kit's DRC (LU.a and LU.b
@@ -63,7 +76,7 @@ at the shortest PMOS. Each track carries its net's pin label at its left end.
 | `Mirror(device, w, l, ratio=(a, b), cascode=False, fingers, dummies, placement, rail, ring=True)` | IN, OUT, CASC with cascode, the rail (VSS or VDD) | a input units, b output units |
 | `DiffPair(device, w, l, units=1, fingers, dummies, placement, rail, ring=True)` | INP, INN, DRAINP, DRAINN, TAIL, the rail | DRAINP is the drain of the INP side |
 | `CentroidArray(device, w, l, units={'A': 1, 'B': 4}, nets={...}, stack, fingers, dummies, placement, rail, body, route=True, ring=True)` | A_D, B_D, A_G and so on, or the nets given, then the rail and the body | `nets={'A.S': 'VSS'}` puts a terminal on a named net |
-| `ResArray(w=0.5, l=10, segments, dummies, dummy_net='VSS', body='VSS', labels=True, ring=True)` | PLUS, T1 .. Tn-1, MINUS, the body, dummy_net | segments in series, joined alternately at the top and the bottom |
+| `ResArray(w=0.5, l=10, segments, dummies, device='rppd' or 'rsil', space, dummy_net='VSS', body='VSS', labels=True, ring=True)` | PLUS, T1 .. Tn-1, MINUS, the body, dummy_net | segments in series, joined alternately at the top and the bottom |
 | `GuardRing(box, kind='psub' or 'nwell', net, clearance=0.5, width=0.3)` and `GuardRing.around(primitive, kind, net, clearance, width)` | the net | a contacted P+ or N+ ring |
 
 Every primitive also takes `layout` (draw into a klayout.db.Layout of your
@@ -106,8 +119,8 @@ the ring on Metal1.
 
 A ring that contradicts the devices inside is refused before anything is
 drawn. An nwell ring fills its inside with NWell, so it is refused around
-NMOS or rppd (`kind:`) and around a psub ring (`kind:`). A psub ring ties the
-substrate, so around NMOS or rppd its net must be the body (`net:`), and
+NMOS or a resistor (`kind:`) and around a psub ring (`kind:`). A psub ring ties the
+substrate, so around NMOS or a resistor its net must be the body (`net:`), and
 around PMOS it must be no net of the devices (`net:`). An nwell ring joins
 the wells, so its net must be the PMOS body (`net:`).
 
@@ -214,7 +227,11 @@ No bench measures them.
 | point_resarray_dummy_net | the same with `dummy_net='DUM'` | dummies on a net of their own |
 | point_resarray_body | 3 segments, 1 dummy, `body='SUB'` | the body apart from the dummies |
 | point_resarray_w0p505 | 3 segments of 0.505 x 5.555 um, 1 dummy | an odd resistor width and length |
+| point_resarray_rsil | 4 rsil segments of 0.5 x 21.84 um, 1 dummy | rsil at the default space |
+| point_resarray_rsil_w0p505 | 3 rsil segments of 0.505 x 5.555 um, 1 dummy, `dummy_net='DUM'` | an odd rsil width and length, and the Metal2 join over rsil heads |
+| point_resarray_rsil_merged | 4 rsil segments of 0.5 x 35 um, 1 dummy, `space=0.36` | merged EXTBlocks, as in the reference |
 | point_cli_mirror, point_cli_diffpair, point_cli_centroid, point_cli_resarray | each subcommand with its defaults (`--units A=1,B=2` for centroid) | a user's first cell |
+| point_cli_resarray_rsil | `resarray --device rsil` | the command's rsil |
 | point_cli_pmos_ring | `mirror --device sg13_hv_pmos --ratio 1:3 --dummies 1 --ring psub:VSS` | a psub ring around a PMOS cell |
 | point_cli_doc_mirror | the command example at the top of this note | the example as typed |
 | point_cli_guardring | `guardring` with its defaults | a ring on its own |
@@ -238,6 +255,10 @@ be compared (the README's mirror could not, because its old default name was
 the test cell's mirror_1x2), and DRC found off-grid vias and metal and LU.a
 or LU.b misses among them.
 
+The four rsil points came later. `signoff run signoff/primitives.toml --only
+drc,lvs,pex` on the tree that added them passed DRC, LVS and extraction on
+all four, and on every other cell as before.
+
 | mirror_1x2 | diffpair | centroid_1x4 |
 |---|---|---|
 | ![mirror_1x2](pictures/mirror_1x2.png) | ![diffpair](pictures/diffpair.png) | ![centroid_1x4](pictures/centroid_1x4.png) |
@@ -250,17 +271,21 @@ or LU.b misses among them.
 
 ## Against the kit's PCells
 
-tests/test_pcell_xor.py draws 44 points (15 sg13_hv_nmos, 15 sg13_hv_pmos
-and 14 rppd) with our code and with IHP's SG13_dev PCells at the same W, L
-and finger count, in one `klayout -zz -r floorbias/pcells.py` process with
-KLAYOUT_PATH on the kit's klayout folder and KLAYOUT_PYTHONPATH on the
-checkout (KLayout's Python does not read PYTHONPATH). The points hold the kit minimum,
-the reference's sizes (10/10, 20/5 um in 2 fingers, 0.3/10, rppd 0.5 x 24 um,
-and the first pass's 20/10 um in 2 fingers, 4/1 and rppd 0.5 x 18.93 um), the test cells' sizes, and 1, 2 and 4 fingers. Our drawing is
-aligned on the lower left corner of its Activ (MOS) or PolyRes (rppd), and
+tests/test_pcell_xor.py draws 57 points (15 sg13_hv_nmos, 15 sg13_hv_pmos,
+14 rppd and 13 rsil) with our code and with IHP's SG13_dev PCells at the same
+W, L and finger count, in one `klayout -zz -r floorbias/pcells.py` process
+with KLAYOUT_PATH on the kit's klayout folder and KLAYOUT_PYTHONPATH on the
+checkout (KLayout's Python does not read PYTHONPATH). The points hold the kit
+minimum, the reference's sizes (10/10, 20/5 um in 2 fingers, 0.3/10, rppd
+0.5 x 22.07 um and rsil 0.5 x 37.7 um, and the first pass's 20/10 um in 2
+fingers, 4/1 and rppd 0.5 x 18.93 um), the test cells' sizes, 1, 2 and 4
+fingers, and for rsil the PCell's default of 0.5 x 0.5 um and one of 0.5 x
+560 um. Our drawing is
+aligned on the lower left corner of its Activ (MOS) or PolyRes (rppd, rsil), and
 Activ, GatPoly, ThickGateOx, pSD, nSD and NWell are XORed, with PolyRes,
-SalBlock and EXTBlock as well for rppd. Contacts and metal are our own
-routing and are not compared.
+SalBlock and EXTBlock as well for rppd and rsil, and RES for rsil. Contacts
+and metal are our own routing and are not compared (the kit's rsil heads
+carry one contact bar, ours a row of square contacts).
 
 Our MOS units carry their gate contacts on a poly bus above the active, which
 the PCell does not have. The comparison masks that bus, and the oxide,
@@ -272,7 +297,10 @@ Only shapes that we have and the PCell lacks are masked, and only those
 joined to the device's shapes below the bus edge, so a stray shape lying
 wholly above the edge still shows as a difference. Every point is equal
 outside the mask. A copy of one point moved by one 5 nm grid step is reported as a
-difference (0.04 um2 of Activ), which the test holds.
+difference (0.04 um2 of Activ), which the test holds, and so is a copy of the
+1 x 10 um rsil moved the same way (0.1 um2 each of RES and PolyRes), which
+shows that the PCell draws both layers where we do. Every rsil point agreed
+with the PCell on its first run.
 
 The first run of this test found every rppd point different, on GatPoly by
 exactly W x L and on EXTBlock by 0.049 um2. Our GatPoly ran under PolyRes over
@@ -296,7 +324,8 @@ lines, and devices with every terminal on one net are left out, because the
 deck purges such devices from the layout side only. The deck therefore does
 not see dummies or rings, and it compares W and L but not the finger count.
 Two wrong netlists of resarray_8 (one segment 19 um long, one segment left
-out) are reported as mismatches, which the test holds.
+out) are reported as mismatches, which the test holds, and so are two of
+point_resarray_rsil (one segment 21.9 um long, and every segment named rppd).
 
 The same test runs the deck on every parameter point and on the README's two
 examples. Run on the cells of commit 67289e1, all of them matched but the
@@ -310,7 +339,8 @@ so, rather than a match.
 the kit's PCells in one klayout process, and prints for each device the time
 of the drawing calls on both sides and their ratio. It gates nothing.
 tests/test_speed.py holds that the report adds up and that a bad count or a
-missing kit library fails. We ran it ten times on a clean clone of 11588e8,
+missing kit library fails. The bench now draws rsil as well, and the figures
+below are from before it did, over the three other devices. We ran it ten times on a clean clone of 11588e8,
 each run pinned to one core with `taskset -c 6 make bench-primitives`:
 
 | Device | Least kit/ours | Median | Greatest |

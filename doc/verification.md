@@ -118,16 +118,17 @@ read, and none of our cells draws IND.
 LVS drops a shorted dummy and R/C extraction does not see one, so a drawing
 that loses its dummies passes signoff. `python -m floorbias.rules.dummies
 GDS --row KIND:COUNT ...` finds every row in the flattened layout (two or
-more MOS units of one size on one band, or rppd segments of one size, at an
+more MOS units of one size on one band, or rppd or rsil segments of one size, at an
 even pitch) and holds each declared row to exactly COUNT tied dummies at
 each end. A dummy is tied when every terminal (source, drain and gates, or
 both heads) has a contact under one Metal1 shape, and it must have the live
 units' size and lie on their pitch to the grid step. A single unit, such as
-each start-up device of the reference, is no row.
+each start-up device of the reference, is no row. A segment whose body lies
+under RES is rsil, any other rppd.
 
 | GDS | Rows found and declared |
 |---|---|
-| iref | nmos (7 live units, pitch 21.660 um), pmos (4), rppd (8, pitch 1.320 um), one dummy at each end of each |
+| iref | nmos (7 live units, pitch 21.660 um), pmos (4), rppd (8, pitch 1.320 um), rsil (15, pitch 0.860 um), one dummy at each end of each |
 | mirror_1x2 | two nmos rows of 3, one dummy at each end |
 | diffpair | nmos, 4 live units, one dummy at each end |
 | centroid_1x4 | pmos, 5 live units, one dummy at each end |

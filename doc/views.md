@@ -20,7 +20,7 @@ block through it.
 ## LEF
 
 `python3 -m floorbias.lef build/gds/iref.gds build/lef/iref.lef` writes MACRO
-iref as CLASS BLOCK with the size of the cell's bounding box, 219.920 x
+iref as CLASS BLOCK with the size of the cell's bounding box, 235.040 x
 42.345 um, and ORIGIN moving its lower left corner to 0, 0. Each port is a
 PIN on the metal of its pin shape in the top cell: VDD and VSS on Metal1 (VDD
 also on Metal3 at the top edge), IOUT, IBN1, IBP0 and IBP1 on Metal3 with USE
@@ -45,12 +45,12 @@ start-up, no settling and no noise.
 because OpenVAF's default is the host's own CPU) and runs it beside the
 transistor netlist in ngspice over a supply sweep at 27 C and a temperature
 sweep at 3.3 V, and every point must agree within 2 %. The coefficients
-were fitted again for the second-pass design (afb3d15). On its schematic
-netlist the worst points were -0.040 % (IOUT and IBN1) and -0.029 % (IBP0
-and IBP1), at 3.6 V and 27 C, and -0.016 % (supply current, -40 C, 3.3 V).
-One run of the same comparison on the netlist that the `.ci/run` of cf6fb1a
-extracted (the op testbench with that netlist in place of the schematic
-cells, in a scratch folder) gave +0.104 % at worst (IOUT, 105 C, 3.3 V).
+were fitted again for the second-pass design. On its schematic netlist the
+worst points were -0.042 % (IOUT and IBN1) and -0.030 % (IBP0 and IBP1), at
+3.6 V and 27 C, and -0.019 % (supply current) at -40 C and 3.3 V. One run of
+the same comparison on the netlist that the `.ci/run` of EXTRACTRUN extracted
+(the op testbench with that netlist in place of the schematic cells, in a
+scratch folder) gave EXTRACTFIG at worst.
 
 ## Second extraction
 
