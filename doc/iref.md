@@ -753,15 +753,14 @@ of 12 minutes with room.
 
 ## Area
 
-The block is 235.0 x 42.3 um, 9952.8 um2 (iref.area_um2 of `signoff run
-signoff/iref.toml --only drc,lvs,pex,spec`), so the area stretch row (at most
-10000 um2) is met. It was 219.9 x 42.3 um (9312.5 um2) before the rsil section
-of Rs, which stands right of the rppd segments and takes the last 15 um. The
-first pass was 431.5 x 51.1 um (22031 um2). The width is now the NMOS row of
-nine units with the Rs ring beside it, and the height is the NMOS ring with
-the pull-down strip, the three-track channel and the PMOS ring.
+The block is 235.0 x 42.3 um, 9952.8 um2 (iref.area_um2 of the `.ci/run` of
+CI2RUN), so the area stretch row (at most 10000 um2) is met and has left
+signoff/pending. The first pass was 431.5 x 51.1 um (22031 um2). The width is
+now the NMOS row of nine units with the Rs ring beside it, and the height is
+the NMOS ring with the pull-down strip, the three-track channel and the PMOS
+ring.
 
-Three changes took the area down, all in one design:
+Three changes took the area down:
 
 - the unit of 2 x 10/10 um is half as wide as the old 2 x 20/10 um in 2
   fingers, which takes the NMOS row from 9 x 42.4 um to 9 x 21.6 um;
@@ -771,17 +770,20 @@ Three changes took the area down, all in one design:
   own units to pins at the bottom (sinks) and top (sources) edges, which took
   five tracks out of the channel.
 
-The row met on the first attempt, so no further attempt was made. The steps
-on the way, each a clean layout (the kit's DRC, LVS and extraction through
-`signoff run signoff/iref.toml --only drc,lvs,pex`, and `make check-rules`),
-but not simulated:
+The rsil section of Rs, added later for the drift row, stands right of the
+rppd segments in the same ring and takes the last 15.1 um of width (640 um2).
+The row was met on the first attempt. The two intermediate layouts of the
+table were clean (the kit's DRC, LVS and extraction through `signoff run
+signoff/iref.toml --only drc,lvs,pex`, and `make check-rules`) but were not
+simulated:
 
 | Layout | Block | Area |
 |---|---|---|
 | first pass, 2 x 20/10 um units, 104-device pull-down | 431.5 x 51.1 um | 22031 um2 |
 | 2 x 10/10 um units, eight channel tracks, 26-device pull-down in two strips | 221.8 x 53.1 um | 11787 um2 |
 | the same with three channel tracks and pins at the edges | 219.9 x 44.2 um | 9720 um2 |
-| the same with a 16-device pull-down in one strip (the design) | 219.9 x 42.3 um | 9312.5 um2 |
+| the same with a 16-device pull-down in one strip (afb3d15, `.ci/run` of cf6fb1a) | 219.9 x 42.3 um | 9312.5 um2 |
+| the same with the rsil section of Rs (the design) | 235.0 x 42.3 um | 9952.8 um2 |
 
 Folding M1 and M2 into a row of their own with the sinks in a second NMOS
 row does not pay, so it was not drawn. From the measured cell sizes the
