@@ -145,11 +145,11 @@ build/kpex/iref.spice: $(KPEX) build/gds/iref.gds build/iref.spice
 
 # Magic's rules give gate poly over the channel the same capacitance as poly
 # over field, and klayout-pex leaves it out, so the kit's figure is taken off.
-# Each poly resistor body gets the same area and edge figures on a node of its
-# own, which the rppd model holds and klayout-pex leaves out, so they go too.
+# Magic gives each poly resistor body a node of its own that nothing joins,
+# which the resistor model holds and klayout-pex leaves out, so it goes too.
 kpex-compare: kpex
 	signoff extract signoff/iref.toml
-	$(PYTHON) -m floorbias.kpex build/kpex/iref.spice build/extracted/iref.spice --gate-area-cap 87.433 --body-cap 87.433 44.537
+	$(PYTHON) -m floorbias.kpex build/kpex/iref.spice build/extracted/iref.spice --gate-area-cap 87.433 --leave-floating
 
 signoff: iref primitives netlist lef
 	signoff run signoff/iref.toml

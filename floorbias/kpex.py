@@ -11,11 +11,8 @@ LIMIT = 0.30
 OTHERS = "(other nets)"
 GROUNDS = {"0", "GND"}
 
-# the kit's Magic rules "defaultareacap" and "defaultperimeter" of allpoly, in aF/um2 and aF/um
+# the kit's Magic rule "defaultareacap allpoly active", in aF/um2
 KIT_GATE_AREA_CAP = 87.433
-KIT_POLY_PERIMETER_CAP = 44.537
-
-POLY_RESISTORS = {"rppd", "rsil", "rhigh"}
 
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -31,7 +28,7 @@ class Netlist:
     ports: list
     capacitors: list
     gates: list = field(default_factory=list)
-    resistors: list = field(default_factory=list)
+    joined: set = field(default_factory=set)
 
 
 @dataclass
@@ -67,11 +64,12 @@ def spice_number(word):
 # reading
 
 def read_netlist(path):
-    """Ports, capacitors, MOS gates and poly resistors of the first subcircuit in a SPICE netlist.
+    """Ports, capacitors, MOS gates and joined nodes of the first subcircuit in a SPICE netlist.
 
-    A missing file, a file without a closed subcircuit, a capacitor, MOS or
-    resistor line that cannot be read, or a subcircuit without capacitors is
-    an error.
+    A node is joined when a device or a resistor between two nodes other than
+    ground ends on it. A missing file, a file without a closed subcircuit, a
+    capacitor or MOS line that cannot be read, or a subcircuit without
+    capacitors is an error.
     """
     path = Path(path)
     if not path.is_file():
@@ -106,10 +104,14 @@ def read_netlist(path):
                 if len(positional) != 4:
                     raise ExtractionError("capacitor without exactly two nodes and a value")
                 netlist.capacitors.append((positional[1], positional[2], spice_number(positional[3])))
-            elif keyword[0] in "xm" and positional[-1].lower().endswith(("nmos", "pmos")):
-                netlist.gates.append(_gate(positional, words))
-            elif keyword[0] == "x" and positional[-1].lower() in POLY_RESISTORS:
-                netlist.resistors.append(_resistor(positional, words))
+            elif keyword[0] == "r":
+                ends = positional[1:3]
+                if not any(end in GROUNDS for end in ends):
+                    netlist.joined.update(ends)
+            else:
+                if keyword[0] in "xm" and positional[-1].lower().endswith(("nmos", "pmos")):
+                    netlist.gates.append(_gate(positional, words))
+                netlist.joined.update(positional[1:-1])
         except ExtractionError as error:
             raise ExtractionError(f"{path.name}: {error} in {line.strip()!r}") from None
 
@@ -122,33 +124,17 @@ def read_netlist(path):
     return netlist
 
 
-def _parameters(words, kind):
-    values = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
-    if "w" not in values or "l" not in values:
-        raise ExtractionError(f"{kind} without w and l")
-    width, length = spice_number(values["w"]) * 1e6, spice_number(values["l"]) * 1e6
-    multiplier = spice_number(values["m"]) if "m" in values else 1.0
-    return width, length, multiplier
-
-
 def _gate(positional, words):
     """Gate node, bulk node and gate area in um2 of a MOS line."""
     if len(positional) != 6:
         raise ExtractionError("MOS without drain, gate, source and bulk")
-    width, length, multiplier = _parameters(words, "MOS")
-    return positional[2], positional[4], width * length * multiplier
-
-
-def _resistor(positional, words):
-    """Bulk node, body area in um2 and body edge length in um of a poly resistor line.
-
-    The edge is the two long sides only, because the ends of the body touch
-    its contact heads, which are poly as well.
-    """
-    if len(positional) != 5:
-        raise ExtractionError("resistor without two ends and a bulk")
-    width, length, multiplier = _parameters(words, "resistor")
-    return positional[3], width * length * multiplier, 2 * length * multiplier
+    values = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+    if "w" not in values or "l" not in values:
+        raise ExtractionError("MOS without w and l")
+    area = spice_number(values["w"]) * spice_number(values["l"]) * 1e12
+    if "m" in values:
+        area *= spice_number(values["m"])
+    return positional[2], positional[4], area
 
 
 # totals
@@ -203,29 +189,25 @@ def gate_share(gates, attofarads_per_um2):
     return share
 
 
-def body_share(resistors, attofarads_per_um2, attofarads_per_um):
-    """Capacitance that the poly area and perimeter rules put on resistor bodies, by bulk net.
+def floating_nodes(netlist):
+    """Nodes that carry capacitors but that no device, wire or port joins.
 
-    Magic extracts the body of a poly resistor as a node of its own that no
-    device joins, with the allpoly capacitance to the substrate or well
-    beneath it. The kit's resistor model holds the body capacitance, and
-    klayout-pex leaves the body out, so the share can be taken off Magic's
-    bulk net and off its other nets, where the body nodes fall.
+    Magic extracts the body of a poly resistor (rppd, rsil) as such a node,
+    with the poly's area and edge capacitance to the substrate and to the
+    bodies beside it, and signoff ties it to ground through 1e15 Ohm. The
+    kit's resistor model holds the body capacitance, and klayout-pex writes no
+    node for the body, so these nodes are left out of the comparison.
     """
-    share = {}
-    for bulk, area, edge in resistors:
-        bulk = net_of(bulk)
-        value = (area * attofarads_per_um2 + edge * attofarads_per_um) * 1e-18
-        share[bulk] = share.get(bulk, 0.0) + value
-    return share
+    joined = {net_of(node) for node in netlist.joined} | {net_of(port) for port in netlist.ports}
+    nodes = {net_of(node) for first, second, _ in netlist.capacitors for node in (first, second)}
+    return nodes - joined - GROUNDS
 
 
-def compare(kpex, magic, nets, magic_others_off=0.0):
+def compare(kpex, magic, nets):
     """A row for each named net and one for the rest of either side together.
 
     Unlabelled nets have unrelated names in the two netlists (klayout-pex
     numbers them, Magic takes the schematic's), so they are summed.
-    magic_others_off is taken off Magic's sum.
     """
     rows = []
     for net in nets:
@@ -235,11 +217,6 @@ def compare(kpex, magic, nets, magic_others_off=0.0):
         rows.append(Row(net, kpex[net], magic[net]))
 
     rest = [sum(value for net, value in totals.items() if net not in nets) for totals in (kpex, magic)]
-    if magic_others_off:
-        if rest[1] <= magic_others_off:
-            raise ExtractionError(f"the body share of the resistors ({magic_others_off * 1e15:.3f} fF) is not less "
-                                  f"than Magic's other nets ({rest[1] * 1e15:.3f} fF)")
-        rest[1] -= magic_others_off
     if rest[1] > 0:
         rows.append(Row(OTHERS, *rest))
     elif rest[0] > 0:
@@ -259,31 +236,38 @@ class Comparison:
     within: dict
     taken_off: dict
     bodies: dict = field(default_factory=dict)
+    left_out: float = 0.0
 
 
-def _take_off(totals, share, what):
-    for net, value in share.items():
-        if net in totals:
-            if totals[net] <= value:
-                raise ExtractionError(f"the {what} share of {net} ({value * 1e15:.3f} fF) is not less than "
-                                      f"its total in Magic ({totals[net] * 1e15:.3f} fF)")
-            totals[net] -= value
-
-
-def check(kpex_path, magic_path, gate_area_cap=0.0, body_cap=(0.0, 0.0)):
+def check(kpex_path, magic_path, gate_area_cap=0.0, leave_floating=False):
     kpex = read_netlist(kpex_path)
     magic = read_netlist(magic_path)
     kpex_totals, kpex_within = net_totals(kpex.capacitors)
-    magic_totals, magic_within = net_totals(magic.capacitors)
+
+    bodies, left_out = {}, 0.0
+    capacitors = magic.capacitors
+    if leave_floating:
+        floating = floating_nodes(magic)
+        for first, second, value in capacitors:
+            for node in {net_of(first), net_of(second)} & floating:
+                bodies[node] = bodies.get(node, 0.0) + value
+        kept = [(first, second, value) for first, second, value in capacitors
+                if net_of(first) not in floating and net_of(second) not in floating]
+        left_out = sum(value for *_, value in capacitors) - sum(value for *_, value in kept)
+        capacitors = kept
+    magic_totals, magic_within = net_totals(capacitors)
 
     taken_off = gate_share(magic.gates, gate_area_cap) if gate_area_cap else {}
-    _take_off(magic_totals, taken_off, "gate")
-    bodies = body_share(magic.resistors, *body_cap) if any(body_cap) else {}
-    _take_off(magic_totals, bodies, "body")
+    for net, value in taken_off.items():
+        if net in magic_totals:
+            if magic_totals[net] <= value:
+                raise ExtractionError(f"the gate share of {net} ({value * 1e15:.3f} fF) is not less than "
+                                      f"its total in Magic ({magic_totals[net] * 1e15:.3f} fF)")
+            magic_totals[net] -= value
 
     nets = [net_of(port) for port in kpex.ports]
-    rows = compare(kpex_totals, magic_totals, nets, sum(bodies.values()))
-    return Comparison(rows, {"klayout-pex": kpex_within, "Magic": magic_within}, taken_off, bodies)
+    rows = compare(kpex_totals, magic_totals, nets)
+    return Comparison(rows, {"klayout-pex": kpex_within, "Magic": magic_within}, taken_off, bodies, left_out)
 
 
 def main(argv=None):
@@ -294,15 +278,13 @@ def main(argv=None):
     parser.add_argument("--gate-area-cap", type=float, default=0.0, metavar="AF_PER_UM2",
                         help="take this much capacitance per um2 of MOS gate off Magic's gate and bulk nets "
                              f"(the kit's Magic rules have {KIT_GATE_AREA_CAP}; default 0, nothing taken off)")
-    parser.add_argument("--body-cap", type=float, nargs=2, default=(0.0, 0.0), metavar=("AF_PER_UM2", "AF_PER_UM"),
-                        help="take this much capacitance per um2 of poly resistor body and per um of its long sides "
-                             "off Magic's bulk nets and other nets (the kit's Magic rules have "
-                             f"{KIT_GATE_AREA_CAP} {KIT_POLY_PERIMETER_CAP}; default nothing taken off)")
+    parser.add_argument("--leave-floating", action="store_true",
+                        help="leave out Magic's nodes that no device, wire or port joins (the bodies of poly resistors)")
     arguments = parser.parse_args(argv)
     limit = arguments.limit
 
     try:
-        result = check(arguments.kpex, arguments.magic, arguments.gate_area_cap, tuple(arguments.body_cap))
+        result = check(arguments.kpex, arguments.magic, arguments.gate_area_cap, arguments.leave_floating)
     except ExtractionError as error:
         print(f"kpex: ERROR, {error}")
         return 2
@@ -315,11 +297,8 @@ def main(argv=None):
         words = ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in sorted(result.taken_off.items()))
         print(f"taken off Magic's totals, {arguments.gate_area_cap:g} aF/um2 of gate: {words}")
     if result.bodies:
-        area, perimeter = arguments.body_cap
-        words = ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in sorted(result.bodies.items()))
-        total = sum(result.bodies.values()) * 1e15
-        print(f"taken off Magic's totals, {area:g} aF/um2 and {perimeter:g} aF/um of resistor body: "
-              f"{words}, {OTHERS} {total:.2f} fF")
+        print(f"left out of Magic's totals, {len(result.bodies)} nodes that no device, wire or port joins: "
+              f"{result.left_out * 1e15:.2f} fF of capacitors on them")
     for side, within in result.within.items():
         if within:
             words = ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in sorted(within.items()))

@@ -111,78 +111,70 @@ def test_gate_share_larger_than_the_net_fails():
 CHAIN, CHAIN_MAGIC = CASES / "kpex_chain.spice", CASES / "kpex_chain_magic.spice"
 
 
-def chain_rows(body_cap, magic_case=CHAIN_MAGIC):
-    result = kpex.check(CHAIN, magic_case, body_cap=body_cap)
+def chain_rows(leave_floating, magic_case=CHAIN_MAGIC):
+    result = kpex.check(CHAIN, magic_case, leave_floating=leave_floating)
     return {row.net: row for row in result.rows}, result
 
 
-def test_body_share_is_taken_off_bulk_and_other_nets():
-    rows, result = chain_rows((100, 50))
-    assert result.bodies == {"VSS": pytest.approx(3e-15)}
-    assert rows["VSS"].magic == pytest.approx(22e-15)
-    assert rows[kpex.OTHERS].magic == pytest.approx(3e-15)
+def test_floating_nodes_are_the_resistor_bodies():
+    # the two body nodes carry only capacitors and a 1e15 Ohm tie to ground; net_2_10 joins the segments,
+    # and A__t0, B__t0 reach their ports through wire resistors
+    netlist = kpex.read_netlist(CHAIN_MAGIC)
+    assert kpex.floating_nodes(netlist) == {"NET_1_N0_12", "NET_2_N0_12"}
+    assert kpex.floating_nodes(kpex.read_netlist(CHAIN)) == set()
+
+
+def test_floating_nodes_are_left_out_by_hand():
+    # Magic: VSS has 10 + 10 + 1 fF on joined nodes and 2 + 2 fF on the bodies, which also share 0.5 fF.
+    # Left out: 2 + 2 + 0.5 = 4.5 fF, so VSS reads 21 fF and the other nets 1 fF against klayout-pex's 3 fF.
+    rows, result = chain_rows(True)
+    assert result.left_out == pytest.approx(4.5e-15)
+    assert result.bodies == {"NET_1_N0_12": pytest.approx(2.5e-15), "NET_2_N0_12": pytest.approx(2.5e-15)}
+    assert rows["VSS"].magic == pytest.approx(21e-15)
+    assert rows[kpex.OTHERS].magic == pytest.approx(1e-15)
     assert rows["A"].magic == pytest.approx(10e-15)
-    assert all(row.passed() for row in rows.values())
 
 
-def test_bodies_fail_without_the_share():
-    rows, result = chain_rows((0, 0))
+def test_bodies_are_counted_without_the_option():
+    rows, result = chain_rows(False)
     assert result.bodies == {}
-    assert rows[kpex.OTHERS].ratio == pytest.approx(0.5)
+    assert rows["VSS"].magic == pytest.approx(25e-15)
+    assert rows[kpex.OTHERS].magic == pytest.approx(6e-15)
     assert kpex.main([str(CHAIN), str(CHAIN_MAGIC)]) == 1
 
 
-def test_kit_figures_for_a_segment():
-    share = kpex.body_share([("VSS", 0.5 * 24, 2 * 24)], kpex.KIT_GATE_AREA_CAP, kpex.KIT_POLY_PERIMETER_CAP)
-    assert share["VSS"] == pytest.approx(3.18697e-15)
-
-
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
-def test_body_share_in_either_order(order):
-    resistors = [("VSS", 5.0, 20.0), ("sub__t1", 5.0, 20.0), ("VSS", 2.0, 8.0)]
-    share = kpex.body_share([resistors[index] for index in order], 100, 50)
-    assert share == {"VSS": pytest.approx(2.1e-15), "SUB": pytest.approx(1.5e-15)}
-
-
-def perimeter_cap_for(ratio):
-    # kpex holds 3 fF on other nets and Magic 6 fF less the share of two 20 um edges
-    return (6 - 3 / ratio) / 2 / 20 * 1000
+@pytest.mark.parametrize("first", [True, False])
+def test_a_capacitor_to_a_body_is_left_out_with_the_body_first_or_second(tmp_path, first):
+    text = CHAIN_MAGIC.read_text()
+    line = "Cw2 net_2_10 VSS 1f"
+    swapped = "Cw2 VSS net_2_10 1f"
+    body = "Cw6 net_1_n0_12 net_2_10 0.7f" if first else "Cw6 net_2_10 net_1_n0_12 0.7f"
+    case = tmp_path / "chain_magic.spice"
+    case.write_text(text.replace(line, swapped + "\n" + body))
+    rows, result = chain_rows(True, case)
+    assert result.left_out == pytest.approx(5.2e-15)
+    assert rows[kpex.OTHERS].magic == pytest.approx(1e-15)
 
 
 @pytest.mark.parametrize("ratio, code", [(1.31, 1), (1.29, 0), (0.71, 0), (0.69, 1)])
-def test_other_nets_at_the_limit_with_the_share(ratio, code):
-    perimeter = perimeter_cap_for(ratio)
-    rows, _ = chain_rows((0, perimeter))
-    assert rows[kpex.OTHERS].ratio == pytest.approx(ratio)
-    assert kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--body-cap", "0", str(perimeter)]) == code
+def test_other_nets_at_the_limit_with_the_bodies_left_out(tmp_path, ratio, code):
+    # klayout-pex holds 3 fF on the segment node; Magic's joined node is set to 3 / ratio fF
+    case = tmp_path / "chain_magic.spice"
+    case.write_text(CHAIN_MAGIC.read_text().replace("Cw2 net_2_10 VSS 1f", f"Cw2 net_2_10 VSS {3 / ratio:.6f}f"))
+    rows, _ = chain_rows(True, case)
+    assert rows[kpex.OTHERS].ratio == pytest.approx(ratio, rel=1e-5)
+    assert kpex.main([str(CHAIN), str(case), "--leave-floating"]) == code
 
 
-@pytest.mark.parametrize("body_cap, words", [((0, 160), "body share of the resistors"),
-                                             ((0, 700), "body share of VSS")])
-def test_body_share_larger_than_magic_fails(body_cap, words):
-    with pytest.raises(kpex.ExtractionError, match=words):
-        chain_rows(body_cap)
-
-
-def test_report_names_the_body_share(capsys):
-    assert kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--body-cap", "100", "50"]) == 0
+def test_report_names_what_was_left_out(capsys):
+    kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--leave-floating"])
     output = capsys.readouterr().out
-    assert "100 aF/um2 and 50 aF/um of resistor body: VSS 3.00 fF, (other nets) 3.00 fF" in output
+    assert "left out of Magic's totals, 2 nodes that no device, wire or port joins: 4.50 fF of capacitors" in output
 
 
-@pytest.mark.parametrize("magic_case, words", [("kpex_chain_magic_no_length.spice", "resistor without w and l"),
-                                               ("kpex_chain_magic_no_bulk.spice", "resistor without two ends and a bulk"),
-                                               ("kpex_missing.spice", "no netlist")])
-def test_bad_resistor_input_fails(magic_case, words, capsys):
-    with pytest.raises(kpex.ExtractionError, match=words):
-        chain_rows((100, 50), CASES / magic_case)
-    assert kpex.main([str(CHAIN), str(CASES / magic_case), "--body-cap", "100", "50"]) == 2
+def test_missing_magic_netlist_fails_with_the_option(capsys):
+    assert kpex.main([str(CHAIN), str(CASES / "kpex_missing.spice"), "--leave-floating"]) == 2
     assert "kpex: ERROR" in capsys.readouterr().out
-
-
-def test_body_cap_takes_two_figures():
-    with pytest.raises(SystemExit):
-        kpex.main([str(CHAIN), str(CHAIN_MAGIC), "--body-cap", "100"])
 
 
 # bad input

@@ -70,40 +70,50 @@ totals VDD, VSS, NG and PG therefore read 0.44 to 0.59 of Magic's. NG carries
 against 132.0 and 88.7 fF that Magic holds over klayout-pex there.
 
 The resistor bodies are the other place where the two tools part. Magic
-extracts the unsalicided poly of each rppd segment as a node of its own,
-joined to neither contact head, and gives it the same poly figures, 87.433
-aF/um2 of area and 44.537 aF/um along its two long sides (the ends touch the
-heads). A 0.5 x 24 um segment gets 3.19 fF that way, the figure Magic writes
-for the body node of a lone segment. No device joins these nodes, so signoff ties
-each to ground through 1e15 ohm and they load nothing in simulation.
-klayout-pex hands the body to the device and writes no node for it. The body
-capacitance is still simulated, because the kit's rppd model (r3_cmc) puts it
-between both ends and the bulk, 1.99 fF per segment with the postsim=1 that
-Magic's netlist sets (2.39 fF without). The ten body nodes of Rs hold 33.5 fF
-in Magic, a little over the 31.9 fF of the rule because the end segments sit
-next to the ring, and on the 16-device layout they are two thirds of the
-other nets.
+extracts the body of each rppd or rsil segment as a node of its own, joined to
+neither contact head, and gives it the poly figures, 87.433 aF/um2 of area
+and 44.537 aF/um along its two long sides (the ends touch the heads), plus
+the coupling to the bodies beside it. A lone 0.5 x 24 um rppd segment gets
+3.19 fF that way, the figure Magic writes for its body node. No device joins
+these nodes, so signoff ties each to ground through 1e15 Ohm and they load
+nothing in simulation. klayout-pex hands the body to the device and writes
+no node for it. The body capacitance is still simulated, because the kit's
+resistor model (r3_cmc) puts it between both ends and the bulk, 1.99 fF per
+0.5 x 24 um rppd segment with the postsim=1 that Magic's netlist sets
+(2.39 fF without).
 
-With both shares taken off Magic's totals (`--gate-area-cap 87.433 --body-cap
-87.433 44.537`), every row lies within 30 %:
+So `--leave-floating` leaves out every capacitor on a node of Magic's
+netlist that no device, wire resistor or port joins. A first version took the
+kit's area and edge figures off the bulk net instead. It matched the rppd
+segments, 1.32 um apart, but the rsil segments stand 0.36 um apart, where
+much of the edge capacitance goes to the next body and not to the substrate,
+so it took too much off VSS (1.312 against the 1.30 limit in the `.ci/run` of
+4a479c0). Leaving the nodes out needs no figure.
 
-| Net | klayout-pex | Magic less gate and body shares | Ratio |
+With the gate share taken off and the body nodes left out (`--gate-area-cap
+87.433 --leave-floating`), every row lies within 30 %:
+
+| Net | klayout-pex | Magic, less the gate share and the body nodes | Ratio |
 |---|---|---|---|
 | VDD | 118.85 fF | 118.77 fF | 1.001 |
-| VSS | 157.07 fF | 150.01 fF | 1.047 |
+| VSS | 162.04 fF | 158.78 fF | 1.021 |
 | IOUT | 6.68 fF | 8.05 fF | 0.829 |
 | IBN1 | 6.67 fF | 8.05 fF | 0.829 |
 | IBP0 | 6.12 fF | 7.67 fF | 0.799 |
 | IBP1 | 6.10 fF | 7.65 fF | 0.797 |
 | NG | 103.17 fF | 112.76 fF | 0.915 |
 | PG | 92.02 fF | 102.02 fF | 0.902 |
-| RS | 31.13 fF | 31.95 fF | 0.974 |
+| RS | 31.11 fF | 31.89 fF | 0.975 |
 | SN | 70.64 fF | 83.64 fF | 0.845 |
-| other nets | 15.27 fF | 17.88 fF | 0.854 |
+| other nets | 21.19 fF | 20.84 fF | 1.017 |
 
-These figures come from one `make kpex-compare` of the 16-device layout, on the tree of commit 48f5427.
-Without the body share the other nets read 15.27 against 49.75 fF (0.307).
-Net by net, the nodes inside Rs read 0.37 fF in klayout-pex against 0.34 fF
-in Magic, the middle nodes of the NMOS units 1.02 against 1.00 fF, those of
-the PMOS units 1.01 against 1.31 fF and the pull-down chain's 0.087 against
-0.097 fF.
+These figures come from the netlists of the `.ci/run` of 4a479c0, compared
+again by the code of this check. The 27 body nodes (8 rppd and 15 rsil
+segments and their dummies) carry 104.25 fF of capacitors in Magic, and
+without leaving them out the other nets read 21.19 against 150.14 fF. The
+same comparison passes on the netlists of the first pass (`.ci/run` of
+e45128b, other nets 0.812 at worst) and of afb3d15 (`.ci/run` of cf6fb1a,
+IBP1 0.797 at worst). On afb3d15's netlists, net by net, the nodes inside Rs
+read 0.37 fF in klayout-pex against 0.34 fF in Magic, the middle nodes of
+the NMOS units 1.02 against 1.00 fF, those of the PMOS units 1.01 against
+1.31 fF and the pull-down chain's 0.087 against 0.097 fF.

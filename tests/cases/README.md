@@ -57,7 +57,7 @@ after each file is the one that added it.
 | model_bench.spice | the op testbench netlist without its subcircuits | the first lines of build/benches/op.spice of `make netlist` up to `**.ends` (the same on c26a72d), with its title line written for the test (68e77b2) |
 | reorder/cells.spice, reorder/run.sp | an RC step in the form of a signoff run folder | written for the test (f8e43c4) |
 | kpex_*.spice except kpex_chain* | a two-transistor cell in the forms klayout-pex and Magic write, with made-up capacitances, and copies garbled, cut or changed for the failure cases | written for the test (68e77b2) |
-| kpex_chain.spice, kpex_chain_magic.spice, kpex_chain_magic_no_length.spice, kpex_chain_magic_no_bulk.spice | a two-segment rppd chain in the forms klayout-pex and Magic write, with made-up capacitances, and copies without a length or a bulk node | written for the test (48f5427) |
+| kpex_chain.spice, kpex_chain_magic.spice | a two-segment rppd chain in the forms klayout-pex and Magic write, with made-up capacitances and, in Magic's form, the two resistor body nodes | written for the test (48f5427) |
 | model_broken.va | a Verilog-A model with an undeclared parameter | written for the test (68e77b2) |
 
 ## Tables, reports and layouts typed for the tests
