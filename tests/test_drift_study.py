@@ -32,7 +32,7 @@ def op_figures(temperature):
 # study deck
 
 def test_the_eight_segments_are_found_in_order():
-    assert [name for name, _, _ in drift.rppd_segments(deck())] == SEGMENTS
+    assert [name for name, _, _ in drift.rs_segments(deck())] == SEGMENTS
     assert drift.chain_nodes(deck()) == CHAIN
 
 
@@ -49,6 +49,40 @@ def test_plain_resistors_replace_exactly_the_eight_rppd_lines():
     assert "rppd" not in "\n".join(after)
 
 
+def rsil_deck():
+    # the drift deck with Rs ending in two rsil segments, as iref.sch has it from b82d726
+    return deck().replace(
+        "XR8 net14 VSS VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0",
+        "XR8 net14 RSIL VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0\n"
+        "XR9 RSIL RSIL_MID VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0\n"
+        "XR10 RSIL_MID VSS VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0")
+
+
+def test_rsil_segments_join_the_chain():
+    names = SEGMENTS + ["XR9", "XR10"]
+    assert [name for name, _, _ in drift.rs_segments(rsil_deck())] == names
+    assert drift.chain_nodes(rsil_deck()) == CHAIN + ["rsil", "rsil_mid"]
+
+
+def test_plain_resistors_replace_the_rsil_segments_too():
+    names = SEGMENTS + ["XR9", "XR10"]
+    after = drift.plain_resistors(rsil_deck(), {name: 1e4 for name in SEGMENTS} | {"XR9": 525.3, "XR10": 525.4})
+    assert "rppd" not in after and "rsil" not in after
+    resistors = [line for line in after.splitlines() if line.startswith("RXR")]
+    assert [line.split()[0] for line in resistors] == ["R" + name for name in names]
+    assert resistors[-2:] == ["RXR9 RSIL RSIL_MID 525.3", "RXR10 RSIL_MID VSS 525.4"]
+
+
+def test_segment_values_cover_the_rsil_section():
+    # 80 mV down the rppd segments in 10 mV steps, then 0.5 mV over each rsil segment, at 1 uA
+    voltages = {node: 0.081 - 0.01 * k for k, node in enumerate(CHAIN)}
+    voltages |= {"rsil": 0.001, "rsil_mid": 0.0005}
+    values = drift.segment_values(rsil_deck(), voltages, 1e-6)
+    assert list(values) == SEGMENTS + ["XR9", "XR10"]
+    assert values["XR9"] == pytest.approx(500) and values["XR10"] == pytest.approx(500)
+    assert sum(values.values()) == pytest.approx(81e3)
+
+
 def test_deck_without_rppd_fails():
     plain = (CASES / "drift_deck_plain.spice").read_text()
     with pytest.raises(ValueError, match="expected 8 rppd segments of Rs, found 0"):
@@ -62,7 +96,7 @@ def test_deck_with_seven_or_nine_segments_fails():
     nine = deck().replace(last, last + "\n" + last.replace("XR8 net14 VSS", "XR9 VSS VSS"))
     for text, count in ((seven, 7), (nine, 9)):
         with pytest.raises(ValueError, match=f"found {count}"):
-            drift.rppd_segments(text)
+            drift.rs_segments(text)
 
 
 def test_values_must_name_every_segment():
@@ -192,7 +226,7 @@ def test_split_of_a_mobility_only_case():
     assert parts["mobility"] == pytest.approx(expected)
     assert parts["mos"] == pytest.approx(expected)
     assert parts["threshold"] == pytest.approx(0, abs=1e-6)
-    assert parts["rppd"] == pytest.approx(0, abs=1e-6)
+    assert parts["resistor"] == pytest.approx(0, abs=1e-6)
     assert parts["sum"] == pytest.approx(expected)
 
 
@@ -209,7 +243,7 @@ def test_split_of_a_threshold_and_rs_case():
     assert parts["threshold"] == pytest.approx(threshold)
     assert parts["mos"] == pytest.approx(threshold)
     assert parts["mobility"] == pytest.approx(0, abs=1e-6)
-    assert parts["rppd"] == pytest.approx(whole - threshold)
+    assert parts["resistor"] == pytest.approx(whole - threshold)
     assert parts["sum"] == pytest.approx(whole)
 
 
@@ -218,7 +252,7 @@ def test_split_at_tt_from_the_op_points():
     assert middle.beta1 == pytest.approx(58.800e-6, abs=1e-9)
     assert middle.delta_vth == pytest.approx(10.977e-3, abs=1e-6)
     parts = drift.split(cold, middle, hot)
-    expected = {"whole": 2292.1, "mobility": 1374.5, "threshold": 1208.5, "mos": 2570.9, "rppd": -278.8,
+    expected = {"whole": 2292.1, "mobility": 1374.5, "threshold": 1208.5, "mos": 2570.9, "resistor": -278.8,
                 "sum": 2304.1}
     assert parts == pytest.approx(expected, abs=0.1)
 

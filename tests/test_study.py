@@ -379,6 +379,43 @@ def test_study_stops_on_a_changed_core(tmp_path, capsys):
     assert list((tmp_path / "study").iterdir()) == []
 
 
+# the rppd segments followed by an rsil section at the VSS end, as iref.sch has it from b82d726
+XSCHEM_RSIL = XSCHEM.replace(
+    "XR8 net14 VSS VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0",
+    "XR8 net14 RSIL VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0\n"
+    "XR9 RSIL net19 VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0\n"
+    "XR10 net19 VSS VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0")
+
+
+def test_rsil_section_is_the_tail_of_rs():
+    lines = device_lines(XSCHEM_RSIL)
+    assert candidates.segment_length(lines) == pytest.approx(18.93)
+    tail = candidates.rs_tail(lines)
+    assert [line.split()[0] for line in tail] == ["XR9", "XR10"]
+    assert candidates.rs_tail(device_lines(XSCHEM)) == []
+
+
+def test_rs_lines_carry_the_tail_as_drawn():
+    rs = candidates.rs_lines(20.5, candidates.rs_tail(device_lines(XSCHEM_RSIL)))
+    assert len(rs) == 10
+    assert rs[7] == "XR8 R_MID7 R_MID8 VSS rppd w=0.5e-6 l=20.50e-6 m=1 b=0"
+    assert rs[8:] == ["XR9 R_MID8 R_MID9 VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0",
+                      "XR10 R_MID9 VSS VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0"]
+    assert candidates.rs_lines(20.5) == candidates.rs_lines(20.5, ())
+
+
+def test_schematic_candidate_with_an_rsil_section():
+    lines = device_lines(XSCHEM_RSIL)
+    tail = candidates.rs_tail(lines)
+    assert candidates.schematic_candidate(XSCHEM_RSIL, lines, 18.93, "iref.spice", tail) == "C"
+    with pytest.raises(ValueError, match="XR10 only in the schematic"):
+        candidates.schematic_candidate(XSCHEM_RSIL, lines, 18.93, "iref.spice")
+    longer = XSCHEM_RSIL.replace("XR10 net19 VSS VSS rsil w=0.5e-6 l=37.7e-6",
+                                 "XR10 net19 VSS VSS rsil w=0.5e-6 l=38e-6")
+    assert candidates.core_differences(longer, device_lines(longer),
+                                       candidates.core_lines(UNIT_C, 18.93, tail)) != []
+
+
 # R2
 
 def test_r2_sum_just_inside_and_just_past():
@@ -482,6 +519,30 @@ def test_broken_chain_raises():
     broken = SCHEMATIC.replace("XR2 R_MID1 VSS", "XR2 R_MID2 VSS")
     with pytest.raises(ValueError, match="series"):
         segments.single_resistor(broken)
+
+
+# Rs as iref.sch has it from b82d726: rppd segments, then an rsil section at the VSS end
+RSIL_SCHEMATIC = SCHEMATIC.replace("**.subckt", ".subckt").replace("**.ends", ".ends").replace(
+    "XR2 R_MID1 VSS VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0",
+    "XR2 R_MID1 RSIL VSS rppd w=0.5e-6 l=18.93e-6 m=1 b=0\n"
+    "XR3 RSIL R_MID2 VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0\n"
+    "XR4 R_MID2 VSS VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0")
+
+
+def test_one_resistor_keeps_the_rsil_section():
+    deck, count, total = segments.single_resistor(RSIL_SCHEMATIC)
+    assert count == 2
+    assert total == pytest.approx(2 * 18.93e-6)
+    lines = [line for line in deck.splitlines() if line.startswith("XR")]
+    assert lines == ["XR1 RS RSIL VSS rppd w=5e-07 l=3.786e-05 m=1 b=0",
+                     "XR3 RSIL R_MID2 VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0",
+                     "XR4 R_MID2 VSS VSS rsil w=0.5e-6 l=37.7e-6 m=1 b=0"]
+
+
+def test_chain_that_leads_nowhere_raises():
+    cut = "\n".join(line for line in RSIL_SCHEMATIC.splitlines() if not line.startswith(("XR3 ", "XR4 ")))
+    with pytest.raises(ValueError, match="end at RSIL"):
+        segments.single_resistor(cut)
 
 
 def test_change_of_outputs():

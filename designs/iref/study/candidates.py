@@ -279,7 +279,8 @@ def core_differences(netlist_text, lines, typed_core):
 
 
 def segment_length(lines):
-    lengths = {parse_device(line)['parameters']['l'] for line in lines if re.match(r'^XR\d+ ', line, re.IGNORECASE)}
+    lengths = {parse_device(line)['parameters']['l'] for line in lines
+               if re.match(r'^XR\d+ ', line, re.IGNORECASE) and parse_device(line)['model'] == 'rppd'}
     if len(lengths) != 1:
         raise ValueError(f'netlist: expected {RS_SEGMENTS} equal rppd segments, found lengths {sorted(lengths)}')
     return spice_number(lengths.pop()) * 1e6
@@ -304,13 +305,25 @@ def unit_lines(name, polarity, drain, gate, source, unit, body=None):
             for k, letter in enumerate(letters)]
 
 
-def rs_lines(length):
-    nets = ['RS'] + [f'R_MID{k}' for k in range(1, RS_SEGMENTS)] + ['VSS']
-    return [f'XR{k + 1} {nets[k]} {nets[k + 1]} VSS rppd w={RS_WIDTH:g}e-6 l={length:.2f}e-6 m=1 b=0'
-            for k in range(RS_SEGMENTS)]
+def rs_tail(lines):
+    """Segments of the schematic's Rs other than rppd (the rsil section), in netlist order."""
+    return [line for line in lines if re.match(r'^XR\d+ ', line, re.IGNORECASE)
+            and parse_device(line)['model'] != 'rppd']
 
 
-def core_lines(unit, rs_length):
+def rs_lines(length, tail=()):
+    """The rppd segments of the given length, then the tail segments as drawn, in series from RS to VSS."""
+    count = RS_SEGMENTS + len(tail)
+    nets = ['RS'] + [f'R_MID{k}' for k in range(1, count)] + ['VSS']
+    lines = [f'XR{k + 1} {nets[k]} {nets[k + 1]} VSS rppd w={RS_WIDTH:g}e-6 l={length:.2f}e-6 m=1 b=0'
+             for k in range(RS_SEGMENTS)]
+    for k, line in enumerate(tail, start=RS_SEGMENTS):
+        _, ends, rest = instance_nets(line)
+        lines.append(' '.join([f'XR{k + 1}', nets[k], nets[k + 1]] + ends[2:] + rest))
+    return lines
+
+
+def core_lines(unit, rs_length, tail=()):
     lines = []
     for name, drain, gate, source in PMOS_UNITS:
         lines += unit_lines(name, 'p', drain, gate, source, unit)
@@ -320,7 +333,7 @@ def core_lines(unit, rs_length):
     for name, drain, gate, source in nmos_units(unit.k):
         body = 'RS' if unit.isolated and name.startswith('M2_') else None
         lines += unit_lines(name, 'n', drain, gate, source, unit, body)
-    return lines + rs_lines(rs_length)
+    return lines + rs_lines(rs_length, tail)
 
 
 def isolbox_size(unit):
@@ -334,8 +347,8 @@ def isolbox_size(unit):
     return unit.k * box.width() + 2 * ISOLBOX_MARGIN, box.height() + 2 * ISOLBOX_MARGIN
 
 
-def subckt(unit, rs_length, startup, inner=()):
-    body = core_lines(unit, rs_length) + list(startup)
+def subckt(unit, rs_length, startup, inner=(), tail=()):
+    body = core_lines(unit, rs_length, tail) + list(startup)
     return '\n'.join([f'.subckt iref {" ".join(PORTS)}'] + body + ['.ends iref'] + list(inner))
 
 
@@ -502,12 +515,12 @@ def transient_op_runs(folder):
 
 # Rs tuning
 
-def tune(name, unit, startup, inner, start_length, folder, spiceinit, log):
+def tune(name, unit, startup, inner, start_length, folder, spiceinit, log, tail=()):
     """Segment length that centres the mean of the four outputs at tt, 27 C, 3.3 V."""
     history = []
     length = start_length
     for step in range(10):
-        block = subckt(unit, length, startup, inner)
+        block = subckt(unit, length, startup, inner, tail)
         deck = bench(f'iref unit study {name}, Rs tuning', block, 'tt', 'typ', 27, NOMINAL_SUPPLY, 'op', OP_CONTROL)
         figures = run_op(folder / f'tune_{step}', deck, spiceinit)
         mean = statistics.mean(figures['iout'])
@@ -604,9 +617,9 @@ def area(unit, rs_length, startup):
 
 # study
 
-def schematic_candidate(text, lines, rs_length, netlist):
+def schematic_candidate(text, lines, rs_length, netlist, tail=()):
     """Name of the candidate whose core at the schematic's Rs is the schematic core."""
-    differences = {name: core_differences(text, lines, core_lines(unit, rs_length))
+    differences = {name: core_differences(text, lines, core_lines(unit, rs_length, tail))
                    for name, unit in CANDIDATES.items()}
     nearest = min(differences, key=lambda name: len(differences[name]))
     if differences[nearest]:
@@ -624,13 +637,14 @@ def study(netlist, out, candidates=None, workers=JOBS, log=print):
     inner = definitions(text, startup)
     drawn_startup = flatten(text, startup)
     start_length = segment_length(lines)
+    tail = rs_tail(lines)
 
-    name = schematic_candidate(text, lines, start_length, netlist)
+    name = schematic_candidate(text, lines, start_length, netlist, tail)
     log(f'candidate {name} template matches the schematic core in {netlist}')
     candidates = CANDIDATES if candidates is None else candidates
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        tuned = {name: pool.submit(tune, name, unit, startup, inner, start_length, out / name, spiceinit, log)
+        tuned = {name: pool.submit(tune, name, unit, startup, inner, start_length, out / name, spiceinit, log, tail)
                  for name, unit in candidates.items()}
         tuned = {name: job.result() for name, job in tuned.items()}
 
@@ -640,7 +654,7 @@ def study(netlist, out, candidates=None, workers=JOBS, log=print):
         try:
             for name, unit in candidates.items():
                 length = tuned[name][0]
-                block = subckt(unit, length, startup, inner)
+                block = subckt(unit, length, startup, inner, tail)
                 (out / name).mkdir(parents=True, exist_ok=True)
                 (out / name / 'iref.spice').write_text(block + '\n')
                 title = f'iref unit study {name}'
@@ -674,6 +688,7 @@ def study(netlist, out, candidates=None, workers=JOBS, log=print):
     for name, unit in candidates.items():
         length, mean = tuned[name]
         summary[name] = summarise(name, unit, length, mean, results, corners, drawn_startup, out / name)
+        summary[name]['rs_tail'] = len(tail)
     return summary
 
 
@@ -741,7 +756,8 @@ def summarise(name, unit, length, mean, results, corners, startup, folder):
 
 def table(name, result):
     lines = [f'Candidate {name}: {result["unit"]}',
-             f'  Rs segment l            {result["rs_length"]:.2f} um (8 x 0.5 um rppd)',
+             f'  Rs segment l            {result["rs_length"]:.2f} um (8 x 0.5 um rppd'
+             + (f', then the {result["rs_tail"]} other segments of the schematic)' if result.get('rs_tail') else ')'),
              f'  mean at tt              {result["tt_mean"]:.4f} uA, outputs spread {result["tt_spread"]:.2f} %',
              '  corner    IOUT    IBN1    IBP0    IBP1     idd']
     for corner, figures in result['ops'].items():
@@ -815,7 +831,13 @@ def markdown(summary, netlist):
             'The start-up is the same for every candidate: ' + ', '.join(
                 part.removeprefix('start-up ') for part, _, _ in summary[names[0]]['parts']
                 if part.startswith('start-up')) + '. Each candidate subcircuit is kept as '
-            'build/study/NAME/iref.spice.', '',
+            'build/study/NAME/iref.spice.', '']
+    tail = summary[names[0]].get('rs_tail')
+    if tail:
+        text += [f'The schematic\'s Rs goes on past its rppd segments through {tail} more segments (the rsil '
+                 'section), which every candidate carries as drawn. Only the rppd length is tuned, and the area '
+                 'leaves the rsil section out.', '']
+    text += [
             '| | ' + ' | '.join(f'{name}' for name in names) + ' |',
             '|---|' + '---|' * len(names)]
     for label, value in rows:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drift of the reference at tt, split into the rppd temperature coefficient, mobility and threshold."""
+"""Drift of the reference at tt, split into the temperature coefficient of Rs, mobility and threshold."""
 
 import argparse
 import concurrent.futures
@@ -31,34 +31,36 @@ AGREEMENT = 0.1
 SWEEP = r'^dc temp -40 125 5$'
 RISING = r'^wrdata drift_rising\.txt .*$'
 RS_TABLE = 'rs_rising.txt'
+RESISTORS = ('rppd', 'rsil')
 RS_COLUMNS = ['v(x1.rs)'] + [f'@n.x1.{bottom}.{sizing.PROBE}[ids]' for _, bottom in sizing.M2]
 PARTS = {
     'whole': 'every figure at its own temperature',
     'mobility': 'betas at temperature, threshold terms and Rs at 27 C',
     'threshold': 'threshold terms (Vth1 - Vth2, gmb/gm, V(RS)) at temperature, betas and Rs at 27 C',
     'mos': 'Rs at 27 C, the rest at temperature',
-    'rppd': 'whole less the Rs-held current',
+    'resistor': 'whole less the Rs-held current',
 }
 
 
 # decks
 
-def rppd_segments(deck):
-    """The rppd lines of the iref subcircuit as (name, node, node); exactly RS_SEGMENTS of them."""
-    segments = []
+def rs_segments(deck):
+    """The rppd and rsil lines of the iref subcircuit as (name, node, node); exactly RS_SEGMENTS of rppd."""
+    segments, rppd = [], 0
     for line in device_lines(deck):
         device = parse_device(line)
-        if device['model'] == 'rppd':
+        if device['model'] in RESISTORS:
             segments.append((device['name'], device['nodes'][0], device['nodes'][1]))
-    if len(segments) != sizing.RS_SEGMENTS:
-        raise ValueError(f'deck: expected {sizing.RS_SEGMENTS} rppd segments of Rs, found {len(segments)}')
+            rppd += device['model'] == 'rppd'
+    if rppd != sizing.RS_SEGMENTS:
+        raise ValueError(f'deck: expected {sizing.RS_SEGMENTS} rppd segments of Rs, found {rppd}')
     return segments
 
 
 def chain_nodes(deck):
     """Nodes of the Rs chain other than VSS, lower case, in netlist order."""
     nodes = []
-    for _, *ends in rppd_segments(deck):
+    for _, *ends in rs_segments(deck):
         for node in ends:
             if node.upper() != 'VSS' and node.lower() not in nodes:
                 nodes.append(node.lower())
@@ -66,11 +68,11 @@ def chain_nodes(deck):
 
 
 def segment_values(deck, voltages, current):
-    """Ohms of every rppd segment at an op point, from the chain's node voltages and the current in Rs."""
+    """Ohms of every segment of Rs at an op point, from the chain's node voltages and the current in Rs."""
     if not current > 0:
         raise ValueError(f'Rs current {current} is not positive')
     values = {}
-    for name, first, second in rppd_segments(deck):
+    for name, first, second in rs_segments(deck):
         drop = node_voltage(voltages, first) - node_voltage(voltages, second)
         if not drop > 0:
             raise ValueError(f'{name}: {drop} V across the segment, not positive')
@@ -87,8 +89,8 @@ def node_voltage(voltages, node):
 
 
 def plain_resistors(deck, values):
-    """The deck with every rppd segment of Rs replaced by a plain resistor of the given value and no TC."""
-    names = [name for name, _, _ in rppd_segments(deck)]
+    """The deck with every segment of Rs replaced by a plain resistor of the given value and no TC."""
+    names = [name for name, _, _ in rs_segments(deck)]
     if sorted(values) != sorted(names):
         raise ValueError(f'resistor values given for {sorted(values)}, the deck has {sorted(names)}')
     count = 0
@@ -99,9 +101,10 @@ def plain_resistors(deck, values):
         name, first, second = match.group(1), match.group(2), match.group(3)
         return f'R{name} {first} {second} {values[name]:.9g}'
 
-    deck = re.sub(r'^(XR\d+)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\b.*$', plain, deck, flags=re.MULTILINE | re.IGNORECASE)
+    deck = re.sub(r'^(XR\d+)\s+(\S+)\s+(\S+)\s+\S+\s+(?:rppd|rsil)\b.*$', plain, deck,
+                  flags=re.MULTILINE | re.IGNORECASE)
     if count != len(names):
-        raise ValueError(f'deck: replaced {count} rppd lines, expected {len(names)}')
+        raise ValueError(f'deck: replaced {count} resistor lines, expected {len(names)}')
     return deck
 
 
@@ -153,7 +156,7 @@ def agreement(drawn, study, limit=AGREEMENT):
         raise ValueError(f'agreement: drawn currents {drawn} are not all positive')
     difference = max(abs(b / a - 1) * 100 for a, b in zip(drawn, study))
     if difference > limit:
-        raise ValueError(f'the plain-resistor deck is {difference:.4f} % from the rppd deck at 27 C '
+        raise ValueError(f'the plain-resistor deck is {difference:.4f} % from the drawn deck at 27 C '
                          f'(more than {limit:g} %)')
     return difference
 
@@ -228,8 +231,8 @@ def split(cold, middle, hot, span=HOT - COLD):
         'threshold': part(lambda point: (middle, point, middle)),
         'mos': part(lambda point: (point, point, middle)),
     }
-    parts['rppd'] = parts['whole'] - parts['mos']
-    parts['sum'] = parts['mobility'] + parts['threshold'] + parts['rppd']
+    parts['resistor'] = parts['whole'] - parts['mos']
+    parts['sum'] = parts['mobility'] + parts['threshold'] + parts['resistor']
     return parts
 
 
@@ -267,25 +270,25 @@ def run_sweep(deck, folder, spiceinit):
 def report(drawn, study, states, values, parts, deck):
     lines = [f'drift at tt, 3.3 V, -40 to 125 C, schematic deck {deck}',
              '',
-             f'  {"output":<8}{"tc, rppd":>12}{"tc, plain R":>14}{"drift, rppd":>14}{"drift, plain R":>16}'
-             f'{"rppd part":>12}']
+             f'  {"output":<8}{"tc, drawn":>12}{"tc, plain R":>14}{"drift, drawn":>14}{"drift, plain R":>16}'
+             f'{"R part":>12}']
     for output in measure.OUTPUTS:
-        with_rppd = drift(drawn.temperature, drawn.outputs[output])
+        drawn_drift = drift(drawn.temperature, drawn.outputs[output])
         without = drift(study.temperature, study.outputs[output])
-        lines.append(f'  {output:<8}{drawn.tc[output]:12.1f}{study.tc[output]:14.1f}{with_rppd:+14.1f}'
-                     f'{without:+16.1f}{with_rppd - without:+12.1f}')
+        lines.append(f'  {output:<8}{drawn.tc[output]:12.1f}{study.tc[output]:14.1f}{drawn_drift:+14.1f}'
+                     f'{without:+16.1f}{drawn_drift - without:+12.1f}')
     name, value = worst(drawn.tc)
-    lines += [f'  worst output {name}, {value:.1f} ppm/C with rppd (the bench figure, (max - min) / I(27 C) / 165 C)',
+    lines += [f'  worst output {name}, {value:.1f} ppm/C as drawn (the bench figure, (max - min) / I(27 C) / 165 C)',
               '  drift is (I(125 C) - I(-40 C)) / I(27 C) / 165 C with its sign, in ppm/C',
-              '  plain R is a study deck only: the eight rppd segments are replaced by plain resistors of their',
-              '  27 C value with no temperature coefficient, so its drift is the MOS part',
+              '  plain R is a study deck only: every rppd and rsil segment of Rs is replaced by a plain resistor of',
+              '  its 27 C value with no temperature coefficient, so its drift is the MOS part',
               '']
 
     lines.append('  segment values at 27 C (kOhm): ' + ' '.join(f'{value / 1e3:.4f}' for value in values.values()))
     lines.append(f'  outputs of the two decks at 27 C differ by {agreement_figure(drawn, study):.4f} % '
                  f'(at most {AGREEMENT:g} %)')
     lines += ['',
-              f'  {"temp (C)":>9}{"Rs rppd (kOhm)":>16}{"Rs plain (kOhm)":>17}{"IOUT rppd (uA)":>16}'
+              f'  {"temp (C)":>9}{"Rs drawn (kOhm)":>16}{"Rs plain (kOhm)":>17}{"IOUT drawn (uA)":>16}'
               f'{"IOUT plain (uA)":>17}']
     for index, temperature in enumerate(drawn.temperature):
         if index % 3:
@@ -293,7 +296,7 @@ def report(drawn, study, states, values, parts, deck):
         lines.append(f'  {temperature:9.0f}{drawn.rs[index] / 1e3:16.4f}{study.rs[index] / 1e3:17.4f}'
                      f'{drawn.outputs["IOUT"][index] * 1e6:16.5f}{study.outputs["IOUT"][index] * 1e6:17.5f}')
     lines += [f'  Rs = V(RS) / I(M2) at 27 C {drawn.at_nominal(drawn.rs) / 1e3:.4f} kOhm, '
-              f'TC {drift(drawn.temperature, drawn.rs):+.1f} ppm/C with rppd, '
+              f'TC {drift(drawn.temperature, drawn.rs):+.1f} ppm/C as drawn, '
               f'{drift(study.temperature, study.rs):+.1f} ppm/C with plain resistors',
               '']
 
@@ -318,14 +321,14 @@ def report(drawn, study, states, values, parts, deck):
         'whole': drift([COLD, NOMINAL, HOT], [state.m2.current for state in states.values()]),
         'mos': drift(study.temperature, study.branch),
     }
-    simulated['rppd'] = drift(drawn.temperature, drawn.branch) - simulated['mos']
+    simulated['resistor'] = drift(drawn.temperature, drawn.branch) - simulated['mos']
     lines += ['', f'  {"part (M2 branch)":<18}{"form (ppm/C)":>14}{"ngspice (ppm/C)":>17}   held']
-    for key in ('whole', 'mobility', 'threshold', 'mos', 'rppd', 'sum'):
+    for key in ('whole', 'mobility', 'threshold', 'mos', 'resistor', 'sum'):
         other = f'{simulated[key]:+17.1f}' if key in simulated else f'{"":>17}'
-        held = PARTS.get(key, 'mobility + threshold + rppd')
+        held = PARTS.get(key, 'mobility + threshold + resistor')
         lines.append(f'  {key:<18}{parts[key]:+14.1f}{other}   {held}')
-    lines += [f'  ngspice: whole from the op runs ({drift(drawn.temperature, drawn.branch):+.1f} ppm/C in the rppd '
-              'sweep), MOS part from the plain-R sweep, rppd part the rppd sweep less it',
+    lines += [f'  ngspice: whole from the op runs ({drift(drawn.temperature, drawn.branch):+.1f} ppm/C in the drawn '
+              'sweep), MOS part from the plain-R sweep, resistor part the drawn sweep less it',
               f'  whole: form {parts["whole"]:+.1f} against ngspice {simulated["whole"]:+.1f} ppm/C, '
               f'{parts["whole"] - simulated["whole"]:+.1f} ppm/C '
               f'({(parts["whole"] / simulated["whole"] - 1) * 100:+.1f} %)',
@@ -359,7 +362,7 @@ def main(argv=None):
             ops = {temperature: pool.submit(run_op, template, temperature, nodes,
                                             out / f'op_{temperature:g}C', spiceinit)
                    for temperature in (COLD, NOMINAL, HOT)}
-            drawn = pool.submit(run_sweep, sweep_deck(deck), out / 'rppd', spiceinit)
+            drawn = pool.submit(run_sweep, sweep_deck(deck), out / 'drawn', spiceinit)
             ops = {temperature: job.result() for temperature, job in ops.items()}
             state, voltages = ops[NOMINAL]
             values = segment_values(deck, voltages, state.m2.current)

@@ -14,7 +14,7 @@ OUTPUTS = ['IOUT', 'IBN1', 'IBP0', 'IBP1']
 
 
 def single_resistor(deck):
-    """The deck with the rppd chain from RS to VSS replaced by one rppd of the summed body length."""
+    """The deck with the rppd chain from RS replaced by one rppd of the summed body length, the rest of Rs kept."""
     segments = [parse_device(line) for line in device_lines(deck) if parse_device(line)['model'] == 'rppd']
     if len(segments) < 2:
         raise ValueError(f'deck: expected an rppd chain, found {len(segments)} segment(s)')
@@ -22,21 +22,28 @@ def single_resistor(deck):
     if len(widths) != 1:
         raise ValueError('deck: the rppd segments differ in width')
 
-    # the segments must form one chain from RS to VSS
+    # the segments must form one chain from RS
     chain = [segment['nodes'][:2] for segment in segments]
-    if chain[0][0].upper() != 'RS' or chain[-1][1].upper() != 'VSS' or any(
-            a[1] != b[0] for a, b in zip(chain, chain[1:])):
-        raise ValueError(f'deck: the rppd segments do not run in series from RS to VSS: {chain}')
+    if chain[0][0].upper() != 'RS' or any(a[1] != b[0] for a, b in zip(chain, chain[1:])):
+        raise ValueError(f'deck: the rppd segments do not run in series from RS: {chain}')
 
     total = sum(spice_number(segment['parameters']['l']) for segment in segments)
     width = widths.pop()
     body = segments[0]['nodes'][2]
+    end = chain[-1][1]
     names = {segment['name'].upper() for segment in segments}
     kept = [line for line in deck.splitlines()
             if not (line.split() and line.split()[0].upper() in names)]
+
+    # Where the chain stops short of VSS, the rest of Rs (the rsil section) stays as drawn and must carry on
+    # from the chain's last node.
+    if end.upper() != 'VSS' and not any(
+            end.upper() in (node.upper() for node in parse_device(line)['nodes'][:2])
+            for line in device_lines('\n'.join(kept))):
+        raise ValueError(f'deck: the rppd segments end at {end}, which neither is VSS nor leads on')
     first = next(index for index, line in enumerate(deck.splitlines())
                  if line.split() and line.split()[0].upper() in names)
-    kept.insert(first, f'XR1 RS VSS {body} rppd w={width:.4g} l={total:.6g} m=1 b=0')
+    kept.insert(first, f'XR1 RS {end} {body} rppd w={width:.4g} l={total:.6g} m=1 b=0')
     return '\n'.join(kept) + '\n', len(segments), total
 
 
@@ -75,7 +82,8 @@ def main(argv=None):
         print(f'segments: {error}', file=sys.stderr)
         return 1
 
-    print(f'op at tt, 27 C, 3.3 V, deck {arguments.deck}, Rs {count} segments against one rppd of {total * 1e6:.2f} um')
+    print(f'op at tt, 27 C, 3.3 V, deck {arguments.deck}, Rs {count} rppd segments against one rppd of '
+          f'{total * 1e6:.2f} um, any rest of Rs as drawn')
     print(f'  output  {count} segments   one device   change')
     for output, a, b, delta in zip(OUTPUTS, eight, one, changes):
         print(f'  {output:<6}  {a:10.5f}   {b:10.5f}   {delta:+6.2f} %')
