@@ -58,6 +58,12 @@ value="
 * at ss_res_wcs, -40 C, 2.7 V stopped in the solver at 14.318 us in one CI
 * run and in 3 of 1000 reordered netlists (designs/iref/study/reorder.py).
 .option method=gear pivtol=1e-18 reltol=1e-4 rshunt=1e12
+* For the first half microsecond after the release the block draws only nA and
+* the step doubles from 1 ns. On some extractions the step after 256 ns then
+* stopped with timestep too small, so VSTEP puts a corner every 0.1 us up to
+* 2 us, which holds the step there to 0.1 us.
+VSTEP step 0 PWL(0u 0 0.1u 0 0.2u 0 0.3u 0 0.4u 0 0.5u 0 0.6u 0 0.7u 0 0.8u 0 0.9u 0 1u 0 1.1u 0 1.2u 0 1.3u 0 1.4u 0 1.5u 0 1.6u 0 1.7u 0 1.8u 0 1.9u 0 2u 0)
+RSTEP step 0 1k
 .control
 set num_threads=1
 set wr_singlescale

@@ -226,6 +226,7 @@ run that stopped or found a wrong state.
 | reltol and step limit, startup | 2e-4 and 1 us | with pivtol lowered, the core's turn-on at -40 C near VDD = 0.9 V stopped with "timestep too small"; reltol=5e-4 still lost 2 of 180 runs (1 ms ramp, -40 C, 3.6 V) | `.ci/run` of f9397d8; 2e-4 passed the twelve lost runs collected by f736118, and reorder.py of f8e43c4 lost none of 300 reordered runs at -40 C |
 | rshunt, startup and hold | 1e12 (1 TOhm from every node to ground) | without it single 1 ms ramps at -40 C stopped in the solver on some extractions, and at -40 C the held operating point often fell back to a transient from power-up that ignores the `.ic` (162 of 540 hold tables) | scratch study of nine extractions of 0131281 at -40 C: 14 of 945 runs lost without it, none with it, and all 19 lost runs collected so far converged; IOUT moves by +0.015 % at tt, 27 C |
 | reltol, hold | 1e-4 | with 2e-4 the second start at ss_res_wcs, -40 C, 2.7 V stopped at 14.318 us, so the row missed | `.ci/run` of d3e4f86; reorder.py of f8e43c4 at that point lost 3 of 1000 orders with 2e-4 and none of 1500 with 1e-4, and none of 540 over all 90 points |
+| corners every 0.1 us up to 2 us after the release, hold | a PWL source VSTEP on a node of its own | on the second pass's netlists the step after 256 ns of near-zero current stopped with "timestep too small" at 0.512 us on some extractions: one extraction of 4a479c0 that came up 5 times in 18 lost two runs every time, and it failed the `.ci/run` of 719a096 | that extraction's two lost decks and all 90 of its hold decks run through with it, every settle within 0.043 us (0.43 %) and every final value within 0.001 % of the deck without it; reorder.py lost none of 1080 orders of 4a479c0 (seeds 1 to 12) with it |
 
 The other settings of that study did not help: `trtol=1` passed 18 of the 19
 lost runs, and `gmin=1e-13`, `gmin=1e-11` and `pivtol=1e-13` passed none.
@@ -237,6 +238,29 @@ sim signoff/iref.toml hold` and on the 60 folders at -40 C of `signoff sim
 signoff/iref.toml startup`. reltol=1e-4 makes the hold runs about 1.2 times
 slower. The settings lower the rate of lost runs but do not show it to be
 zero, so a lost run still misses its row and CI fails on it.
+
+The second pass ran the hold study again on each new netlist, with the
+deck unchanged. On afb3d15 (`reorder.py --stop 60u --seeds 1:7` on the 90
+hold folders of `signoff sim`) it lost 2 of 540 runs, and with seeds 7 to 12
+another 4 of 540. Every lost run stopped with "timestep too small" 0.4 to
+1.1 us after the release, mostly at 0.512 or 1.024 us: for the first half
+microsecond the block draws only nA, the step doubles from 1 ns, and the
+step after 256 ns fails. Of the settings tried on those 1080 orders,
+`trtol=3` lost none, but 2 of 540 more; reltol=5e-5 lost 1 of 1080,
+chgtol=1e-16 1, abstol=1e-13 3, and itl4, maxord, gmin and pivtol passed
+none of the lost runs. On the design (4a479c0, with the rsil section) the
+unchanged deck lost none of 540 (seeds 1 to 6), and a step limit of 0.5 us
+in place of 1 us lost 1 of 1080 (seeds 1 to 12, again at 0.512 us). But the
+reorder study does not see every extraction: of 18 fresh extractions of
+4a479c0, 7 different netlists came out, and one of them, drawn 5 times,
+lost two hold runs every time (tt, -40 C, 3.6 V and tt_res_bcs, -40 C,
+2.7 V), while its reordered copies lost none. That netlist failed the
+`.ci/run` of 719a096. A source with a corner every 0.1 us for the first 2 us
+after the release (the last row of the table above) holds the step short
+there, and both lost decks and all 90 decks of that netlist run through with
+it. The startup study at -40 C lost none of 360 reordered runs on afb3d15
+(seeds 1 to 6, the 60 folders of the `.ci/run` of cf6fb1a) and none of 360 on
+4a479c0.
 
 ## Measured figures
 
@@ -317,23 +341,23 @@ mismatch of A, at 1.9 times its device area, so the first pass took C.
 For the area row the second pass added D, two 10/10 um devices in series,
 with half the gate area of C and the same channel length. The table below was
 written by `PYTHONPATH=. python3 designs/iref/study/candidates.py --only C D
---jobs 2` on a clean clone of afb3d15 with the study fix of e028cfd, with the
-second-pass start-up (16-device pull-down) in both columns, so C's device
-area is smaller than above. The drift row is the temperature sweep of the
-drift testbench at tt, worst output.
+--jobs 2` on 719a096, with the second-pass start-up (16-device pull-down) and
+the rsil section of Rs in both columns; only the rppd segments are retuned.
+So C's device area is smaller than above and its drift lower. The drift row is
+the temperature sweep of the drift testbench at tt, worst output.
 
 | Unit | C: 2 x 20/10 um, 2 fingers in series | D: 2 x 10/10 um in series |
 |---|---|---|
-| Rs segment length (um) | 18.93 | 24.00 |
+| rppd segment length (um) | 16.99 | 22.07 |
 | Output spread at tt (%) | 0.89 | 0.74 |
-| Outputs over 15 corners, 27 C, 3.3 V (uA) | 0.851 to 1.195 | 0.842 to 1.210 |
-| Line, core alone (%/V) | 1.31 | 1.05 |
-| Line, loaded (%/V) | 2.00 | 1.65 |
-| Supply current, 125 C, 3.6 V, worst corner (uA) | 6.441 | 6.557 |
-| Drift at tt (ppm/C) | 2294.6 | 2295.0 |
-| IOUT mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.43 / 1.47 | 1.08 / 1.35 |
-| IBP0 mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.02 / 0.98 | 0.72 / 0.79 |
-| Device area (um2) | 6453 | 3856 |
+| Outputs over 15 corners, 27 C, 3.3 V (uA) | 0.847 to 1.202 | 0.838 to 1.215 |
+| Line, core alone (%/V) | 1.30 | 1.05 |
+| Line, loaded (%/V) | 1.99 | 1.64 |
+| Supply current, 125 C, 3.6 V, worst corner (uA) | 6.239 | 6.380 |
+| Drift at tt (ppm/C) | 1828.3 | 1903.4 |
+| IOUT mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.42 / 1.47 | 1.08 / 1.35 |
+| IBP0 mismatch, seeds 1 to 40 / 101 to 140 (%) | 1.01 / 0.97 | 0.71 / 0.78 |
+| Device area, rsil section left out (um2) | 6429 | 3831 |
 
 We expected D's mismatch to rise by the square root of two, and it did not.
 Over 300 seeds at tt (the same candidate decks run by a scratch script, not
@@ -343,7 +367,8 @@ has 1.41 times the threshold spread of C, but D runs in stronger inversion
 (V(RS) rises from 77.6 to 98.3 mV, and the tangent beta of M1 falls from
 58.8 to 35.6 uA/V2), so the same threshold error moves its current less, and
 the two effects cancel here. D also has the better line figure, so the
-second pass took D.
+second pass took D. C drifts 75 ppm/C less here, because its shorter rppd
+leaves the rsil section a larger share of Rs, and both meet the drift row.
 
 ## Start-up
 
@@ -368,8 +393,8 @@ Start-up figures at the corners that set them:
 
 | Figure | Budget | Value | Run |
 |---|---|---|---|
-| Pull-down current | leaves `idd` at least 1 uA under its 8 uA limit | 1.175 uA at ff, -40 C, 3.6 V; 0.519 uA at ss_res_bcs, 125 C, 3.6 V, where `idd` is 6.557 uA | branches.py at ff, -40 C, and R2, schematic of afb3d15 |
-| Injector leakage after start-up, ff, 125 C, 3.6 V | under 0.5 % of the core | 0.21 pA at the top of the stack, 0.39 pA at its bottom (3e-5 % of the 1.219 uA in M3) | `branches.py --corners all` of afb3d15 (R7) |
+| Pull-down current | leaves `idd` at least 1 uA under its 8 uA limit | 1.175 uA at ff, -40 C, 3.6 V; 0.519 uA at ss_res_bcs, 125 C, 3.6 V, where `idd` is 6.380 uA | branches.py at ff, -40 C, and R2, schematic of 4a479c0 |
+| Injector leakage after start-up, ff, 125 C, 3.6 V | under 0.5 % of the core | 0.21 pA at the top of the stack, 0.39 pA at its bottom (3e-5 % of the 1.177 uA in M3) | `branches.py --corners all` of 4a479c0 (R7) |
 | SN at the end of a 1 us ramp to 2.7 V, injector disconnected | low enough to fire the injector | 0.827 V (tt, 27 C) | startup_open_ramp fault of the `.ci/run` of cf6fb1a |
 | Overshoot after a ramp | at most 3 (goal) | 2.123 (ff_res_wcs, -40 C, 3.6 V, 1 us) | `.ci/run` of cf6fb1a |
 
@@ -380,9 +405,10 @@ figure comes from the R2 run of branches.py moved to ff, -40 C:
     PYTHONPATH=.:designs/iref/study python3 -c "import branches; branches.TEMPERATURE = -40; branches.CORNER = {'mos': 'mos_ff', 'res': 'res_typ', 'cap': 'cap_typ'}; raise SystemExit(branches.main([]))"
 
 which prints 1.1754 uA for XMS1. The injector's top device (XMS2A) carries
-0.21 pA at ff, 125 C, 3.6 V in the R7 run below, and 0.026 to 0.217 pA over
+0.21 pA at ff, 125 C, 3.6 V in the R7 run below, and 0.026 to 0.219 pA over
 the 15 corners. A one-off probe of all three devices at ff, 125 C, 3.6 V
-gave 0.213, 0.263 and 0.387 pA from top to bottom, so the bottom device,
+(the R7 deck with more echo lines, run by ngspice in a scratch folder) gave
+0.214, 0.264 and 0.388 pA from top to bottom, with SN 11.4 mV under VDD, so the bottom device,
 which delivers into NG, carries about 1.8 times the top figure, presumably
 junction leakage of the inner nodes. The first pass's single injector leaked
 0.100 nA there.
@@ -397,41 +423,42 @@ the injector's gate 1.9 V below its source, and every output ends within
 ## Design-review runs
 
 The runs below back the rows of the design review. The schematic runs were
-made on a clean clone of afb3d15 with `make netlist`, on two cores, and the
-extracted ones on another clone of afb3d15 or in the `.ci/run` of cf6fb1a,
-whose layout and schematic are those of afb3d15.
+made on a clean clone of 4a479c0 (R6 and the sizing on 719a096, whose study
+scripts carry the rsil section) with `make netlist`, on two cores, and the
+extracted ones on another clone of 4a479c0 or in the `.ci/run` of CI3RUN.
 
-R2, supply current: `PYTHONPATH=. python3 designs/iref/study/branches.py`, op
+R2, supply current: `PYTHONPATH=. python3 designs/iref/study/branches.py` of 4a479c0, op
 at ss_res_bcs, 125 C, 3.6 V on the schematic with the op testbench loads.
 
 | Branch from VDD | Current (uA) |
 |---|---|
-| M4 | 1.5085 |
-| M3 | 1.5101 |
-| IBP0 output | 1.5100 |
-| IBP1 output | 1.5100 |
+| M4 | 1.4641 |
+| M3 | 1.4657 |
+| IBP0 output | 1.4656 |
+| IBP1 output | 1.4656 |
 | start-up copy | 0.5185 |
 | injector (top of the stack) | 0.00000003 |
-| sum | 6.5572 |
-| `idd` | 6.5574 (+0.004 %) |
-| `idd` with the IOUT load removed | 6.5574 (0.00 %) |
+| sum | 6.3797 |
+| `idd` | 6.3799 (+0.004 %) |
+| `idd` with the IOUT load removed | 6.3799 (0.00 %) |
 
 R6, Rs segments: op at tt, 27 C, 3.3 V. The schematic columns come from
-`PYTHONPATH=. python3 designs/iref/study/segments.py` of afb3d15, and the
-extracted column from the op testbench at that point in the `.ci/run` of
-cf6fb1a (`signoff sim signoff/iref.toml op --corner tt` runs the same), with
-wire resistance extracted.
+`PYTHONPATH=. python3 designs/iref/study/segments.py` of 719a096, which puts
+one long rppd device in place of the eight rppd segments and keeps the rsil
+section as drawn, and the extracted column from the op testbench at that
+point in the `.ci/run` of CI3RUN (`signoff sim signoff/iref.toml op --corner
+tt` runs the same), with wire resistance extracted.
 
-| Output | 8 segments, schematic (uA) | one 192.00 um device, schematic (uA) | 8 segments, extracted (uA) |
+| Output | 8 segments, schematic (uA) | one 176.56 um device, schematic (uA) | 8 segments, extracted (uA) |
 |---|---|---|---|
-| IOUT | 1.00540 | 1.02097 | 1.00470 |
-| IBN1 | 1.00540 | 1.02097 | 1.00485 |
-| IBP0 | 0.99797 | 1.01347 | 0.99733 |
-| IBP1 | 0.99797 | 1.01347 | 0.99734 |
+| IOUT | 1.00474 | 1.02029 | R6X1 |
+| IBN1 | 1.00474 | 1.02029 | R6X2 |
+| IBP0 | 0.99732 | 1.01280 | R6X3 |
+| IBP1 | 0.99732 | 1.01280 | R6X4 |
 
 One long device would read 1.55 % high, which is the contact-head resistance
 that the 8-segment schematic carries. Extraction moves the outputs by less
-than 0.07 %.
+than R6XPCT.
 
 R1, start-up without its injector: the startup_open fault
 (tests/faults/startup_open.patch) leaves the injector's drain off NG in the
@@ -474,7 +501,7 @@ six digits printed in both starts (IOUT 0.769115 uA, IBN1 0.769216 uA, IBP0
 0.765010 uA, IBP1 0.765016 uA), well within 0.1 %.
 
 R7, supply current at every corner: `PYTHONPATH=. python3
-designs/iref/study/branches.py --corners all` of afb3d15, op at 125 C, 3.6 V
+designs/iref/study/branches.py --corners all` of 4a479c0, op at 125 C, 3.6 V
 on the schematic with the op testbench loads. Each branch is the channel
 current of the device on VDD at the top of its stack, and the difference is
 `idd` against the sum of the six branches. The script prints the difference
@@ -482,24 +509,24 @@ to two decimals; the third comes from its run logs.
 
 | Corner | M4 (uA) | M3 (uA) | IBP0 (uA) | IBP1 (uA) | start-up copy (uA) | injector (pA) | sum (uA) | `idd` (uA) | difference (%) | within 1 % |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2489 | 1.2504 | 1.2503 | 1.2503 | 0.5718 | 0.081 | 5.5716 | 5.5712 | -0.008 | yes |
-| tt_res_bcs | 1.4714 | 1.4731 | 1.4730 | 1.4730 | 0.5720 | 0.080 | 6.4625 | 6.4626 | +0.001 | yes |
-| tt_res_wcs | 1.0773 | 1.0786 | 1.0785 | 1.0785 | 0.5721 | 0.083 | 4.8850 | 4.8853 | +0.006 | yes |
-| ss | 1.2781 | 1.2795 | 1.2794 | 1.2794 | 0.5185 | 0.026 | 5.6349 | 5.6352 | +0.005 | yes |
-| ss_res_bcs | 1.5085 | 1.5101 | 1.5100 | 1.5100 | 0.5185 | 0.026 | 6.5572 | 6.5574 | +0.004 | yes |
-| ss_res_wcs | 1.1021 | 1.1034 | 1.1033 | 1.1033 | 0.5185 | 0.026 | 4.9304 | 4.9307 | +0.005 | yes |
-| ff | 1.2173 | 1.2189 | 1.2188 | 1.2188 | 0.6400 | 0.213 | 5.5138 | 5.5142 | +0.006 | yes |
-| ff_res_bcs | 1.4331 | 1.4350 | 1.4348 | 1.4348 | 0.6400 | 0.209 | 6.3776 | 6.3780 | +0.005 | yes |
-| ff_res_wcs | 1.0521 | 1.0536 | 1.0534 | 1.0534 | 0.6400 | 0.217 | 4.8525 | 4.8528 | +0.007 | yes |
-| sf | 1.2642 | 1.2658 | 1.2657 | 1.2657 | 0.5443 | 0.129 | 5.6057 | 5.6057 | +0.000 | yes |
-| sf_res_bcs | 1.4907 | 1.4925 | 1.4924 | 1.4924 | 0.5445 | 0.127 | 6.5125 | 6.5127 | +0.003 | yes |
-| sf_res_wcs | 1.0915 | 1.0929 | 1.0928 | 1.0928 | 0.5439 | 0.132 | 4.9138 | 4.9134 | -0.009 | yes |
-| fs | 1.2315 | 1.2330 | 1.2328 | 1.2328 | 0.6050 | 0.049 | 5.5351 | 5.5354 | +0.005 | yes |
-| fs_res_bcs | 1.4518 | 1.4535 | 1.4533 | 1.4533 | 0.6048 | 0.048 | 6.4168 | 6.4163 | -0.007 | yes |
-| fs_res_wcs | 1.0636 | 1.0650 | 1.0648 | 1.0648 | 0.6050 | 0.050 | 4.8632 | 4.8635 | +0.006 | yes |
+| tt | 1.2057 | 1.2072 | 1.2071 | 1.2071 | 0.5717 | 0.082 | 5.3987 | 5.3981 | -0.011 | yes |
+| tt_res_bcs | 1.4285 | 1.4302 | 1.4301 | 1.4301 | 0.5720 | 0.080 | 6.2910 | 6.2909 | -0.000 | yes |
+| tt_res_wcs | 1.0351 | 1.0364 | 1.0363 | 1.0363 | 0.5721 | 0.083 | 4.7162 | 4.7165 | +0.006 | yes |
+| ss | 1.2333 | 1.2347 | 1.2346 | 1.2346 | 0.5185 | 0.026 | 5.4557 | 5.4560 | +0.005 | yes |
+| ss_res_bcs | 1.4641 | 1.4657 | 1.4656 | 1.4656 | 0.5185 | 0.026 | 6.3797 | 6.3799 | +0.004 | yes |
+| ss_res_wcs | 1.0586 | 1.0598 | 1.0597 | 1.0597 | 0.5185 | 0.026 | 4.7565 | 4.7567 | +0.006 | yes |
+| ff | 1.1753 | 1.1769 | 1.1768 | 1.1768 | 0.6400 | 0.214 | 5.3457 | 5.3461 | +0.006 | yes |
+| ff_res_bcs | 1.3916 | 1.3934 | 1.3933 | 1.3933 | 0.6400 | 0.209 | 6.2115 | 6.2119 | +0.005 | yes |
+| ff_res_wcs | 1.0113 | 1.0127 | 1.0125 | 1.0125 | 0.6399 | 0.219 | 4.6890 | 4.6893 | +0.007 | yes |
+| sf | 1.2202 | 1.2218 | 1.2216 | 1.2216 | 0.5443 | 0.130 | 5.4296 | 5.4295 | -0.001 | yes |
+| sf_res_bcs | 1.4471 | 1.4489 | 1.4487 | 1.4487 | 0.5445 | 0.128 | 6.3379 | 6.3381 | +0.004 | yes |
+| sf_res_wcs | 1.0489 | 1.0503 | 1.0502 | 1.0502 | 0.5437 | 0.132 | 4.7432 | 4.7426 | -0.013 | yes |
+| fs | 1.1888 | 1.1903 | 1.1901 | 1.1901 | 0.6050 | 0.050 | 5.3643 | 5.3646 | +0.005 | yes |
+| fs_res_bcs | 1.4098 | 1.4115 | 1.4113 | 1.4113 | 0.6047 | 0.048 | 6.2486 | 6.2480 | -0.010 | yes |
+| fs_res_wcs | 1.0221 | 1.0234 | 1.0233 | 1.0233 | 0.6050 | 0.051 | 4.6971 | 4.6974 | +0.006 | yes |
 
-`idd` is highest at ss_res_bcs with 6.5574 uA, 1.44 uA under the 8 uA of the
-specification, and at every corner it lies within 0.47 nA (0.009 %) of the
+`idd` is highest at ss_res_bcs with 6.3799 uA, 1.62 uA under the 8 uA of the
+specification, and at every corner it lies within 0.63 nA (0.013 %) of the
 branch sum. With the IOUT load removed `idd` did not move in the six digits
 printed at any corner, so the R2 check holds at every corner as well.
 
@@ -524,20 +551,23 @@ every device figure and solves
 Both units run in moderate inversion (gm/ID = 8.4 /V for M1 at tt) and the
 bottom devices sit in the linear region, so a square law drawn through the
 operating point with PSP's own `vth` has a slope that is far too flat for M2.
-That form predicts -43.5 % for a 20 % longer Rs where ngspice gives -24.2 %.
+That form predicts -40.7 % for rppd segments 20 % longer (Rs +18.2 %) where
+ngspice gives -22.7 %.
 sizing.py keeps it as `Loop.held`, and the figure comes from the op points
 of the run below:
 
     PYTHONPATH=.:designs/iref python3 -c "import sizing; n, c = (sizing.loop(sizing.read_op_points(f'build/sizing/{case}/op.txt')) for case in ('tt_27C_3.3V', 'tt_27C_3.3V_rs1.2')); print(n.held(c.rs) / n.held() - 1)"
 
-`PYTHONPATH=. python3 designs/iref/sizing.py` of afb3d15 on the schematic,
-currents in uA, errors against the mean of the four outputs:
+`PYTHONPATH=. python3 designs/iref/sizing.py` of 4a479c0 on the schematic,
+currents in uA, errors against the mean of the four outputs. The longer case
+stretches the rppd segments by 1.2 and leaves the rsil section, so Rs rises
+by 18.2 %.
 
 | Case | Rs (kOhm) | ngspice | Eq. 2.18, 2I/Vov^2 | Eq. 2.18, gm^2/2I | Corrected |
 |---|---|---|---|---|---|
-| tt, 27 C, 3.3 V | 98.576 | 1.0017 | 1.1798 (+17.8 %) | 1.4462 (+44.4 %) | 0.9950 (-0.67 %) |
-| ff_res_wcs, -40 C, 3.3 V | 107.405 | 0.7363 | 0.8930 (+21.3 %) | 1.0089 (+37.0 %) | 0.7300 (-0.85 %) |
-| tt, Rs segments x 1.2 | 118.119 | 0.7589 (-24.24 %) | | | 0.7539 (-24.23 %) |
+| tt, 27 C, 3.3 V | 98.617 | 1.0010 | 1.1788 (+17.8 %) | 1.4452 (+44.4 %) | 0.9943 (-0.67 %) |
+| ff_res_wcs, -40 C, 3.3 V | 105.966 | 0.7517 | 0.9184 (+22.2 %) | 1.0307 (+37.1 %) | 0.7453 (-0.85 %) |
+| tt, rppd segments x 1.2 | 116.593 | 0.7740 (-22.68 %) | | | 0.7689 (-22.67 %) |
 
 The corrected form must lie within 10 % of ngspice at tt and at the extreme
 corner, and its predicted change for the longer Rs must have ngspice's sign
@@ -547,93 +577,86 @@ at its own operating point the corrected form is close to a consistency
 check, because I*Rs = VGS1 - VGS2 there by construction, so the change with
 Rs is the real test. The plain forms miss by +18 % and +44 % (on the first
 pass's unit, -17 % and +40 %, as the design review found), and sizing itself
-stays in ngspice. The rs_half_shorted fault shorts half of Rs in the layout,
-and in the `.ci/run` of cf6fb1a it raised IOUT at tt, 27 C, 3.3 V to
-3.03 uA, three times the design current, so the typical current row catches
-it.
+stays in ngspice. The rs_half_shorted fault shorts four of the eight rppd
+segments in the layout, and in the `.ci/run` of CI3RUN it raised IOUT at tt,
+27 C, 3.3 V to RSHALF uA, so the typical current row catches it.
 
 ## Drift
 
 The output current rises with temperature. In the drift testbench of the
-`.ci/run` of cf6fb1a (tt, 3.3 V, extracted) IOUT goes from 0.8755 uA at
--40 C to 1.2525 uA at 125 C. The drift row is a stretch row at tt, and that
-run measures 2276.2 ppm/C on the sinks and 2292.8 ppm/C on the sources
-against 2000 ppm/C, so it is missed. It gates nothing and stands in
-signoff/pending with its best figure, after the three attempts below.
+`.ci/run` of CI3RUN (tt, 3.3 V, extracted) IOUT goes from DRIFTLOW uA at
+-40 C to DRIFTHIGH uA at 125 C. The drift row is a stretch row at tt, and
+that run measures DRIFTSINK ppm/C on the sinks and DRIFTSOURCE ppm/C on the
+sources, under the 2000 ppm/C of the row, so it is met and has left
+signoff/pending. It was met by the rsil section of Rs, the fourth attempt
+below.
 
 At the 15 corners (`signoff sim signoff/iref.toml drift --corner` with all
-15 names, extracted netlist, on a clone of afb3d15) the worst output gives:
+15 names, extracted netlist, on a clone of 4a479c0) the worst output gives:
 
-| MOS corner | typ (ppm/C) | res_bcs (ppm/C) | res_wcs (ppm/C) |
-|---|---|---|---|
-| tt | 2292.8 | 2314.4 | 2279.6 |
-| ss | 2292.6 | 2316.3 | 2277.9 |
-| ff | 2291.6 | 2311.0 | 2280.3 |
-| sf | 2291.6 | 2314.2 | 2277.7 |
-| fs | 2292.7 | 2313.3 | 2280.5 |
-
-The sources are the worst outputs everywhere, 15.5 to 18.6 ppm/C above the
-sinks, and the corner moves the figure by under 40 ppm/C, so the drift
-hardly depends on the corner. The resistor corner now orders it the other
-way round from the first pass (res_bcs highest).
+DRIFT15
 
 ### Where the drift comes from
 
-`PYTHONPATH=. python3 designs/iref/study/drift.py` of afb3d15 splits the
+`PYTHONPATH=. python3 designs/iref/study/drift.py` of 719a096 splits the
 drift at tt on the schematic. It runs the sweep once more on a study deck
-whose eight rppd segments are plain resistors of their 27 C value with no
-temperature coefficient (that deck is never a netlist of the block), and it
-recomputes the M2 branch current at -40 and 125 C with the corrected
+whose rppd and rsil segments are plain resistors of their 27 C value with
+no temperature coefficient (that deck is never a netlist of the block), and
+it recomputes the M2 branch current at -40 and 125 C with the corrected
 Eq. 2.18, letting only the betas (mobility) or only the thresholds follow
 temperature.
 
 | Part of the drift, M2 branch | Corrected Eq. 2.18 (ppm/C) | ngspice (ppm/C) |
 |---|---|---|
-| whole | +2294.8 | +2293.8 |
-| transistors, Rs held at 27 C | +2597.1 | +2597.0 |
-| rppd temperature coefficient | -302.3 | -301.8 |
-| mobility (betas follow temperature) | +1925.5 | |
-| threshold (thresholds follow temperature) | +697.5 | |
+| whole | +1904.4 | +1904.7 |
+| transistors, Rs held at 27 C | +2596.9 | +2596.9 |
+| Rs temperature coefficient (rppd and rsil) | -692.5 | -693.6 |
+| mobility (betas follow temperature) | +1937.0 | |
+| threshold (thresholds follow temperature) | +686.3 | |
 
-The drift comes from the transistors. On the first pass's unit (c26a72d)
-the same split gave +1374 ppm/C of mobility and +1209 ppm/C of threshold,
-+2571 ppm/C together. The smaller unit runs in stronger inversion, which
-moves about 550 ppm/C from the threshold part to the mobility part and leaves
-the sum where it was. Rs itself rises by +169.5 ppm/C (97.76 kOhm at -40 C,
-100.52 kOhm at 125 C), and because the current goes roughly as Rs^-1.8 here,
-that takes back about 300 ppm/C. The square law with mobility as T^-1.5
-would predict about 5100 ppm/C, more than twice what we see, because in
-moderate inversion the tangent betas fall only as T^-0.94 (M1) and T^-0.91
-(M2). The threshold part is that of the tangent fit, which also moves with
-kT/q, so it is not the kit's threshold coefficient alone.
+The drift comes from the transistors, and Rs takes part of it back. On the
+first pass's unit (c26a72d) the same split gave +1374 ppm/C of mobility and
++1209 ppm/C of threshold, +2571 ppm/C together. The smaller unit runs in
+stronger inversion, which moves about 550 ppm/C from the threshold part to
+the mobility part and leaves the sum where it was. With rppd alone, Rs rose
+by +169.5 ppm/C and took back about 300 ppm/C (afb3d15). With the rsil
+section it rises by +403.4 ppm/C (96.25 kOhm at -40 C, 102.81 kOhm at
+125 C, of which the rsil section is 7.88 kOhm at 27 C), and because the
+current goes roughly as Rs^-1.7 here, it takes back about 690 ppm/C. The
+square law with mobility as T^-1.5 would predict about 5100 ppm/C for the
+transistors, about twice what we see, because in moderate inversion the
+tangent betas fall only as T^-0.97 (M1) and T^-0.95 (M2). The threshold part
+is that of the tangent fit, which also moves with kT/q, so it is not the
+kit's threshold coefficient alone.
 
 ### Attempts
 
 The plan names three levers for this row: the inversion level, K and the body
 effect of M2. Each attempt below is a change of the design, run after
-extraction with every row of the specification. The unit of attempt 1 is the
-design. Attempts 2 and 3 are kept as patches to it,
-designs/iref/study/attempts/drift_k2.patch and drift_k8.patch, with the Rs
-segment retuned to 1.00 uA on the schematic (the K = 2 patch needs the
-layout script of cf6fb1a or later), and were run with
-`signoff run signoff/iref.toml --only drc,lvs,pex,spec -j 2` on a clone of
-afb3d15 with the patch applied. Every binding row was met in all three.
+extraction with every row of the specification, and every binding row was
+met in all four. Attempt 1 is the unit of the design. Attempts 2 and 3 are
+kept as patches, designs/iref/study/attempts/drift_k2.patch and
+drift_k8.patch, with the Rs segment retuned to 1.00 uA on the schematic, and
+were run with `signoff run signoff/iref.toml --only drc,lvs,pex,spec -j 2`
+on a clone of afb3d15 with the patch applied (the patches of today's tree
+also take the rsil section out, so they give the design that was run).
+Attempt 4 is the design.
 
-| Attempt | 1: unit 2 x 10/10 um, K = 4 (the design) | 2: K = 2 | 3: K = 8 |
-|---|---|---|---|
-| Lever | inversion level (from 2 x 20/10 um in 2 fingers) | K | K |
-| Rs segment (um) | 24.00 | 13.41 | 32.50 |
-| Run | `.ci/run` of cf6fb1a | afb3d15 with drift_k2.patch | afb3d15 with drift_k8.patch |
-| Drift at tt (ppm/C) | 2292.8 | 2302.5 | 2309.9 |
-| Output current, typical (uA) | 0.9973 to 1.0049 | 0.9950 to 1.0025 | 0.9966 to 1.0041 |
-| Output current, all corners (uA) | 0.7289 to 1.5189 | 0.7263 to 1.5264 | 0.7290 to 1.5098 |
-| Line sensitivity (%/V) | 1.665 | 2.447 | 1.378 |
-| Start-up after a ramp (us) | 15.73 | 20.75 | 15.90 |
-| Start-up from the held state (us) | 19.91 | 24.67 | 20.21 |
-| Mismatch, IOUT / IBP0 (%) | 1.44 / 1.05 | 1.72 / 1.39 | 1.26 / 0.77 |
-| Supply current (uA) | 6.552 | 6.582 | 6.515 |
-| Area (um2) | 9312.5 | 8896.1 | 12981 |
-| Overshoot | 2.123 | 2.137 | 2.019 |
+| Attempt | 1: unit 2 x 10/10 um, K = 4 | 2: K = 2 | 3: K = 8 | 4: rsil section in Rs (the design) |
+|---|---|---|---|---|
+| Lever | inversion level (from 2 x 20/10 um in 2 fingers) | K | K | temperature coefficient of Rs |
+| Rs | 8 x 24.00 um rppd | 8 x 13.41 um rppd | 8 x 32.50 um rppd | 8 x 22.07 um rppd, 15 x 37.7 um rsil |
+| Run | `.ci/run` of cf6fb1a | afb3d15 with drift_k2.patch | afb3d15 with drift_k8.patch | `.ci/run` of CI3RUN |
+| Drift at tt (ppm/C) | 2292.8 | 2302.5 | 2309.9 | A4DRIFT |
+| Output current, typical (uA) | 0.9973 to 1.0049 | 0.9950 to 1.0025 | 0.9966 to 1.0041 | A4TYP |
+| Output current, all corners (uA) | 0.7289 to 1.5189 | 0.7263 to 1.5264 | 0.7290 to 1.5098 | A4RANGE |
+| Line sensitivity (%/V) | 1.665 | 2.447 | 1.378 | A4LINE |
+| Start-up after a ramp (us) | 15.73 | 20.75 | 15.90 | A4RAMP |
+| Start-up from the held state (us) | 19.91 | 24.67 | 20.21 | A4HOLD |
+| Mismatch, IOUT / IBP0 (%) | 1.44 / 1.05 | 1.72 / 1.39 | 1.26 / 0.77 | A4MM |
+| Supply current (uA) | 6.552 | 6.582 | 6.515 | A4IDD |
+| Area (um2) | 9312.5 | 8896.1 | 12981 | A4AREA |
+| Overshoot | 2.123 | 2.137 | 2.019 | A4OVER |
 
 The first pass (2 x 20/10 um in 2 fingers, K = 4) measured 2292.4 ppm/C in
 the `.ci/run` of c26a72d, so attempt 1 moved the drift by +0.4 ppm/C. K
@@ -644,7 +667,7 @@ has no isolated p-well (the kit's isolbox with nBuLay) to draw it with. The
 schematic levers below were run with `PYTHONPATH=. python3
 designs/iref/study/candidates.py --only ...` on a clone of e45128b with the
 levers added (a scratch change, not committed), each with Rs retuned to
-1.00 uA:
+1.00 uA and all-rppd:
 
 | Lever | Unit | tc at tt (ppm/C) | Line, loaded (%/V) | Summed device area (um2) |
 |---|---|---|---|---|
@@ -653,28 +676,20 @@ levers added (a scratch change, not committed), each with Rs retuned to
 | weaker inversion | 2 x 20/5 um in 2 fingers | 2408.9 | 3.47 (16 of 45 sweeps over 3 %/V) | 5965 |
 | no body effect | M2's body on RS (isolbox left out) | 2686.2 | 1.36 | 6703 |
 
-### What would meet it
+The transistors sit near a broad minimum of their drift. Towards strong
+inversion the mobility term grows (2771 ppm/C at W/L 1/8), towards weak
+inversion the kT/q term does (2409 ppm/C at W/L 2, where the line row fails
+too), and K changes only M2's inversion level, which moves the figure by tens
+of ppm/C. The body effect helps rather than hurts: M2's gmb/gm rises from
+0.303 at -40 C to 0.348 at 125 C, which makes the effective Rs rise by about
+210 ppm/C, so removing it made the drift worse by 391 ppm/C.
 
-None of the three levers of the plan reaches the row. The design sits near a
-broad minimum of the transistors' drift: towards strong inversion the
-mobility term grows (2771 ppm/C at W/L 1/8), towards weak inversion the kT/q
-term does (2409 ppm/C at W/L 2, where the line row fails too), and K changes
-only M2's inversion level, which moves the figure by tens of ppm/C. The body
-effect helps rather than hurts: M2's gmb/gm rises from 0.303 at -40 C to
-0.348 at 125 C, which makes the effective Rs rise by about 210 ppm/C, so
-removing it made the drift worse by 391 ppm/C.
-
-The resistor is the lever that remains. With the current going as about
-Rs^-1.8, the 2597 ppm/C of the transistors come under 2000 ppm/C once Rs
-rises by about +330 ppm/C, where rppd gives +170 ppm/C. The kit's rsil has
-+3100 ppm/C at 7 ohm/sq, so a few percent of Rs in rsil is enough. A
-schematic run on a clone of cf6fb1a, with build/iref.spice edited by hand to
-rppd segments of 21.84 um and an rsil of 0.5 x 560 um (about 7.7 kOhm, 8 %
-of Rs) after the last segment, gave 1916.3 ppm/C at tt (`signoff sim
-signoff/iref.toml drift --schematic --corner tt`), with 1.017 to 1.025 uA
-at tt before any retune. The library has no rsil device yet, so this is not
-drawn, and the row stands in signoff/pending with its best figure after
-extraction, 2292.8 ppm/C at tt, and this finding.
+The resistor is the lever that met the row. With the current going as about
+Rs^-1.7, the 2597 ppm/C of the transistors come under 2000 ppm/C once Rs
+rises by about +350 ppm/C, where rppd gives +170 ppm/C. The kit's rsil has
++3100 ppm/C at 7 Ohm/sq, so 8 % of Rs in rsil is enough. The library gained
+an rsil device for it (doc/library.md), and the section of fifteen 0.5 x
+37.7 um segments stands beside the rppd segments in the Rs ring.
 
 ## Long Monte Carlo
 
