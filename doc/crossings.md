@@ -12,18 +12,18 @@ corner, at all nine temperature and supply points.
 
 ## What was run
 
-The runs were made in a clean clone of /work/main at commit afb3d15, the
-second-pass design:
+The runs were made in a clean clone of /work/main at commit 4a479c0, the
+second-pass design with the rsil section of Rs:
 
-    make iref netlist
-    signoff extract signoff/iref.toml -j 2
-    PYTHONPATH=. python3 designs/iref/study/crossings.py --netlist <the extracted netlist> --out <folder> --jobs 2
+    make iref netlist lef
+    signoff extract signoff/iref.toml -j 3 --out <folder> --to <netlist folder>
+    PYTHONPATH=. python3 designs/iref/study/crossings.py --netlist <netlist folder>/iref.spice --bench build/benches/op.spice --out <folder> --jobs 3
 
 That is 5 MOS x 3 resistor x 3 capacitor corners (45 crossings) at 9 points,
-405 ngspice 45 runs on two cores, which took 45 s. The netlist is the one
-Magic extracts for sign-off, with 62 device instances (35 NMOS, 17 PMOS and
-10 rppd, dummies included), 399 wire resistors and 417 wire capacitors.
-Mismatch is off.
+405 ngspice 45 runs on three cores, which took 31 s. The netlist is the one
+Magic extracts for sign-off, with 79 device instances (35 NMOS, 17 PMOS, 10
+rppd and 17 rsil, dummies included), 513 wire resistors and 519 wire
+capacitors. Mismatch is off.
 
 Each deck has the header that signoff writes for the op testbench and the
 testbench body of build/benches/op.spice, with the extracted iref subcircuit
@@ -54,87 +54,87 @@ is in points.csv of the output folder.
 
 | MOS | res | cap | Locked | Lowest output (uA) | Highest output (uA) | idd at 125 C, 3.6 V (uA) |
 |---|---|---|---|---|---|---|
-| tt | typ | typ | yes | 0.8648 | 1.2587 | 5.567 |
-| tt | typ | bcs |  | 0.8648 | 1.2587 | 5.567 |
-| tt | typ | wcs |  | 0.8648 | 1.2587 | 5.567 |
-| tt | bcs | typ |  | 1.0163 | 1.4823 | 6.457 |
-| tt | bcs | bcs | yes | 1.0163 | 1.4823 | 6.457 |
-| tt | bcs | wcs |  | 1.0163 | 1.4823 | 6.457 |
-| tt | wcs | typ |  | 0.7470 | 1.0864 | 4.882 |
-| tt | wcs | bcs |  | 0.7470 | 1.0864 | 4.882 |
-| tt | wcs | wcs | yes | 0.7470 | 1.0864 | 4.882 |
-| ss | typ | typ | yes | 0.8856 | 1.2877 | 5.631 |
-| ss | typ | bcs |  | 0.8856 | 1.2877 | 5.631 |
-| ss | typ | wcs |  | 0.8856 | 1.2877 | 5.631 |
-| ss | bcs | typ |  | 1.0428 | 1.5189 | 6.552 |
-| ss | bcs | bcs | yes | 1.0428 | 1.5189 | 6.552 |
-| ss | bcs | wcs |  | 1.0428 | 1.5189 | 6.552 |
-| ss | wcs | typ |  | 0.7650 | 1.1111 | 4.928 |
-| ss | wcs | bcs |  | 0.7650 | 1.1111 | 4.928 |
-| ss | wcs | wcs | yes | 0.7650 | 1.1111 | 4.928 |
-| ff | typ | typ | yes | 0.8425 | 1.2279 | 5.510 |
-| ff | typ | bcs |  | 0.8425 | 1.2279 | 5.510 |
-| ff | typ | wcs |  | 0.8425 | 1.2279 | 5.510 |
-| ff | bcs | typ |  | 0.9897 | 1.4447 | 6.373 |
-| ff | bcs | bcs | yes | 0.9897 | 1.4447 | 6.373 |
-| ff | bcs | wcs |  | 0.9897 | 1.4447 | 6.373 |
-| ff | wcs | typ |  | 0.7289 | 1.0618 | 4.850 |
-| ff | wcs | bcs |  | 0.7289 | 1.0618 | 4.850 |
-| ff | wcs | wcs | yes | 0.7289 | 1.0618 | 4.850 |
-| sf | typ | typ | yes | 0.8754 | 1.2740 | 5.601 |
-| sf | typ | bcs |  | 0.8754 | 1.2740 | 5.601 |
-| sf | typ | wcs |  | 0.8754 | 1.2740 | 5.601 |
-| sf | bcs | typ |  | 1.0296 | 1.5015 | 6.507 |
-| sf | bcs | bcs | yes | 1.0296 | 1.5015 | 6.507 |
-| sf | bcs | wcs |  | 1.0296 | 1.5015 | 6.507 |
-| sf | wcs | typ |  | 0.7566 | 1.1002 | 4.910 |
-| sf | wcs | bcs |  | 0.7566 | 1.1002 | 4.910 |
-| sf | wcs | wcs | yes | 0.7566 | 1.1002 | 4.910 |
-| fs | typ | typ | yes | 0.8529 | 1.2417 | 5.531 |
-| fs | typ | bcs |  | 0.8529 | 1.2417 | 5.531 |
-| fs | typ | wcs |  | 0.8529 | 1.2417 | 5.531 |
-| fs | bcs | typ |  | 1.0033 | 1.4621 | 6.408 |
-| fs | bcs | bcs | yes | 1.0033 | 1.4621 | 6.408 |
-| fs | bcs | wcs |  | 1.0033 | 1.4621 | 6.408 |
-| fs | wcs | typ |  | 0.7375 | 1.0730 | 4.860 |
-| fs | wcs | bcs |  | 0.7375 | 1.0730 | 4.860 |
-| fs | wcs | wcs | yes | 0.7375 | 1.0730 | 4.860 |
+| tt | typ | typ | yes | 0.8820 | 1.2128 | 5.385 |
+| tt | typ | bcs |  | 0.8820 | 1.2128 | 5.385 |
+| tt | typ | wcs |  | 0.8820 | 1.2128 | 5.385 |
+| tt | bcs | typ |  | 1.0403 | 1.4361 | 6.273 |
+| tt | bcs | bcs | yes | 1.0403 | 1.4361 | 6.273 |
+| tt | bcs | wcs |  | 1.0403 | 1.4361 | 6.273 |
+| tt | wcs | typ |  | 0.7598 | 1.0422 | 4.706 |
+| tt | wcs | bcs |  | 0.7598 | 1.0422 | 4.706 |
+| tt | wcs | wcs | yes | 0.7598 | 1.0422 | 4.706 |
+| ss | typ | typ | yes | 0.9035 | 1.2403 | 5.442 |
+| ss | typ | bcs |  | 0.9035 | 1.2403 | 5.442 |
+| ss | typ | wcs |  | 0.9035 | 1.2403 | 5.442 |
+| ss | bcs | typ |  | 1.0674 | 1.4711 | 6.361 |
+| ss | bcs | bcs | yes | 1.0674 | 1.4711 | 6.361 |
+| ss | bcs | wcs |  | 1.0674 | 1.4711 | 6.361 |
+| ss | wcs | typ |  | 0.7781 | 1.0656 | 4.747 |
+| ss | wcs | bcs |  | 0.7781 | 1.0656 | 4.747 |
+| ss | wcs | wcs | yes | 0.7781 | 1.0656 | 4.747 |
+| ff | typ | typ | yes | 0.8593 | 1.1834 | 5.333 |
+| ff | typ | bcs |  | 0.8593 | 1.1834 | 5.333 |
+| ff | typ | wcs |  | 0.8593 | 1.1834 | 5.333 |
+| ff | bcs | typ |  | 1.0130 | 1.4000 | 6.194 |
+| ff | bcs | bcs | yes | 1.0130 | 1.4000 | 6.194 |
+| ff | bcs | wcs |  | 1.0130 | 1.4000 | 6.194 |
+| ff | wcs | typ |  | 0.7413 | 1.0189 | 4.679 |
+| ff | wcs | bcs |  | 0.7413 | 1.0189 | 4.679 |
+| ff | wcs | wcs | yes | 0.7413 | 1.0189 | 4.679 |
+| sf | typ | typ | yes | 0.8930 | 1.2273 | 5.416 |
+| sf | typ | bcs |  | 0.8930 | 1.2273 | 5.416 |
+| sf | typ | wcs |  | 0.8930 | 1.2273 | 5.416 |
+| sf | bcs | typ |  | 1.0540 | 1.4545 | 6.320 |
+| sf | bcs | bcs | yes | 1.0540 | 1.4545 | 6.320 |
+| sf | bcs | wcs |  | 1.0540 | 1.4545 | 6.320 |
+| sf | wcs | typ |  | 0.7696 | 1.0555 | 4.732 |
+| sf | wcs | bcs |  | 0.7696 | 1.0555 | 4.732 |
+| sf | wcs | wcs | yes | 0.7696 | 1.0555 | 4.732 |
+| fs | typ | typ | yes | 0.8699 | 1.1965 | 5.351 |
+| fs | typ | bcs |  | 0.8699 | 1.1965 | 5.351 |
+| fs | typ | wcs |  | 0.8699 | 1.1965 | 5.351 |
+| fs | bcs | typ |  | 1.0260 | 1.4166 | 6.227 |
+| fs | bcs | bcs | yes | 1.0260 | 1.4166 | 6.227 |
+| fs | bcs | wcs |  | 1.0260 | 1.4166 | 6.227 |
+| fs | wcs | typ |  | 0.7501 | 1.0294 | 4.687 |
+| fs | wcs | bcs |  | 0.7501 | 1.0294 | 4.687 |
+| fs | wcs | wcs | yes | 0.7501 | 1.0294 | 4.687 |
 
 Slow and cold: ss, -40 C, 2.7 V.
 
 | res | cap | IOUT (uA) | IBN1 (uA) | IBP0 (uA) | IBP1 (uA) | idd (uA) |
 |---|---|---|---|---|---|---|
-| typ | typ | 0.8902 | 0.8903 | 0.8856 | 0.8857 | 4.018 |
-| typ | bcs | 0.8902 | 0.8903 | 0.8856 | 0.8857 | 4.018 |
-| typ | wcs | 0.8902 | 0.8903 | 0.8856 | 0.8857 | 4.018 |
-| bcs | typ | 1.0477 | 1.0479 | 1.0428 | 1.0428 | 4.646 |
-| bcs | bcs | 1.0477 | 1.0479 | 1.0428 | 1.0428 | 4.646 |
-| bcs | wcs | 1.0477 | 1.0479 | 1.0428 | 1.0428 | 4.646 |
-| wcs | typ | 0.7691 | 0.7692 | 0.7650 | 0.7650 | 3.535 |
-| wcs | bcs | 0.7691 | 0.7692 | 0.7650 | 0.7650 | 3.535 |
-| wcs | wcs | 0.7691 | 0.7692 | 0.7650 | 0.7650 | 3.535 |
+| typ | typ | 0.9081 | 0.9082 | 0.9035 | 0.9035 | 4.089 |
+| typ | bcs | 0.9081 | 0.9082 | 0.9035 | 0.9035 | 4.089 |
+| typ | wcs | 0.9081 | 0.9082 | 0.9035 | 0.9035 | 4.089 |
+| bcs | typ | 1.0725 | 1.0726 | 1.0674 | 1.0674 | 4.745 |
+| bcs | bcs | 1.0725 | 1.0726 | 1.0674 | 1.0674 | 4.745 |
+| bcs | wcs | 1.0725 | 1.0726 | 1.0674 | 1.0674 | 4.745 |
+| wcs | typ | 0.7823 | 0.7824 | 0.7781 | 0.7781 | 3.587 |
+| wcs | bcs | 0.7823 | 0.7824 | 0.7781 | 0.7781 | 3.587 |
+| wcs | wcs | 0.7823 | 0.7824 | 0.7781 | 0.7781 | 3.587 |
 
 Fast and hot: ff, 125 C, 2.7 V.
 
 | res | cap | IOUT (uA) | IBN1 (uA) | IBP0 (uA) | IBP1 (uA) | idd (uA) |
 |---|---|---|---|---|---|---|
-| typ | typ | 1.2157 | 1.2159 | 1.2101 | 1.2101 | 5.184 |
-| typ | bcs | 1.2157 | 1.2159 | 1.2101 | 1.2101 | 5.184 |
-| typ | wcs | 1.2157 | 1.2159 | 1.2101 | 1.2101 | 5.184 |
-| bcs | typ | 1.4314 | 1.4316 | 1.4251 | 1.4252 | 6.044 |
-| bcs | bcs | 1.4314 | 1.4316 | 1.4251 | 1.4252 | 6.044 |
-| bcs | wcs | 1.4314 | 1.4316 | 1.4251 | 1.4252 | 6.044 |
-| wcs | typ | 1.0505 | 1.0507 | 1.0454 | 1.0455 | 4.525 |
-| wcs | bcs | 1.0505 | 1.0507 | 1.0454 | 1.0455 | 4.525 |
-| wcs | wcs | 1.0505 | 1.0507 | 1.0454 | 1.0455 | 4.525 |
+| typ | typ | 1.1714 | 1.1716 | 1.1660 | 1.1660 | 5.007 |
+| typ | bcs | 1.1714 | 1.1716 | 1.1660 | 1.1660 | 5.007 |
+| typ | wcs | 1.1714 | 1.1716 | 1.1660 | 1.1660 | 5.007 |
+| bcs | typ | 1.3868 | 1.3870 | 1.3807 | 1.3808 | 5.866 |
+| bcs | bcs | 1.3868 | 1.3870 | 1.3807 | 1.3808 | 5.866 |
+| bcs | wcs | 1.3868 | 1.3870 | 1.3807 | 1.3808 | 5.866 |
+| wcs | typ | 1.0079 | 1.0080 | 1.0030 | 1.0030 | 4.355 |
+| wcs | bcs | 1.0079 | 1.0080 | 1.0030 | 1.0030 | 4.355 |
+| wcs | wcs | 1.0079 | 1.0080 | 1.0030 | 1.0030 | 4.355 |
 
 ## Against the locked corners
 
 | Row | Limit | 15 locked corners (135 points) | 45 crossings (405 points) |
 |---|---|---|---|
-| Output current, all corners | 0.4 to 2.5 uA | 0.7289 uA (ff_res_wcs, -40 C, 2.7 V, IBP0) to 1.5189 uA (ss_res_bcs, 125 C, 3.6 V, IBN1) | the same |
-| Supply current, 125 C, 3.6 V | at most 8 uA | 6.552 uA (ss_res_bcs) | the same |
-| Output current, typical | 0.95 to 1.05 uA | 0.9973 to 1.0049 uA (tt, 27 C, 3.3 V) | held at tt only |
+| Output current, all corners | 0.4 to 2.5 uA | 0.7413 uA (ff_res_wcs, -40 C, 2.7 V, IBP0) to 1.4711 uA (ss_res_bcs, 125 C, 3.6 V, IBN1) | the same |
+| Supply current, 125 C, 3.6 V | at most 8 uA | 6.361 uA (ss_res_bcs) | the same |
+| Output current, typical | 0.95 to 1.05 uA | 0.9934 to 1.0009 uA (tt, 27 C, 3.3 V) | held at tt only |
 
 The locked corners give the same output range, supply current and typical
 current as the sign-off runs of the second pass (doc/iref.md, measured
@@ -157,8 +157,8 @@ same reasoning covers them only as long as the block has no MIM capacitor.
 
 Every one of the 405 runs gave every figure, and every row of the
 specification that the op testbench measures was met at every crossing. The
-slow-cold case (ss, -40 C, 2.7 V) gives 0.7650 to 1.0479 uA and the fast-hot
-case (ff, 125 C, 2.7 V) 1.0454 to 1.4316 uA, both well inside 0.4 to
+slow-cold case (ss, -40 C, 2.7 V) gives 0.7781 to 1.0726 uA and the fast-hot
+case (ff, 125 C, 2.7 V) 1.0030 to 1.3870 uA, both well inside 0.4 to
 2.5 uA. No crossing widens the range of the 15 locked corners, so no crossing
 needs a row in signoff/iref.toml or in signoff/pending. Only the op testbench
 was run here. The line, start-up, hold and drift testbenches and the

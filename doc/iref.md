@@ -479,26 +479,27 @@ corners and -40, 27 and 125 C:
 
 | Run | Worst | Where |
 |---|---|---|
-| `signoff sim signoff/iref.toml line --at held=1` of afb3d15 (core alone) | 1.060 %/V | ff_res_wcs, -40 C |
-| line row of the `.ci/run` of cf6fb1a (op testbench loads) | 1.665 %/V | ff_res_wcs, -40 C, IBN1 |
-| mismatch rows of the `.ci/run` of cf6fb1a, its own seeds | IOUT 1.44 %, IBP0 1.05 % | tt, 40 samples |
-| `signoff sim signoff/iref.toml op --samples 40 --seed 101 --corner tt` of afb3d15 | IOUT 1.53 %, IBP0 1.06 % | tt, 40 samples |
+| `signoff sim signoff/iref.toml line --at held=1` of 4a479c0 (core alone) | 1.054 %/V | ff_res_wcs, -40 C, IBN1 |
+| line row of the `.ci/run` of CI3RUN (op testbench loads) | R3LINE %/V | R3LINEWHERE |
+| mismatch rows of the `.ci/run` of CI3RUN, its own seeds | IOUT R3MMS %, IBP0 R3MMO % | tt, 40 samples |
+| `signoff sim signoff/iref.toml op --samples 40 --seed 101 --corner tt` of 4a479c0 | IOUT 1.30 %, IBP0 0.81 % | tt, 40 samples |
 
 R4, slowest start-up: the startup testbench at ss_res_wcs, 125 C, 2.7 V with
 the 1 us ramp (`signoff sim signoff/iref.toml startup --corner ss_res_wcs
 --at temp=125 --at vdd=2.7 --at ramp=1u`), which also prints the sense node.
-On a clone of afb3d15 SN is at 0.803 V when the ramp ends, low enough that
-the injector fires, and the slowest output settles in 15.732 us, the figure
-of the `.ci/run` of cf6fb1a. The same command with `--schematic` gives
-0.677 V and 14.767 us. Over all 90 runs of the 1 us ramp SN ends the ramp
-between 0.746 and 0.994 V.
+On a clone of 4a479c0 SN is at 0.803 V when the ramp ends, low enough that
+the injector fires, and the slowest output settles in 15.813 us. The same
+command with `--schematic` gives 0.677 V and 14.833 us. Over all 90 runs of
+the 1 us ramp (`signoff sim signoff/iref.toml startup` of 4a479c0) SN ends
+the ramp between 0.746 and 0.994 V.
 
 R5, final value: the hold testbench at ss_res_wcs, -40 C, 2.7 V (`signoff sim
 signoff/iref.toml hold --corner ss_res_wcs --at temp=-40 --at vdd=2.7`)
 prints, for each output and each start, the operating point, the mean of the
-last 10 us and the last point. On a clone of afb3d15 all three agree to the
-six digits printed in both starts (IOUT 0.769115 uA, IBN1 0.769216 uA, IBP0
-0.765010 uA, IBP1 0.765016 uA), well within 0.1 %.
+last 10 us and the last point. On a clone of 4a479c0 all three agree within
+one in the sixth digit in both starts (IOUT 0.782288 uA at the operating
+point and 0.782287 uA at the end, IBN1 0.782391 uA, IBP0 0.778138 uA, IBP1
+0.778144 uA), well within 0.1 %.
 
 R7, supply current at every corner: `PYTHONPATH=. python3
 designs/iref/study/branches.py --corners all` of 4a479c0, op at 125 C, 3.6 V
@@ -594,7 +595,19 @@ below.
 At the 15 corners (`signoff sim signoff/iref.toml drift --corner` with all
 15 names, extracted netlist, on a clone of 4a479c0) the worst output gives:
 
-DRIFT15
+| MOS corner | typ (ppm/C) | res_bcs (ppm/C) | res_wcs (ppm/C) |
+|---|---|---|---|
+| tt | 1916.7 | 1950.4 | 1894.8 |
+| ss | 1913.9 | 1949.7 | 1890.4 |
+| ff | 1918.3 | 1949.6 | 1898.4 |
+| sf | 1914.3 | 1949.0 | 1891.6 |
+| fs | 1917.9 | 1950.5 | 1897.0 |
+
+The sources are the worst outputs everywhere, 13.7 to 17.5 ppm/C above the
+sinks, and every corner stays under 2000 ppm/C. The resistor corner moves the
+figure by about 60 ppm/C (res_bcs highest, where the rsil section is the
+smaller share of Rs), the MOS corner by under 5 ppm/C. On the schematic at tt
+the sinks give 1887.9 and the sources 1903.4 ppm/C.
 
 ### Where the drift comes from
 
@@ -694,18 +707,17 @@ an rsil device for it (doc/library.md), and the section of fifteen 0.5 x
 ## Long Monte Carlo
 
 `make mc N=300` runs `signoff sim signoff/iref.toml op --corner tt
---samples 300` on the extracted netlist. The same command with `-j 2` on a
-clone of afb3d15 took 61.5 s on two cores (the first pass's netlist took
-3 min 29 s). Over 300 samples at tt, 27 C, 3.3 V the sink output gives
-sigma/mean = 1.398 % and the source output 0.924 %, against 3 % in the
-specification and 1.44 % and 1.05 % over the 40 samples of the `.ci/run` of
-cf6fb1a.
+--samples 300` on the extracted netlist. On a clone of 4a479c0 it took
+35.9 s on three cores (signoff takes its core count from the affinity).
+Over 300 samples at tt, 27 C, 3.3 V the sink output gives sigma/mean =
+1.340 % and the source output 0.919 %, against 3 % in the specification and
+R3MMS % and R3MMO % over the 40 samples of the `.ci/run` of CI3RUN.
 
 ## Corner crossings
 
 The op testbench was run once outside CI at every MOS corner crossed with
 every resistor and every capacitor corner, at -40, 27 and 125 C and 2.7, 3.3
-and 3.6 V, on the extracted netlist of commit afb3d15 (405 runs,
+and 3.6 V, on the extracted netlist of commit 4a479c0 (405 runs,
 doc/crossings.md). Every row that the op testbench measures holds at every
 crossing, and no crossing widens the range of the 15 locked corners. The
 capacitor corner changes nothing, because it only moves the kit's MIM
