@@ -31,7 +31,7 @@ runs is built, and the runs are described in the design note (doc/iref.md).
        startup_open_hold of signoff/iref.toml must fail the sentinel rows
        startup_ramp_sentinel and startup_hold_sentinel, the start-up rows
        at tt, 27 C, 2.7 V (doc/verification.md). In the ``.ci/run`` of
-       cf6fb1a both fault runs printed no settle, every output ending
+       d850ad1 both fault runs printed no settle, every output ending
        within 4 pA of zero, while the clean run settles in 11.97 us there
        (design note, R1).
    * - R2
@@ -40,8 +40,8 @@ runs is built, and the runs are described in the design note (doc/iref.md).
      - high
      - The block's VDD pin has its own 0 V source and ``idd`` is read there.
        The loads hang from the bench supply ahead of it.
-     - designs/iref/study/branches.py of afb3d15 at ss_res_bcs, 125 C,
-       3.6 V: ``idd`` 6.5574 uA against a branch sum of 6.5572 uA,
+     - designs/iref/study/branches.py of 4a479c0 at ss_res_bcs, 125 C,
+       3.6 V: ``idd`` 6.3799 uA against a branch sum of 6.3797 uA,
        unchanged without the IOUT load (design note, R2 table).
    * - R3
      - 20 um channels and a 900 um pull-down lie outside the hv models'
@@ -53,12 +53,12 @@ runs is built, and the runs are described in the design note (doc/iref.md).
        pass).
      - tests/test_devices.py (l = 10.01, w/ng = 10.01, ``nokit``).
        designs/iref/study/candidates.py of 11588e8 (units A to C) and of
-       afb3d15 (C and D): line sweeps at 15 corners and three
+       719a096 (C and D): line sweeps at 15 corners and three
        temperatures, core alone and loaded, and two 40-seed sets for each
        candidate unit (design note, unit choice). On the extracted netlist
-       of afb3d15 at all 15 corners and three temperatures: 1.06 %/V core
+       of 4a479c0 at all 15 corners and three temperatures: 1.05 %/V core
        alone (``line --at held=1``) and 1.66 %/V loaded (line_sensitivity
-       row of the ``.ci/run`` of cf6fb1a); 40-sample mismatch with the
+       row of the ``.ci/run`` of d850ad1); 40-sample mismatch with the
        sign-off seeds and with ``--seed 101`` (design note, R3).
    * - R4
      - 1 us ramp to 2.7 V at ss_res_wcs, 125 C. The ramp lifts the sense node
@@ -68,9 +68,9 @@ runs is built, and the runs are described in the design note (doc/iref.md).
      - The sense node has a capacitor to VSS several times its coupling to
        VDD, so it stays low through a fast ramp.
      - ``signoff sim signoff/iref.toml startup --corner ss_res_wcs --at
-       temp=125 --at vdd=2.7 --at ramp=1u`` on afb3d15: SN at 0.803 V at
-       the ramp end and settle 15.732 us after extraction, 0.677 V and
-       14.767 us on the schematic (design note, R4). The settle is longer
+       temp=125 --at vdd=2.7 --at ramp=1u`` on 4a479c0: SN at 0.803 V at
+       the ramp end and settle 15.813 us after extraction, 0.677 V and
+       14.833 us on the schematic (design note, R4). The settle is longer
        than on the first pass (0.249 us), because the second pass limits
        the injector's current. The startup_ramp row is held by CI at every
        corner. Single 1 ms ramps at
@@ -85,7 +85,7 @@ runs is built, and the runs are described in the design note (doc/iref.md).
        value is the mean of the last 10 us.
      - The hold testbench at ss_res_wcs, -40 C, 2.7 V prints the operating
        point, the 10 us mean and the last point of every output, equal to
-       the six digits printed in both starts on afb3d15 (design note, R5). The second start at this point stopped in the
+       one in the sixth digit in both starts on 4a479c0 (design note, R5). The second start at this point stopped in the
        solver in the ``.ci/run`` of commit d3e4f86, and the hold testbench
        runs at reltol=1e-4 since (design note, simulator settings).
    * - R6
@@ -96,13 +96,13 @@ runs is built, and the runs are described in the design note (doc/iref.md).
      - The schematic carries the same 8 segments as the layout. The current
        is centred in ngspice. The sizing script uses each device's own
        threshold and overdrive.
-     - designs/iref/study/segments.py of afb3d15 and the op testbench of
-       the ``.ci/run`` of cf6fb1a: one long device reads 1.55 % high,
-       extraction moves the outputs by under 0.07 % (design note, R6
-       table). ``PYTHONPATH=. python3 designs/iref/sizing.py`` of afb3d15:
-       the corrected form lies within 0.85 % of ngspice at tt and at
-       ff_res_wcs, -40 C, and predicts -24.23 % against -24.24 % for 20 %
-       longer segments; the plain forms miss by +18 and +44 % (design
+     - designs/iref/study/segments.py of 719a096 and the op testbench of
+       the ``.ci/run`` of d850ad1: one long device reads 1.55 % high,
+       extraction lowers the outputs by 0.4 % (design note, R6 table).
+       ``PYTHONPATH=. python3 designs/iref/sizing.py`` of 4a479c0: the
+       corrected form lies within 0.85 % of ngspice at tt and at
+       ff_res_wcs, -40 C, and predicts -22.67 % against -22.68 % for 20 %
+       longer rppd segments; the plain forms miss by +18 and +44 % (design
        note, sizing).
    * - R7
      - One cascode bias branch per polarity at the unit current takes the
@@ -110,9 +110,9 @@ runs is built, and the runs are described in the design note (doc/iref.md).
      - medium
      - The core has no cascodes and no bias branch of its own.
      - The supply_current row of signoff/iref.toml on the extracted netlist
-       at all 15 corners (6.55 uA at worst, ss_res_bcs, in the ``.ci/run``
-       of cf6fb1a), and ``designs/iref/study/branches.py --corners all`` of
-       afb3d15 on the schematic at 125 C, 3.6 V: ``idd`` within 0.009 % of
+       at all 15 corners (6.36 uA at worst, ss_res_bcs, in the ``.ci/run``
+       of d850ad1), and ``designs/iref/study/branches.py --corners all`` of
+       4a479c0 on the schematic at 125 C, 3.6 V: ``idd`` within 0.013 % of
        the branch sum and unchanged without the IOUT load at every corner
        (design note, R7).
    * - R8
@@ -145,8 +145,8 @@ runs is built, and the runs are described in the design note (doc/iref.md).
      - designs/iref/study/candidates.py sums the drawn device areas of
        each candidate (8575 um2 for the first pass's unit on 11588e8, 3856
        um2 for the second pass's unit with its start-up on afb3d15). The
-       drawn block is 9312.5 um2 (iref.area_um2 of the ``.ci/run`` of
-       cf6fb1a), so the stretch row is met; the first pass was 22031 um2.
+       drawn block is 9952.8 um2 (iref.area_um2 of the ``.ci/run`` of
+       d850ad1), so the stretch row is met. The first pass was 22031 um2.
    * - S1
      - ``settle`` is printed once for each output under one name. Two dead
        source outputs print nothing, the two live sinks print 15 us, and the
@@ -166,7 +166,7 @@ runs is built, and the runs are described in the design note (doc/iref.md).
        on VDD). No part of the start-up is biased from the core.
      - The hold testbench's second start holds SN at VDD as well. The
        startup_hold row was met at every corner in the ``.ci/run`` of
-       cf6fb1a, at worst 19.909 us (ss_res_wcs, 125 C, 2.7 V) after
+       d850ad1, at worst 19.993 us (ss_res_wcs, 125 C, 2.7 V) after
        extraction (design note, start-up).
    * - S3
      - No check sees a missing dummy. The PCell XOR compares single devices,
@@ -176,7 +176,7 @@ runs is built, and the runs are described in the design note (doc/iref.md).
        end with the unit's size and pitch, run on iref and the primitives.
      - ``make check-dummies``, part of ``make check-rules`` in CI, holds
        the NMOS row, the PMOS row and the Rs array of iref and the rows of
-       the primitive cells to their tied dummies; it passes on cf6fb1a.
+       the primitive cells to their tied dummies; it passes on d850ad1.
        tests/test_rule_dummies.py fails a row with one dummy missing at
        either end, untied, of another size or one grid step off the pitch
        (doc/verification.md, dummies).

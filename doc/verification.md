@@ -135,16 +135,15 @@ under RES is rsil, any other rppd.
 | resarray_8 | rppd, 8 live segments, two dummies at each end |
 | ring | no row |
 
-We deleted the right-end dummy of iref's NMOS row, PMOS row and Rs array,
-one at a time, from the build/gds/iref.gds of the second pass (layout of
-cf6fb1a; the rightmost instance in the row's cell, removed with klayout.db
-into a scratch folder), and ran `python -m floorbias.rules.dummies GDS --row
-nmos:1 --row pmos:1 --row rppd:1` on each copy. Each copy failed with exit
+We deleted the right-end dummy of iref's NMOS row, PMOS row, rppd segments
+and rsil segments, one at a time, from the build/gds/iref.gds of d850ad1 (the
+rightmost instance in the row's cell, removed with klayout.db into a scratch
+folder), and ran `python -m floorbias.rules.dummies GDS --row nmos:1 --row
+pmos:1 --row rppd:1 --row rsil:1` on each copy. Each copy failed with exit
 code 1 on its own row ("dummies 1 left and 0 right, declared 1: FAIL (right
-end 0 of 1 dummies, ...") and passed the other two, and the unchanged GDS
-passed. With the PMOS dummy gone, the rule also names the injector stack
-beyond the row's end as a unit of another size. The same study on the first
-pass's layout (c26a72d) gave the same verdicts. Rows
+end 0 of 1 dummies, ...") and passed the other three, and the unchanged GDS
+passed. The same study on the first pass's layout (c26a72d) gave the same
+verdicts. Rows
 that run along y are not looked for, and such a row fails as a declaration
 that matches nothing.
 
@@ -172,14 +171,15 @@ limit of the full rows, share their runs on the clean design, and let each
 fault run one transient instead of the 180 or 90 of the full row. The other
 faults fail iout_typ, which is one point already.
 
-The figures below come from the faults check of the `.ci/run` of cf6fb1a,
+The figures below come from the faults check of the `.ci/run` of d850ad1,
 which runs each patched copy through the row its entry names
-(build/signoff/iref/faults/NAME/run.log). With Rs half shorted, iout_typ at
-tt, 27 C, 3.3 V reads 3.019 to 3.034 uA on the four outputs, 3.0 times the
-clean design's 0.997 to 1.005 uA. The square law would give four times and
-weak inversion twice. Our core runs in moderate inversion, so it lands in
-between. With IOUT doubled the IOUT sink reads 2.01 uA and the other outputs
-stay at 0.998 to 1.005 uA.
+(build/signoff/iref/faults/NAME/run.log). The rs_half_shorted patch shorts
+four of the eight rppd segments, which leaves 54 % of Rs with the rsil
+section. iout_typ at tt, 27 C, 3.3 V then reads 2.642 to 2.656 uA on the four
+outputs, 2.65 times the clean design's 0.993 to 1.001 uA. The square law
+would give 3.4 times for that Rs and weak inversion 1.85 times, and our core,
+in moderate inversion, lands in between. With IOUT doubled the IOUT sink
+reads 2.00 uA and the other outputs stay at 0.994 to 1.001 uA.
 
 With K = 1 the outputs read 0.0802 uA on the two sources and 0.0971 uA on the
 two sinks, so iout_typ fails. On the first pass (c26a72d) a rerun of this
