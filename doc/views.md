@@ -45,12 +45,12 @@ start-up, no settling and no noise.
 because OpenVAF's default is the host's own CPU) and runs it beside the
 transistor netlist in ngspice over a supply sweep at 27 C and a temperature
 sweep at 3.3 V, and every point must agree within 2 %. The coefficients
-were fitted again for the second-pass design. On its schematic netlist the
+were fitted again for the second-pass design (b82d726). On its schematic netlist the
 worst points were -0.042 % (IOUT and IBN1) and -0.030 % (IBP0 and IBP1), at
 3.6 V and 27 C, and -0.019 % (supply current) at -40 C and 3.3 V. One run of
-the same comparison on the netlist that the `.ci/run` of EXTRACTRUN extracted
+the same comparison on the netlist that the `.ci/run` of d850ad1 extracted
 (the op testbench with that netlist in place of the schematic cells, in a
-scratch folder) gave EXTRACTFIG at worst.
+scratch folder) gave +0.49 % at worst (IOUT, -30 C, 3.3 V).
 
 ## Second extraction
 
