@@ -226,7 +226,7 @@ run that stopped or found a wrong state.
 | reltol and step limit, startup | 2e-4 and 1 us | with pivtol lowered, the core's turn-on at -40 C near VDD = 0.9 V stopped with "timestep too small"; reltol=5e-4 still lost 2 of 180 runs (1 ms ramp, -40 C, 3.6 V) | `.ci/run` of f9397d8; 2e-4 passed the twelve lost runs collected by f736118, and reorder.py of f8e43c4 lost none of 300 reordered runs at -40 C |
 | rshunt, startup and hold | 1e12 (1 TOhm from every node to ground) | without it single 1 ms ramps at -40 C stopped in the solver on some extractions, and at -40 C the held operating point often fell back to a transient from power-up that ignores the `.ic` (162 of 540 hold tables) | scratch study of nine extractions of 0131281 at -40 C: 14 of 945 runs lost without it, none with it, and all 19 lost runs collected so far converged; IOUT moves by +0.015 % at tt, 27 C |
 | reltol, hold | 1e-4 | with 2e-4 the second start at ss_res_wcs, -40 C, 2.7 V stopped at 14.318 us, so the row missed | `.ci/run` of d3e4f86; reorder.py of f8e43c4 at that point lost 3 of 1000 orders with 2e-4 and none of 1500 with 1e-4, and none of 540 over all 90 points |
-| corners every 0.1 us up to 2 us after the release, hold | a PWL source VSTEP on a node of its own | on the second pass's netlists the step after 256 ns of near-zero current stopped with "timestep too small" at 0.512 us on some extractions: one extraction of 4a479c0 that came up 5 times in 18 lost two runs every time, and it failed the `.ci/run` of 719a096 | that extraction's two lost decks and all 90 of its hold decks run through with it, every settle within 0.043 us (0.43 %) and every final value within 0.001 % of the deck without it; reorder.py lost none of 1080 orders of 4a479c0 (seeds 1 to 12) with it |
+| corners every 0.1 us up to 2 us after the release, hold | a PWL source VSTEP on a node of its own | on the second pass's netlists the step after 256 ns of near-zero current stopped with "timestep too small" at 0.512 us on some extractions: one extraction of 4a479c0 that came up 5 times in 18 lost two runs every time, and it failed the `.ci/run` of 719a096 | that extraction's two lost decks and all 90 of its hold decks run through with it, every settle within 0.043 us (0.43 %) and every final value within 0.001 % of the deck without it; reorder.py lost none of 1080 orders of 4a479c0 (seeds 1 to 12) with it; eight fresh extractions of d850ad1 (`signoff sim signoff/iref.toml hold`, six different netlists) gave all 90 runs each |
 
 The other settings of that study did not help: `trtol=1` passed 18 of the 19
 lost runs, and `gmin=1e-13`, `gmin=1e-11` and `pivtol=1e-13` passed none.
