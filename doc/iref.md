@@ -776,7 +776,7 @@ saving.
 In CI on two cores (`.ci/run` pinned to two cores with taskset, on a clean
 clone with an empty HOME) iref's part went from 663 s of spec
 rows and 682 s of faults in the `.ci/run` of e45128b (1559 s in all) to
-274 s and 23 s in the `.ci/run` of d850ad1 (CI4TOTAL s in all, cores 0 and
+274 s and 23 s in the `.ci/run` of d850ad1 (586 s in all, cores 0 and
 1). The faults fell
 most, because each start-up fault now runs one transient at its sentinel row
 instead of the 180 or 90 of the full row. iref's 297 s leave the plan's line
