@@ -115,9 +115,9 @@ now takes up to about 20 us to settle, where the old injector needed under
 
 The pull-down draws 1.18 uA at ff, -40 C, 3.6 V, where the first pass had a
 budget of 0.2 uA for 104 devices. The shorter chain costs supply current
-(6.55 uA at the worst corner against 8 uA in the specification) but is a
-quarter of the netlist it was, and the larger copy still lifts SN to within
-about 34 mV of VDD, so the injector stays off.
+(6.36 uA at the worst corner against 8 uA in the specification) but is a
+sixth of the devices it was, and the larger copy still lifts SN to within
+about 34 mV of VDD on the schematic (worst corner), so the injector stays off.
 
 ## Layout
 
