@@ -307,6 +307,20 @@ def resistor(layout, device, w, l, name=None):
     return RESISTORS[device](layout, w, l, name)
 
 
+def _segment(paint, width, length, head, gap):
+    """Poly heads, the PolyRes body and contacts exactly gap beyond the body ends; returns PLUS and MINUS."""
+    paint.box("GatPoly", 0, -head, width, 0)
+    paint.box("GatPoly", 0, length, width, length + head)
+    paint.box("PolyRes", 0, 0, width, length)
+    low = -gap - CONT
+    high = length + gap
+    paint.contacts_in(RULE["Cnt.d"], low, width - RULE["Cnt.d"], low + CONT)
+    paint.contacts_in(RULE["Cnt.d"], high, width - RULE["Cnt.d"], high + CONT)
+    plus = paint.box("Metal1", 0, -head, width, low + CONT + RULE["Cnt.d"])
+    minus = paint.box("Metal1", 0, high - RULE["Cnt.d"], width, length + head)
+    return plus, minus
+
+
 def rppd(layout, w, l, name=None):
     """One rppd segment, body along y from 0 to l; PLUS is the bottom head, MINUS the top."""
     _, width, length = check_resistor("rppd", w, l)
@@ -314,23 +328,13 @@ def rppd(layout, w, l, name=None):
     paint = Painter(cell, fresh)
     head = RPPD_HEAD
 
-    # Poly at the heads only, as in the kit's PCell; PolyRes alone marks the body
-    paint.box("GatPoly", 0, -head, width, 0)
-    paint.box("GatPoly", 0, length, width, length + head)
-    paint.box("PolyRes", 0, 0, width, length)
+    # Poly at the heads only, as in the kit's PCell, and contacts exactly Rppd.c from the salicide block
+    plus, minus = _segment(paint, width, length, head, RULE["Rppd.c"])
     paint.box("SalBlock", -RULE["Sal.c"], 0, width + RULE["Sal.c"], length)
     implant = head + RULE["Rppd.b"]
     paint.box("pSD", -RULE["Rppd.b"], -implant, width + RULE["Rppd.b"], length + implant)
     paint.box("EXTBlock", -RULE["Rppd.b"], -implant, width + RULE["Rppd.b"], length + implant)
     paint.box("EXTBlock", -RULE["Sal.c"], 0, width + RULE["Sal.c"], length)
-
-    # Heads: contacts exactly Rppd.c from the salicide block
-    low = -RULE["Rppd.c"] - CONT
-    high = length + RULE["Rppd.c"]
-    paint.contacts_in(RULE["Cnt.d"], low, width - RULE["Cnt.d"], low + CONT)
-    paint.contacts_in(RULE["Cnt.d"], high, width - RULE["Cnt.d"], high + CONT)
-    plus = paint.box("Metal1", 0, -head, width, low + CONT + RULE["Cnt.d"])
-    minus = paint.box("Metal1", 0, high - RULE["Cnt.d"], width, length + head)
     return Drawn(cell, {"PLUS": [plus], "MINUS": [minus]}, "rppd")
 
 
@@ -341,21 +345,11 @@ def rsil(layout, w, l, name=None):
     paint = Painter(cell, fresh)
     head = RSIL_HEAD
 
-    # Salicided poly with no implant: GatPoly at the heads, PolyRes and RES over the body
-    paint.box("GatPoly", 0, -head, width, 0)
-    paint.box("GatPoly", 0, length, width, length + head)
-    paint.box("PolyRes", 0, 0, width, length)
+    # Salicided poly with no implant, RES over the body, and contacts exactly Rsil.b from RES
+    plus, minus = _segment(paint, width, length, head, RULE["Rsil.b"])
     paint.box("RES", 0, 0, width, length)
     block = RULE["Rsil.e"]
     paint.box("EXTBlock", -block, -head - block, width + block, length + head + block)
-
-    # Heads: contacts exactly Rsil.b from RES
-    low = -RULE["Rsil.b"] - CONT
-    high = length + RULE["Rsil.b"]
-    paint.contacts_in(RULE["Cnt.d"], low, width - RULE["Cnt.d"], low + CONT)
-    paint.contacts_in(RULE["Cnt.d"], high, width - RULE["Cnt.d"], high + CONT)
-    plus = paint.box("Metal1", 0, -head, width, low + CONT + RULE["Cnt.d"])
-    minus = paint.box("Metal1", 0, high - RULE["Cnt.d"], width, length + head)
     return Drawn(cell, {"PLUS": [plus], "MINUS": [minus]}, "rsil")
 
 

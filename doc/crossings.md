@@ -12,7 +12,7 @@ corner, at all nine temperature and supply points.
 
 ## What was run
 
-The runs were made in a clean clone of /work/main at commit 4a479c0, the
+The runs were made in a clean clone of the project at commit 4a479c0, the
 second-pass design with the rsil section of Rs:
 
     make iref netlist lef
