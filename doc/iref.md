@@ -200,7 +200,8 @@ and the falling sweep agree within 0.1 % at every point and no point is
 under 0.4 uA, which catches a sweep that starts in the wrong state. I(27 C)
 is read linearly between the 25 C and 30 C points. `peak` is the greatest
 current of an output over the whole run, ramp included, and is printed only
-where `settle` is. A startup or hold run
+where `settle` is. The hold testbench prints `peak` and `overshoot` as well,
+and no row reads them there. A startup or hold run
 whose first point already lies in the band is refused as well, because it
 did not start from the zero state.
 
