@@ -49,7 +49,7 @@ class Device:
 
     def describe_size(self):
         size = f"w {_um(self.w):.2f} l {_um(self.l):.2f} um"
-        if self.kind in ("rppd", "rsil"):
+        if self.kind in tech.RESISTOR_DEVICES:
             return size
         return f"{self.gates} gate{'s' if self.gates > 1 else ''} of {size}"
 
